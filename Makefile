@@ -1,0 +1,27 @@
+# zarvel anti-alias filter
+
+override PDK := ihp-sg13g2
+export PDK
+
+CELLS := gm level_shifter error_amp tuning_amp trim_string tune_ref bias caps_biquad1 caps_biquad2 caps_loop
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CONFIG := signoff/zarvel.toml
+CORNER ?= tt
+
+.PHONY: all netlist sim corners mismatch trim test check clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem needs a ~/.xschem of its own, and takes only its last --tcl option
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< > $(@D)/$*.log 2>&1
+	@if grep -q "IS MISSING" $@; then echo "$@: missing symbol"; rm -f $@; exit 1; fi
+	@grep -q "^\.subckt $* " $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build

@@ -1,0 +1,38 @@
+* zarvel bench surroundings
+.param vref_volts=1.6 ac_supply=0 ramp=1u supply_start=1
+.include trim_codes.inc
+
+* supply
+* A transient starts from supply_start times vdd. It stays at 1 except in the power-up benches,
+* because ngspice's transient fallback for a hard operating point takes the time-zero value.
+vavdd avdd 0 dc {vdd} ac {ac_supply} pwl(0 {supply_start*vdd} {ramp} {vdd})
+
+* VREF through its source resistance
+vvref vrefsrc 0 {vref_volts}
+rvref vrefsrc vref 10k
+
+* IBIAS from a current source with finite output resistance
+iibias avdd ibias 10u
+ribias avdd ibias 5meg
+
+* 1 kohm differential source, 500 ohm a side
+XRSP sp inp 0 rppd w=2u l=3.3u m=1 b=0
+XRSN sn inn 0 rppd w=2u l=3.3u m=1 b=0
+
+* trim pins through 1 kohm
+vtrim0 t0 0 {vdd*(floor(trim_code/1)%2)}
+vtrim1 t1 0 {vdd*(floor(trim_code/2)%2)}
+vtrim2 t2 0 {vdd*(floor(trim_code/4)%2)}
+vtrim3 t3 0 {vdd*(floor(trim_code/8)%2)}
+vtrim4 t4 0 {vdd*(floor(trim_code/16)%2)}
+rtrim0 t0 trim0 1k
+rtrim1 t1 trim1 1k
+rtrim2 t2 trim2 1k
+rtrim3 t3 trim3 1k
+rtrim4 t4 trim4 1k
+
+* ADC sampling capacitors, 2 pF a side
+XCLP outp 0 cap_cmim w=36.5u l=36.5u m=1
+XCLN outn 0 cap_cmim w=36.5u l=36.5u m=1
+
+XDUT inp inn outp outn vref ibias trim0 trim1 trim2 trim3 trim4 avdd 0 zarvel

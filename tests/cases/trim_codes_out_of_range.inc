@@ -1,0 +1,4 @@
+* zarvel trim codes, as the production trim sets them at each corner
+
+.param code_tt=15 code_slow=32 code_fast=3
+.param trim_code={cap_carea > 1.6e-15 ? code_slow : (cap_carea < 1.4e-15 ? code_fast : code_tt)}

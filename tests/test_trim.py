@@ -1,0 +1,140 @@
+import math
+
+import pytest
+
+from standin import StandInSimulator
+from zarvel.trim import STEP, TARGET_HZ, TRIM_TEMP, TRIM_VDD, first_code, run_trim, trial_codes, trim_then_hold
+
+
+# first_code
+
+def test_first_code_known_answers():
+    assert first_code(4.13e6, step=0.018) == 26
+    assert first_code(6.17e6, step=0.018) == 3
+    assert first_code(5.00e6, step=0.018) == 16
+
+
+def test_first_code_clamps():
+    assert first_code(2.0e6, step=0.018) == 31
+    assert first_code(10.0e6, step=0.018) == 0
+
+
+@pytest.mark.parametrize("fc16", [0.0, -4.13e6, math.nan, math.inf])
+def test_first_code_bad_fc16(fc16):
+    with pytest.raises(ValueError):
+        first_code(fc16)
+
+
+# run_trim
+
+def test_trim_lands_below_first_code():
+    # true step larger than assumed, so the ideal code is 23.9
+    simulator = StandInSimulator(fc16=4.13e6, step=0.022)
+    result = run_trim(simulator.nominal, step=0.018)
+
+    assert result.fc16 == simulator.law(16)
+    assert result.first_code == 26
+    assert simulator.codes() == [16, 26, 25, 27]
+    assert result.measured == tuple((code, simulator.law(code)) for code in (16, 26, 25, 27))
+    assert result.code == 25
+    assert result.fc == pytest.approx(4.13e6 / (1.0 - 0.022 * 9))
+
+
+def test_trim_lands_above_first_code():
+    # true step smaller than assumed, so the ideal code is 27.6
+    simulator = StandInSimulator(fc16=4.13e6, step=0.015)
+    result = run_trim(simulator.nominal, step=0.018)
+
+    assert result.first_code == 26
+    assert simulator.codes() == [16, 26, 25, 27]
+    assert result.code == 27
+    assert result.fc == pytest.approx(4.13e6 / (1.0 - 0.015 * 11))
+
+
+def test_trim_fast_corner_lands_below_first_code():
+    # ideal code 4.3 with the true step, against 3 predicted
+    simulator = StandInSimulator(fc16=6.17e6, step=0.020)
+    result = run_trim(simulator.nominal, step=0.018)
+
+    assert result.first_code == 3
+    assert simulator.codes() == [16, 3, 2, 4]
+    assert result.code == 4
+
+
+def test_trim_clamps_at_top():
+    simulator = StandInSimulator(fc16=3.0e6, step=STEP)
+    result = run_trim(simulator.nominal)
+
+    assert result.first_code == 31
+    assert simulator.codes() == [16, 31, 30]
+    assert result.code == 31
+
+
+def test_trim_clamps_at_bottom():
+    simulator = StandInSimulator(fc16=8.0e6, step=STEP)
+    result = run_trim(simulator.nominal)
+
+    assert result.first_code == 0
+    assert simulator.codes() == [16, 0, 1]
+    assert result.code == 0
+
+
+def test_trim_picks_nearest_to_target():
+    simulator = StandInSimulator(fc16=4.60e6, step=0.021)
+    result = run_trim(simulator.nominal)
+
+    nearest = min(result.measured[1:], key=lambda pair: abs(pair[1] - TARGET_HZ))
+    assert (result.code, result.fc) == nearest
+    assert abs(result.fc - TARGET_HZ) < 0.5 * 0.021 * TARGET_HZ
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf, 0.0, -5e6, None])
+def test_trim_rejects_bad_measurement(bad):
+    with pytest.raises(ValueError):
+        run_trim(lambda code: bad)
+
+
+def test_trim_rejects_bad_measurement_after_first():
+    with pytest.raises(ValueError):
+        run_trim(lambda code: 4.13e6 if code == 16 else math.nan)
+
+
+# trim_then_hold
+
+@pytest.mark.parametrize("temp, vdd", [(-40.0, 3.0), (85.0, 3.6)])
+def test_trim_runs_at_nominal_and_holds_at_corner(temp, vdd):
+    simulator = StandInSimulator(fc16=4.13e6, step=0.022, tempco=-1.5e-3, supply_coefficient=0.02)
+    result, held = trim_then_hold(simulator, temp, vdd, step=0.018)
+
+    trim_runs, held_run = simulator.runs[:-1], simulator.runs[-1]
+    assert [code for code, _, _ in trim_runs] == [16, 26, 25, 27]
+    assert all((run_temp, run_vdd) == (TRIM_TEMP, TRIM_VDD) for _, run_temp, run_vdd in trim_runs)
+    assert held_run == (result.code, temp, vdd)
+
+    assert result.code == 25
+    assert held == pytest.approx(simulator.law(25, temp, vdd))
+    assert held != pytest.approx(result.fc)
+
+
+def test_hold_rejects_bad_measurement():
+    simulator = StandInSimulator(fc16=4.13e6, step=0.018)
+
+    def simulate(code, temp, vdd):
+        return simulator(code, temp, vdd) if temp == TRIM_TEMP else math.nan
+
+    with pytest.raises(ValueError):
+        trim_then_hold(simulate, 85.0, 3.6)
+
+
+# trial_codes
+
+@pytest.mark.parametrize("fc16", [4.13e6, 6.17e6, 5.00e6, 3.0e6, 8.0e6, 4.60e6])
+def test_trial_codes_follow_run_trim(fc16):
+    simulator = StandInSimulator(fc16=fc16, step=STEP)
+    run_trim(simulator.nominal)
+    assert trial_codes(fc16) == simulator.codes()[1:]
+
+
+def test_trial_codes_clamp():
+    assert trial_codes(3.0e6) == [31, 30]
+    assert trial_codes(8.0e6) == [0, 1]
