@@ -25,3 +25,26 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 
 clean:
 	rm -rf build
+
+# signoff runs; JOBS cores, one ngspice thread each
+JOBS ?= $(shell nproc)
+BENCHES := operating function thd noise psrr startup loops trim
+
+sim: netlist
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS)
+
+corners: netlist
+	signoff sim $(CONFIG) $(BENCHES) --corner slow,fast --samples 0 -j $(JOBS)
+
+mismatch: netlist
+	signoff sim $(CONFIG) psrr --corner tt --samples 30 -j $(JOBS)
+
+# production trim as a tester runs it, CORNER = tt, ss or ff
+trim: netlist
+	python3 -m zarvel.trimbench --tester --process $(CORNER)
+
+test:
+	python3 -m pytest -q tests
+
+check: netlist test
+	signoff run $(CONFIG) -j $(JOBS)

@@ -11,9 +11,9 @@ vinn20 sn sn1 dc 0 sin(0 -0.05 20meg)
 
 .control
 set num_threads=1
-* The operating point comes from a 30 us power-up from zero, since Newton's
+* The operating point comes from a 20 us power-up from zero, since Newton's
 * own homotopies fail on this circuit (several high-gain loops in one op).
-optran 0 0 0 10n 30u 0
+optran 0 0 0 10n 20u 0
 save sp sn outp outn
 tran 1n 10u
 let vin = v(sp) - v(sn)

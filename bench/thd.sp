@@ -9,9 +9,9 @@ vinn sn 0 dc {vref_volts} sin({vref_volts} -0.15 1meg)
 
 .control
 set num_threads=1
-* The operating point comes from a 30 us power-up from zero, since Newton's
+* The operating point comes from a 20 us power-up from zero, since Newton's
 * own homotopies fail on this circuit (several high-gain loops in one op).
-optran 0 0 0 10n 30u 0
+optran 0 0 0 10n 20u 0
 save outp outn
 tran 2n 12u 0 2n
 let vout = v(outp) - v(outn)

@@ -1,0 +1,488 @@
+import cmath
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from zarvel import loops
+from zarvel.loops import (
+    BREAKS,
+    Break,
+    LoopResult,
+    control_lines,
+    deck_text,
+    figures,
+    insert_probe,
+    measure_loop,
+    phase_margin,
+    probe_netlists,
+    read_loop,
+    return_ratio,
+    run_ngspice,
+    unity_crossing,
+    worst_loop,
+)
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLISTS = ROOT / "netlist"
+TOY = Path(__file__).parent / "cases" / "loop_toy"
+TOY_BREAK = Break("toy", "toy", "top.sp", "XA", "d")
+
+# toy loop: 2 mS into 10k || 20k and 1 pF + 2 pF, then a 1k 10 pF pole
+TOY_GM = 2e-3
+TOY_R = 1.0 / (1.0 / 10e3 + 1.0 / 20e3)
+TOY_C = 3e-12
+TOY_TAU2 = 1e3 * 10e-12
+
+
+def toy_ratio(freq):
+    s = 2j * np.pi * np.asarray(freq)
+    return TOY_GM * TOY_R / (1.0 + s * TOY_R * TOY_C) / (1.0 + s * TOY_TAU2)
+
+
+def sweep(start=10.0, stop=1e9, per_decade=20):
+    count = int(round(math.log10(stop / start) * per_decade)) + 1
+    return np.geomspace(start, stop, count)
+
+
+def poles(freq, gain, *pole_hz):
+    s = 2j * np.pi * np.asarray(freq)
+    ratio = np.full(s.shape, gain, dtype=complex)
+    for pole in pole_hz:
+        ratio /= 1.0 + s / (2.0 * np.pi * pole)
+    return ratio
+
+
+def two_pole_exact(gain, p1, p2):
+    # |T| = 1 solved for w^2, then the margin left by both poles
+    a = 1.0 / (p1 * p2) ** 2
+    b = 1.0 / p1 ** 2 + 1.0 / p2 ** 2
+    c = 1.0 - gain ** 2
+    w2 = (-b + math.sqrt(b * b - 4.0 * a * c)) / (2.0 * a)
+    w = math.sqrt(w2)
+    return 180.0 - math.degrees(math.atan(w / p1) + math.atan(w / p2)), w
+
+
+# probe insertion on the product netlists
+
+def test_each_break_touches_one_instance_line():
+    texts, _ = probe_netlists(NETLISTS)
+    for name, text in texts.items():
+        original = (NETLISTS / name).read_text().splitlines()
+        probed = text.splitlines()
+        breaks = {brk.instance: brk for brk in BREAKS if brk.file == name}
+
+        # without the probe lines, only the broken instance lines differ
+        kept = [line for line in probed if not line.startswith(("Vtian_", "Itian_"))]
+        assert len(kept) == len(original) == len(probed) - 2 * len(breaks), name
+        changed = [(before, after) for before, after in zip(original, kept) if before != after]
+        assert sorted(before.split()[0] for before, _ in changed) == sorted(breaks), name
+
+        for before, after in changed:
+            brk = breaks[before.split()[0]]
+            old, new = before.split(), after.split()
+            differ = [k for k, (x, y) in enumerate(zip(old, new)) if x != y]
+            assert len(old) == len(new) and len(differ) == 1
+            assert old[differ[0]] == brk.net and new[differ[0]] == f"{brk.net}_drive"
+
+            # the probe follows its instance line
+            at = probed.index(after)
+            assert probed[at + 1].split() == [f"Vtian_{brk.net}", brk.net, f"{brk.net}_drive", "dc", "0", "ac", "0"]
+            assert probed[at + 2].split() == [f"Itian_{brk.net}", "0", brk.net, "dc", "0", "ac", "0"]
+
+
+def test_every_netlist_file_is_copied():
+    texts, _ = probe_netlists(NETLISTS)
+    assert sorted(texts) == ["biquad1.sp", "biquad2.sp", "master.sp", "replica.sp", "zarvel.sp"]
+    assert texts["zarvel.sp"] == (NETLISTS / "zarvel.sp").read_text()
+
+
+def test_probe_names_follow_the_hierarchy():
+    _, probes = probe_netlists(NETLISTS)
+    named = {probe.loop: probe for probe in probes}
+    assert [probe.loop for probe in probes] == [brk.loop for brk in BREAKS]
+    assert named["a1"].vsource == "v.xdut.xq1.vtian_vca"
+    assert named["a1"].isource == "i.xdut.xq1.itian_vca"
+    assert named["a1"].node == "xdut.xq1.vca"
+    assert named["b2"].node == "xdut.xq2.vcb"
+    assert named["master_cm"].node == "xdut.xm.vcm"
+
+    # ports of a cell are named after the net they join one level up
+    assert named["replica_cm"].vsource == "v.xdut.xr.vtian_vcr"
+    assert named["replica_cm"].node == "xdut.vcmr"
+    assert named["vp"].node == "xdut.vp"
+    assert named["vtune"].vsource == "v.xdut.xm.vtian_vtune"
+    assert named["vtune"].node == "xdut.vtune"
+
+
+# probe insertion, failures and edge cases
+
+CELL = """* cell
+.subckt cell a b c avss
+XA a b n1 avss amp
+XB n1 n1 c avss amp
+R1 c avss 1k
+.ends cell
+"""
+
+
+def test_insert_probe_returns_cell():
+    text, cell = insert_probe(CELL, "XA", "n1")
+    assert cell == "cell"
+    assert "XA a b n1_drive avss amp\nVtian_n1 n1 n1_drive dc 0 ac 0\nItian_n1 0 n1 dc 0 ac 0\nXB" in text
+
+
+@pytest.mark.parametrize("instance, net", [
+    ("XZ", "n1"),
+    ("XA", "n2"),
+    ("XB", "n1"),
+    ("XA", "amp"),
+    ("R1", "c"),
+])
+def test_insert_probe_rejects(instance, net):
+    with pytest.raises(ValueError):
+        insert_probe(CELL, instance, net)
+
+
+def test_insert_probe_rejects_twice_placed_instance():
+    text = CELL + CELL.replace("cell", "other")
+    with pytest.raises(ValueError):
+        insert_probe(text, "XA", "n1")
+
+
+def test_insert_probe_rejects_instance_outside_cell():
+    with pytest.raises(ValueError):
+        insert_probe("* top\nXA a b n1 avss amp\n", "XA", "n1")
+
+
+def test_insert_probe_rejects_taken_names():
+    with pytest.raises(ValueError):
+        insert_probe(CELL.replace("R1 c", "R1 n1_drive"), "XA", "n1")
+    with pytest.raises(ValueError):
+        insert_probe(CELL.replace("R1 c avss 1k", "Vtian_n1 c avss 0"), "XA", "n1")
+
+
+def test_insert_probe_ignores_comments_and_case():
+    text = CELL.replace("XA a b n1 avss amp", "* XA a b n1 avss amp\nxa a b N1 avss amp ; n1 out")
+    probed, _ = insert_probe(text, "XA", "n1")
+    assert "xa a b N1_drive avss amp ; n1 out\nVtian_n1 N1 N1_drive" in probed
+    assert "* XA a b n1 avss amp\n" in probed
+
+
+def test_insert_probe_continued_instance():
+    text = CELL.replace("XA a b n1 avss amp", "XA a b\n+ n1 avss\n+amp w=2")
+    probed, _ = insert_probe(text, "XA", "n1")
+    assert "XA a b\n+ n1_drive avss\n+amp w=2\nVtian_n1 n1 n1_drive dc 0 ac 0\nItian_n1 0 n1 dc 0 ac 0\n" in probed
+
+
+def test_probe_netlists_follows_short_include(tmp_path):
+    for path in NETLISTS.iterdir():
+        shutil.copy(path, tmp_path)
+    top = tmp_path / "zarvel.sp"
+    top.write_text(top.read_text().replace(".include master.sp", ".INC 'master.sp'"))
+    texts, probes = probe_netlists(tmp_path)
+    assert "master.sp" in texts and len(probes) == len(BREAKS)
+
+
+def test_probe_netlists_fails_on_changed_product(tmp_path):
+    for path in NETLISTS.iterdir():
+        shutil.copy(path, tmp_path)
+    replica = tmp_path / "replica.sp"
+    replica.write_text(replica.read_text().replace("XE vref r vp", "XE2 vref r vp"))
+    with pytest.raises(ValueError, match="XE"):
+        probe_netlists(tmp_path)
+
+
+def test_probe_netlists_fails_on_cell_placed_twice(tmp_path):
+    for path in NETLISTS.iterdir():
+        shutil.copy(path, tmp_path)
+    top = tmp_path / "zarvel.sp"
+    top.write_text(top.read_text().replace(".ends zarvel", "XQ3 b1p b1n x3p x3n vp vcmr vtune ibias vbp vbpc vcasn avdd avss biquad2\n.ends zarvel"))
+    with pytest.raises(ValueError, match="biquad2"):
+        probe_netlists(tmp_path)
+
+
+def test_probe_netlists_fails_on_break_at_top_pin(tmp_path):
+    (tmp_path / "top.sp").write_text("* top\n.subckt zarvel a b avss\nXA a b avss amp\n.ends zarvel\n")
+    with pytest.raises(ValueError, match="pin"):
+        probe_netlists(tmp_path, (Break("x", "x", "top.sp", "XA", "b"),), "top.sp")
+
+
+# deck
+
+def test_deck_runs_every_loop_from_both_sources():
+    _, probes = probe_netlists(NETLISTS)
+    deck = deck_text("/run/header.spice", "/run/cells.spice", "/run/zarvel.sp", "/work/main/bench/source.inc", probes)
+    lines = deck.splitlines()
+
+    assert lines[0].startswith("*")
+    assert lines[1:5] == [
+        ".include /run/header.spice",
+        ".include /run/cells.spice",
+        ".include /run/zarvel.sp",
+        ".include /work/main/bench/source.inc",
+    ]
+    assert "vinp sp 0 dc 1.6" in lines and "vinn sn 0 dc 1.6" in lines
+    assert lines[-1] == ".end"
+    assert lines.count("set num_threads=1") == 1
+    assert lines.count("op") == 1
+    assert sum(line == "ac dec 20 10 1g" for line in lines) == 2 * len(BREAKS)
+
+    # each source is raised for its own run and lowered after it
+    for probe in probes:
+        assert lines.count(f"alter {probe.vsource} acmag=1") == 1
+        assert lines.count(f"alter {probe.vsource} acmag=0") == 1
+        assert lines.count(f"alter {probe.isource} acmag=1") == 1
+        assert lines.count(f"alter {probe.isource} acmag=0") == 1
+        assert f"wrdata {probe.loop}_v.wrdata v({probe.node}) i({probe.vsource})" in lines
+        assert f"wrdata {probe.loop}_i.wrdata v({probe.node}) i({probe.vsource})" in lines
+
+
+# return ratio
+
+def test_return_ratio_of_ideal_voltage_loop():
+    # ideal voltage driver into an open load: v1 = 1/(1+T), i1 = 0, v2 = 0, i2 = 1
+    freq = sweep(1e3, 1e8)
+    expected = poles(freq, 100.0, 1e4, 3e6)
+    v1 = 1.0 / (1.0 + expected)
+    zeros = np.zeros_like(v1)
+    ratio = return_ratio(v1, zeros, zeros, np.ones_like(v1))
+    assert ratio == pytest.approx(expected, rel=1e-9)
+
+
+def test_return_ratio_of_recorded_toy_loop():
+    freq, v1, i1, v2, i2 = read_loop(TOY, "toy")
+    assert freq.size == 161 and freq[0] == 10.0 and freq[-1] == pytest.approx(1e9)
+    assert return_ratio(v1, i1, v2, i2) == pytest.approx(toy_ratio(freq), rel=1e-5)
+
+
+def test_measure_recorded_toy_loop():
+    margin, w = two_pole_exact(TOY_GM * TOY_R, 1.0 / (TOY_R * TOY_C), 1.0 / TOY_TAU2)
+    result = measure_loop(TOY, "toy")
+    assert result.margin_deg == pytest.approx(margin, abs=0.1)
+    assert result.crossover_hz == pytest.approx(w / (2.0 * math.pi), rel=1e-3)
+    assert result.t0 == pytest.approx(TOY_GM * TOY_R, rel=1e-6)
+
+
+@pytest.mark.parametrize("values", [
+    ([1.0, 2.0], [0.0], [0.0, 0.0], [1.0, 1.0]),
+    ([], [], [], []),
+    ([math.nan], [0.0], [0.0], [1.0]),
+    ([1.0], [0.0], [0.0], [0.0]),
+])
+def test_return_ratio_rejects(values):
+    with pytest.raises(ValueError):
+        return_ratio(*values)
+
+
+# phase margin
+
+def test_margin_single_pole():
+    freq = sweep()
+    gain, pole = 1000.0, 1e3
+    margin = 180.0 - math.degrees(math.atan(math.sqrt(gain ** 2 - 1.0)))
+    assert phase_margin(freq, poles(freq, gain, pole)) == pytest.approx(margin, abs=0.05)
+    crossover, _ = unity_crossing(freq, poles(freq, gain, pole))
+    assert crossover == pytest.approx(pole * math.sqrt(gain ** 2 - 1.0), rel=1e-3)
+
+
+@pytest.mark.parametrize("gain, p1, p2", [
+    (1e4, 100.0, 10e6),
+    (1e4, 100.0, 1e6),
+    (300.0, 1e3, 2e5),
+    (20.0, 1e5, 1e7),
+])
+def test_margin_two_poles(gain, p1, p2):
+    freq = sweep()
+    margin, w = two_pole_exact(gain, 2.0 * math.pi * p1, 2.0 * math.pi * p2)
+    ratio = poles(freq, gain, p1, p2)
+    assert phase_margin(freq, ratio) == pytest.approx(margin, abs=0.1)
+    assert unity_crossing(freq, ratio)[0] == pytest.approx(w / (2.0 * math.pi), rel=2e-3)
+
+
+def test_margin_below_minus_180_is_negative():
+    # three equal poles with gain 10 cross unity past -180 deg
+    freq = sweep()
+    w = math.sqrt(10.0 ** (2.0 / 3.0) - 1.0)
+    margin = 180.0 - 3.0 * math.degrees(math.atan(w))
+    assert margin < 0
+    assert phase_margin(freq, poles(freq, 10.0, 1e5, 1e5, 1e5)) == pytest.approx(margin, abs=0.2)
+
+
+def test_margin_takes_first_crossing():
+    # a resonance at 10 MHz lifts |T| above 1 again after the crossing near 100 kHz
+    freq = sweep()
+    s = 2j * np.pi * freq / 1e7
+    ratio = poles(freq, 100.0, 1e3) / (1.0 + s / 1e3 + s ** 2)
+    assert np.any(np.abs(ratio[freq > 1e6]) > 1.0)
+    below = freq < 1e6
+    assert unity_crossing(freq, ratio) == unity_crossing(freq[below], ratio[below])
+
+
+def test_margin_of_loop_with_right_half_plane_pole():
+    # T = -A/(1 - s/p) starts at -180 deg and rises to -90 deg
+    freq = sweep()
+    gain, pole = 100.0, 1e3
+    ratio = -gain / (1.0 - 2j * np.pi * freq / (2.0 * np.pi * pole))
+    margin = math.degrees(math.atan(math.sqrt(gain ** 2 - 1.0)))
+    assert phase_margin(freq, ratio) == pytest.approx(margin, abs=0.05)
+
+
+def test_margin_of_positive_feedback_is_negative():
+    # T = -A/(1 + s/p) starts at -180 deg and falls to -270 deg
+    freq = sweep()
+    gain, pole = 100.0, 1e3
+    margin = -math.degrees(math.atan(math.sqrt(gain ** 2 - 1.0)))
+    assert phase_margin(freq, poles(freq, -gain, pole)) == pytest.approx(margin, abs=0.05)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_margin_independent_of_starting_side_of_180(sign):
+    # -180 deg read as -179.9 or +179.9 gives one margin
+    freq = sweep()
+    ratio = -100.0 / (1.0 - 1j * freq / 1e3) * cmath.exp(sign * 1e-3j)
+    assert phase_margin(freq, ratio) == pytest.approx(math.degrees(math.atan(math.sqrt(100.0 ** 2 - 1.0))), abs=0.2)
+
+
+@pytest.mark.parametrize("gain, pole_hz", [
+    (0.5, 1e3),
+    (1e4, 1e8),
+    (-0.5, 1e3),
+])
+def test_margin_without_unity_crossing_raises(gain, pole_hz):
+    freq = sweep()
+    with pytest.raises(ValueError):
+        phase_margin(freq, poles(freq, gain, pole_hz))
+
+
+@pytest.mark.parametrize("freq, ratio", [
+    ([1e3, 1e4], [10.0]),
+    ([1e4, 1e3], [10.0, 0.1]),
+    ([0.0, 1e3], [10.0, 0.1]),
+    ([1e3], [10.0]),
+    ([1e3, 1e4], [10.0, math.inf]),
+])
+def test_margin_bad_input(freq, ratio):
+    with pytest.raises(ValueError):
+        phase_margin(freq, ratio)
+
+
+# worst of a group
+
+def test_worst_loop_either_order():
+    assert worst_loop({"a1": 106.2, "b1": 88.4}) == ("b1", 88.4)
+    assert worst_loop({"b1": 88.4, "a1": 106.2}) == ("b1", 88.4)
+    with pytest.raises(ValueError):
+        worst_loop({})
+
+
+def test_figures_take_worst_of_each_group_either_order():
+    results = {
+        "a1": ("cmfb", LoopResult(106.2, 2.0e6, 310.0)),
+        "b1": ("cmfb", LoopResult(88.4, 3.0e6, 120.0)),
+        "vp": ("replica", LoopResult(83.0, 1.5e5, 4.0e3)),
+        "vtune": ("tuning", LoopResult(90.0, 2.5e4, 2.2e4)),
+    }
+    for order in (list(results), list(reversed(results))):
+        printed = dict(line.split(" = ") for line in figures({loop: results[loop] for loop in order}))
+        assert printed["cmfb_pm_deg"] == "88.4"
+        assert printed["replica_pm_deg"] == "83.0"
+        assert printed["tuning_pm_deg"] == "90.0"
+        assert printed["pm_a1_deg"] == "106.2"
+        assert printed["b1_fu_mhz"] == "3"
+        assert float(printed["tuning_t0"]) == pytest.approx(2.2e4)
+
+
+# wrdata
+
+def copy_toy(folder):
+    for run in ("v", "i"):
+        shutil.copy(TOY / f"toy_{run}.wrdata", folder)
+
+
+def replace_field(path, row, column, field):
+    lines = path.read_text().splitlines()
+    fields = lines[row].split()
+    fields[column] = field
+    lines[row] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("damage", [
+    lambda folder: (folder / "toy_i.wrdata").unlink(),
+    lambda folder: (folder / "toy_v.wrdata").write_text(""),
+    lambda folder: replace_field(folder / "toy_v.wrdata", 40, 2, "-6.6408#2e-01"),
+    lambda folder: replace_field(folder / "toy_i.wrdata", 12, 4, "nan"),
+    lambda folder: replace_field(folder / "toy_i.wrdata", 12, 0, "1.2e+01"),
+    lambda folder: replace_field(folder / "toy_v.wrdata", 12, 3, "1.2e+01"),
+    lambda folder: (folder / "toy_i.wrdata").write_text(
+        "\n".join((TOY / "toy_i.wrdata").read_text().splitlines()[:-1]) + "\n"),
+    lambda folder: (folder / "toy_v.wrdata").write_text(
+        "\n".join(line.rsplit(None, 1)[0] for line in (TOY / "toy_v.wrdata").read_text().splitlines()) + "\n"),
+])
+def test_damaged_wrdata_raises(tmp_path, damage):
+    copy_toy(tmp_path)
+    measure_loop(tmp_path, "toy")
+    damage(tmp_path)
+    with pytest.raises(ValueError):
+        measure_loop(tmp_path, "toy")
+
+
+# ngspice
+
+def fake_ngspice(folder, monkeypatch, script):
+    bin_dir = folder / "bin"
+    bin_dir.mkdir()
+    program = bin_dir / "ngspice"
+    program.write_text("#!/bin/sh\n" + script)
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}:/usr/bin:/bin")
+
+
+@pytest.mark.parametrize("script", [
+    "echo 'Error: no convergence in op'\nexit 0\n",
+    "echo 'doAnalyses: iteration limit reached' >&2\nexit 1\n",
+    "echo 'Error on line 12 :' >&2\nexit 0\n",
+    "echo 'op simulation(s) aborted'\nexit 0\n",
+    "echo 'doAnalyses: TRAN:  Timestep too small; time = 1e-09'\nexit 0\n",
+])
+def test_run_ngspice_fails_on_error(tmp_path, monkeypatch, script):
+    fake_ngspice(tmp_path, monkeypatch, script)
+    with pytest.raises(RuntimeError):
+        run_ngspice(tmp_path, "deck.sp")
+
+
+def test_run_ngspice_passes_warnings(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'Warning: redefinition of .subckt error_amp, ignored'\n"
+                 "echo 'Warning: source stepping failed'\n")
+    assert "error_amp" in run_ngspice(tmp_path, "deck.sp")
+
+
+def test_run_ngspice_sets_kit(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, 'echo "kit $PDK"\n')
+    monkeypatch.setenv("PDK", "nokit")
+    assert "kit ihp-sg13g2" in run_ngspice(tmp_path, "deck.sp")
+    assert (tmp_path / "ngspice.log").read_text() == "kit ihp-sg13g2\n"
+
+
+def test_main_fails_outside_signoff(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert loops.main() == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_toy_loop_in_ngspice(tmp_path):
+    texts, probes = probe_netlists(TOY, (TOY_BREAK,), "top.sp", "toy")
+    for name, text in texts.items():
+        (tmp_path / name).write_text(text)
+    deck = ["* toy loop", ".include top.sp", "XDUT toy", *control_lines(probes), ".end"]
+    (tmp_path / "toy.sp").write_text("\n".join(deck) + "\n")
+
+    run_ngspice(tmp_path, "toy.sp")
+    freq, v1, i1, v2, i2 = read_loop(tmp_path, "toy")
+    assert return_ratio(v1, i1, v2, i2) == pytest.approx(toy_ratio(freq), rel=1e-5)
+    margin, _ = two_pole_exact(TOY_GM * TOY_R, 1.0 / (TOY_R * TOY_C), 1.0 / TOY_TAU2)
+    assert measure_loop(tmp_path, "toy").margin_deg == pytest.approx(margin, abs=0.1)
