@@ -15,5 +15,5 @@ XS mp mn ms ms xs vcm vtune vbn vbp vbpc vcasn avdd avss gm
 XL xs vcm vp vbn avdd avss level_shifter
 
 * VTUNE moves until the string voltage equals the test voltage
-XA mp mn p n vtune vbn vbpc vcasn avdd avss tuning_amp
+XA mp mn p n vtune vbn vcasn avdd avss tuning_amp
 .ends master

@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {A1 per side, 2.5 pF} 170 -210 0 0 0.22 0.22 {}
+T {A1 per side, 2.6 pF} 170 -210 0 0 0.22 0.22 {}
 T {matched to C1} 650 -210 0 0 0.22 0.22 {}
-T {B1 per side, two units, 8.5 pF} 1130 -210 0 0 0.22 0.22 {}
+T {B1 per side, two units, 8.8 pF} 1130 -210 0 0 0.22 0.22 {}
 T {matched to C3} 1610 -210 0 0 0.22 0.22 {}
 T {estimated wire load} -440 70 0 0 0.3 0.3 {layer=8}
 N 240 -330 240 -350 {lab=ap}
@@ -32,29 +32,29 @@ C {devices/iopin.sym} -400 -180 0 0 {name=p4 lab=bn}
 C {devices/iopin.sym} -400 -140 0 0 {name=p5 lab=avss}
 C {sg13g2_pr/cap_cmim.sym} 240 -300 0 0 {name=C1
 model=cap_cmim
-w=40.5u
-l=40.5u
+w=41.2u
+l=41.2u
 m=1
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 720 -300 0 0 {name=C2
 model=cap_cmim
-w=40.5u
-l=40.5u
+w=41.2u
+l=41.2u
 m=1
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 1200 -300 0 0 {name=C3
 model=cap_cmim
-w=53u
-l=53u
+w=53.9u
+l=53.9u
 m=2
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 1680 -300 0 0 {name=C4
 model=cap_cmim
-w=53u
-l=53u
+w=53.9u
+l=53.9u
 m=2
 spiceprefix=X
 }

@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {A2 per side, two units, 5.9 pF} 170 -210 0 0 0.22 0.22 {}
+T {A2 per side, two units, 6.1 pF} 170 -210 0 0 0.22 0.22 {}
 T {matched to C1} 650 -210 0 0 0.22 0.22 {}
-T {B2 per side, 1.6 pF
+T {B2 per side, 1.7 pF
 the ADC adds 2 pF outside} 1130 -210 0 0 0.22 0.22 {}
 T {matched to C3} 1610 -210 0 0 0.22 0.22 {}
 T {estimated wire load} -440 70 0 0 0.3 0.3 {layer=8}
@@ -33,29 +33,29 @@ C {devices/iopin.sym} -400 -180 0 0 {name=p4 lab=bn}
 C {devices/iopin.sym} -400 -140 0 0 {name=p5 lab=avss}
 C {sg13g2_pr/cap_cmim.sym} 240 -300 0 0 {name=C1
 model=cap_cmim
-w=44.4u
-l=44.4u
+w=45.2u
+l=45.2u
 m=2
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 720 -300 0 0 {name=C2
 model=cap_cmim
-w=44.4u
-l=44.4u
+w=45.2u
+l=45.2u
 m=2
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 1200 -300 0 0 {name=C3
 model=cap_cmim
-w=32.8u
-l=32.8u
+w=33.4u
+l=33.4u
 m=1
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 1680 -300 0 0 {name=C4
 model=cap_cmim
-w=32.8u
-l=32.8u
+w=33.4u
+l=33.4u
 m=1
 spiceprefix=X
 }

@@ -4,7 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {mirror load, diode side} -70 -210 0 0 0.22 0.22 {}
+T {mirror load, diode side
+wide for output swing} -70 -210 0 0 0.22 0.22 {}
 T {matched to M3} 290 -210 0 0 0.22 0.22 {}
 T {input pair, long and narrow
 so gm is low and the VP loop
@@ -62,7 +63,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=M3
-w=4u
+w=8u
 l=2u
 ng=1
 m=1
@@ -70,7 +71,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 -300 0 0 {name=M4
-w=4u
+w=8u
 l=2u
 ng=1
 m=1

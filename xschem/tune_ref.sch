@@ -5,7 +5,9 @@ V {}
 S {}
 E {}
 T {holds the ladder middle at VREF} -90 -110 0 0 0.22 0.22 {}
-T {follower, drives the ladder top} 290 -210 0 0 0.22 0.22 {}
+T {follower, drives the ladder top
+wide so the error amp output
+stays in range at 3.0 V and 85 C} 290 -210 0 0 0.22 0.22 {}
 T {10 kohm, 0.1 V at 10 uA} 650 -210 0 0 0.22 0.22 {}
 T {10 kohm, p to n is 0.2 V} 650 90 0 0 0.22 0.22 {}
 T {sink, 10 uA from VBN} 630 390 0 0 0.22 0.22 {}
@@ -46,9 +48,9 @@ C {error_amp.sym} 0 -240 0 0 {name=A1
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 -300 0 0 {name=M1
-w=10u
+w=40u
 l=1u
-ng=1
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X

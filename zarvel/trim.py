@@ -9,7 +9,7 @@ and keeps the nearest, which absorbs a real step that differs from STEP.
 import math
 from dataclasses import dataclass
 
-STEP = 0.018
+STEP = 0.017
 TARGET_HZ = 5.00e6
 MID_CODE = 16
 MAX_CODE = 31

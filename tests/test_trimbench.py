@@ -1,0 +1,370 @@
+import re
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from standin import StandInSimulator
+from zarvel import trimbench
+from zarvel.trim import TRIM_TEMP, TRIM_VDD
+from zarvel.trimbench import (BenchError, TRIM_POINT, check_log, deck_text, main, read_code_table, table_code,
+                              standalone_header)
+
+CASES = Path(__file__).parent / "cases"
+INCLUDES = [Path("/run/header.spice"), Path("/run/cells.spice"), Path("/root/netlist/zarvel.sp"),
+            Path("/root/bench/source.inc")]
+
+# fourth-order Butterworth denominator, s normalised to the corner
+BUTTERWORTH = [1.0, 2.613126, 3.414214, 2.613126, 1.0]
+
+
+class StandInNgspice:
+    """Stand-in for run_ngspice: reads the deck as ngspice would and answers from a StandInSimulator."""
+
+    def __init__(self, simulator, returncode=0, temp_offset=0.0, supply_offset=0.0, write_data=True,
+                 passband=1.0, corner_scale=1.0):
+        self.simulator = simulator
+        self.returncode = returncode
+        self.temp_offset = temp_offset
+        self.supply_offset = supply_offset
+        self.write_data = write_data
+        self.passband = passband
+        self.corner_scale = corner_scale
+        self.decks = []
+
+    def __call__(self, deck):
+        text = deck.read_text()
+        self.decks.append(deck.name)
+
+        # the last .temp and .param vdd win, header first
+        header = Path(re.search(r"^\.include (\S+)", text, re.M).group(1)).read_text()
+        temp = float(re.findall(r"^\.temp (\S+)", header + text, re.M)[-1])
+        vdd = float(re.findall(r"^\.param vdd=(\S+)", header + text, re.M)[-1])
+
+        codes = [int(re.findall(r"^\.param trim_code=(\d+)", text, re.M)[-1])]
+        codes += [int(code) for code in re.findall(r"^alterparam trim_code=(\d+)", text, re.M)]
+        files = re.findall(r"^wrdata (\S+) gain$", text, re.M)
+        assert len(files) == len(codes)
+
+        log = ["Circuit: " + text.splitlines()[0]]
+        for code, name in zip(codes, files):
+            fc = self.simulator(code, temp, vdd) * self.corner_scale
+            analysis = f"Doing analysis at TEMP = {temp + self.temp_offset:f} and TNOM = 27.000000"
+            log += [analysis, f"supply_{code} = {vdd + self.supply_offset:e}", f"pins_{code} = {float(code):e}",
+                    analysis, "No. of Data Rows : 121"]
+            if self.write_data:
+                freq = np.logspace(5, 8, 121)
+                gain = self.passband / np.polyval(BUTTERWORTH, 1j * freq / fc)
+                rows = [f"{f:.8e} {g.real:.8e} {g.imag:.8e}" for f, g in zip(freq, gain)]
+                (deck.parent / name).write_text("\n".join(rows) + "\n")
+        return self.returncode, "\n".join(log) + "\n"
+
+
+# f3db reads up to 0.17 % low on a Butterworth corner sampled at 40 points a decade
+RELATIVE = 2.5e-3
+
+
+def figures(text):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    root = tmp_path / "project"
+    (root / "bench").mkdir(parents=True)
+    shutil.copy(CASES / "trim_codes.inc", root / "bench" / "trim_codes.inc")
+    monkeypatch.chdir(root)
+    return root
+
+
+@pytest.fixture
+def condition(tmp_path, monkeypatch):
+    """Signoff's environment for the slow corner at -40 C and 3.0 V."""
+    def set_condition(corner="slow", temp=-40, vdd=3.0):
+        folder = tmp_path / f"run_{corner}_{temp}_{vdd}"
+        folder.mkdir()
+        header = folder / "header.spice"
+        header.write_text(f"* {corner} temp={temp} vdd={vdd}\n.temp {temp}\n.param vdd={vdd}\n")
+        netlist = folder / "cells.spice"
+        netlist.write_text("* cells\n")
+        for name, value in [("HEADER", header), ("NETLIST", netlist), ("DIR", folder), ("CORNER", corner),
+                            ("TEMP", temp), ("VDD", vdd), ("PROCESS", "ss")]:
+            monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+        return folder
+    return set_condition
+
+
+# decks
+
+def test_deck_includes_and_code():
+    text = deck_text("trim_16", INCLUDES, [16], pinned=True)
+    lines = text.splitlines()
+    assert lines[0].startswith("*")
+    assert lines[1:5] == [f".include {path}" for path in INCLUDES]
+    assert ".param trim_code=16" in lines
+    assert "wrdata trim_16_code16.txt gain" in lines
+    assert "set num_threads=1" in lines
+
+
+def test_trim_deck_pins_trim_point():
+    lines = deck_text("trim_16", INCLUDES, [16], pinned=True).splitlines()
+    assert ".temp 27" in lines
+    assert ".param vdd=3.3" in lines
+
+    # the overrides come after every include, so they win over the header
+    last_include = max(index for index, line in enumerate(lines) if line.startswith(".include"))
+    assert lines.index(".temp 27") > last_include
+    assert lines.index(".param vdd=3.3") > last_include
+
+
+def test_held_deck_keeps_header():
+    text = deck_text("held_25", INCLUDES, [25], pinned=False)
+    assert not re.search(r"^\.temp", text, re.M)
+    assert not re.search(r"^\.param vdd", text, re.M)
+    assert ".param trim_code=25" in text.splitlines()
+
+
+def test_deck_runs_several_codes():
+    lines = deck_text("trim_26_25_27", INCLUDES, [26, 25, 27], pinned=True).splitlines()
+    assert ".param trim_code=26" in lines
+    assert [line for line in lines if line.startswith("alterparam")] == ["alterparam trim_code=25",
+                                                                        "alterparam trim_code=27"]
+    assert lines.count("reset") == 2
+    assert lines.count("op") == 3
+    assert lines.count("ac dec 40 100k 100meg") == 3
+    for code in (26, 25, 27):
+        assert f"wrdata trim_26_25_27_code{code}.txt gain" in lines
+        assert f"print supply_{code} pins_{code}" in lines
+
+
+@pytest.mark.parametrize("code", [-1, 32, 16.0])
+def test_bench_refuses_code(tmp_path, code):
+    bench = trimbench.Bench(tmp_path, INCLUDES, TRIM_POINT, runner=StandInNgspice(None))
+    with pytest.raises(BenchError, match="cannot be programmed"):
+        bench(code, TRIM_TEMP, TRIM_VDD)
+
+
+def test_bench_refuses_point_without_header(tmp_path):
+    bench = trimbench.Bench(tmp_path, INCLUDES, (85.0, 3.6), runner=StandInNgspice(None))
+    with pytest.raises(BenchError, match="no header"):
+        bench(16, -40.0, 3.0)
+
+
+# log checks
+
+def test_log_at_27_accepted():
+    check_log((CASES / "trim_log_27.log").read_text(), 27.0)
+
+
+def test_log_at_85_accepted_for_85():
+    check_log((CASES / "trim_log_85.log").read_text(), 85.0)
+
+
+def test_log_at_other_temperature_rejected():
+    with pytest.raises(BenchError, match="85"):
+        check_log((CASES / "trim_log_85.log").read_text(), 27.0)
+
+
+def test_log_without_temperature_rejected():
+    with pytest.raises(BenchError, match="TEMP"):
+        check_log((CASES / "trim_log_no_temp.log").read_text(), 27.0)
+
+
+def test_log_with_error_rejected():
+    with pytest.raises(BenchError, match="divide"):
+        check_log((CASES / "trim_log_error.log").read_bytes().decode(), 27.0)
+
+
+def test_error_after_carriage_return_rejected():
+    text = ("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+            " Reference value :  0.00000e+00\rError: Transient op failed, timestep too small\n")
+    with pytest.raises(BenchError, match="timestep"):
+        check_log(text, 27.0)
+
+
+# code table
+
+def test_table_read():
+    table = read_code_table(CASES / "trim_codes.inc")
+    assert table == {"tt": 15, "slow": 27, "fast": 3}
+    assert table_code(table, "slow") == 27
+
+
+@pytest.mark.parametrize("name", [
+    "trim_codes_garbled.inc",
+    "trim_codes_out_of_range.inc",
+    "trim_codes_short.inc",
+    "missing.inc",
+])
+def test_table_rejected(name):
+    with pytest.raises(BenchError):
+        read_code_table(CASES / name)
+
+
+def test_table_unknown_corner():
+    table = read_code_table(CASES / "trim_codes.inc")
+    with pytest.raises(BenchError, match="nokit"):
+        table_code(table, "nokit")
+
+
+# signoff entry
+
+def test_main_end_to_end(project, condition, capsys):
+    folder = condition()
+    simulator = StandInSimulator(fc16=4.13e6, step=0.022, tempco=-1.5e-3, supply_coefficient=0.02)
+    runner = StandInNgspice(simulator)
+
+    assert main([], runner=runner) == 0
+    printed = figures(capsys.readouterr().out)
+
+    # same procedure and answer as the trim's own test: first code 26, lands on 25
+    assert runner.decks == ["trim_16.sp", "trim_26_25_27.sp", "held_25.sp"]
+    assert simulator.runs == [(16, TRIM_TEMP, TRIM_VDD), (26, TRIM_TEMP, TRIM_VDD), (25, TRIM_TEMP, TRIM_VDD),
+                              (27, TRIM_TEMP, TRIM_VDD), (25, -40.0, 3.0)]
+    assert printed["code"] == 25
+    assert printed["fc_trimmed_mhz"] == pytest.approx(simulator.law(25) / 1e6, rel=RELATIVE)
+    assert printed["fc_held_mhz"] == pytest.approx(simulator.law(25, -40.0, 3.0) / 1e6, rel=RELATIVE)
+    assert printed["fc16_mhz"] == pytest.approx(4.13, rel=RELATIVE)
+    assert printed["code_table_error"] == 2
+
+    held = (folder / "held_25.sp").read_text()
+    assert not re.search(r"^\.temp", held, re.M)
+    assert (folder / "trim_26_25_27.log").is_file()
+
+
+def test_main_at_trim_point_reuses_trim_run(project, condition, capsys):
+    condition(corner="tt", temp=27, vdd=3.3)
+    simulator = StandInSimulator(fc16=5.16e6, step=0.018)
+    runner = StandInNgspice(simulator)
+
+    assert main([], runner=runner) == 0
+    printed = figures(capsys.readouterr().out)
+
+    assert runner.decks == ["trim_16.sp", "trim_14_13_15.sp"]
+    assert printed["fc_held_mhz"] == printed["fc_trimmed_mhz"]
+    assert printed["code"] == 14
+    assert printed["code_table_error"] == 1
+
+
+def test_main_clamps_at_bottom_code(project, condition, capsys):
+    condition()
+    runner = StandInNgspice(StandInSimulator(fc16=4.13e6, step=0.022), corner_scale=2.0)
+    assert main([], runner=runner) == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed["fc16_mhz"] == pytest.approx(8.26, rel=RELATIVE)
+    assert printed["code"] == 0
+
+
+@pytest.mark.parametrize("fault, message", [
+    (dict(returncode=1), "exited with 1"),
+    (dict(write_data=False), "wrote no"),
+    (dict(temp_offset=10.0), "analysis ran at"),
+    (dict(supply_offset=-3.3), "AVDD was"),
+    (dict(passband=1e-20), "not working"),
+])
+def test_main_fails_on_bad_run(project, condition, capsys, fault, message):
+    condition()
+    runner = StandInNgspice(StandInSimulator(fc16=4.13e6, step=0.022), **fault)
+    assert main([], runner=runner) == 1
+    captured = capsys.readouterr()
+    assert message in captured.err
+    assert "fc_trimmed_mhz" not in captured.out
+
+
+def test_main_fails_without_corner(project, condition, capsys):
+    condition()
+    runner = StandInNgspice(StandInSimulator(fc16=4.13e6, step=0.022))
+
+    # a sweep that never falls 3 dB
+    runner.corner_scale = 1e3
+    assert main([], runner=runner) == 1
+    assert "3 dB" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("table, corner", [
+    ("trim_codes_garbled.inc", "slow"),
+    ("trim_codes_short.inc", "fast"),
+    ("trim_codes.inc", "nokit"),
+])
+def test_main_fails_on_table(project, condition, capsys, table, corner):
+    shutil.copy(CASES / table, project / "bench" / "trim_codes.inc")
+    condition(corner=corner)
+    runner = StandInNgspice(StandInSimulator(fc16=4.13e6, step=0.022))
+
+    assert main([], runner=runner) == 1
+    assert capsys.readouterr().err.startswith("trimbench: ")
+    assert runner.decks == []
+
+
+def test_main_needs_signoff(project, monkeypatch, capsys):
+    for name in ("CORNER", "HEADER", "NETLIST", "DIR", "TEMP", "VDD"):
+        monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
+    assert main([], runner=StandInNgspice(StandInSimulator(fc16=4.13e6, step=0.022))) == 1
+    assert "is not set" in capsys.readouterr().err
+
+
+# tester entry
+
+@pytest.fixture
+def netlists(project, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    folder = project / "build" / "netlist"
+    folder.mkdir(parents=True)
+    for cell in trimbench.CELLS:
+        (folder / f"{cell}.spice").write_text(f".subckt {cell}\n.ends {cell}\n")
+    return folder
+
+
+@pytest.mark.parametrize("process, corner", [("tt", "typ"), ("ss", "wcs"), ("ff", "bcs")])
+def test_standalone_header(process, corner):
+    lines = standalone_header(process, "/pdk").splitlines()
+    models = "/pdk/ihp-sg13g2/libs.tech/ngspice/models"
+    assert f".lib {models}/cornerMOShv.lib mos_{process}" in lines
+    assert f".lib {models}/cornerRES.lib res_{corner}" in lines
+    assert f".lib {models}/cornerCAP.lib cap_{corner}" in lines
+    assert ".temp 27" in lines
+    assert ".param vdd=3.3" in lines
+    assert ".option method=gear reltol=1e-4" in lines
+
+
+def test_tester_prints_steps(project, netlists, tmp_path, capsys):
+    simulator = StandInSimulator(fc16=4.13e6, step=0.022)
+    runner = StandInNgspice(simulator)
+    folder = tmp_path / "tester"
+
+    assert main(["--tester", "--process", "ss", "--dir", str(folder)], runner=runner) == 0
+    lines = capsys.readouterr().out.splitlines()
+
+    steps = [re.sub(r"\d+\.\d+ MHz", "MHz", line) for line in lines[1:]]
+    assert steps == ["fc at code 16: MHz", "computed code: 26", "code 26: fc = MHz", "code 25: fc = MHz",
+                     "code 27: fc = MHz", "code = 25"]
+    for line, code in zip(lines[1:], (16, None, 26, 25, 27)):
+        if code is not None:
+            value = float(re.search(r"(\d+\.\d+) MHz", line).group(1))
+            assert value == pytest.approx(simulator.law(code) / 1e6, rel=RELATIVE)
+    assert all((temp, vdd) == TRIM_POINT for _, temp, vdd in simulator.runs)
+
+    deck = (folder / "trim_16.sp").read_text()
+    assert f".include {folder / 'header.spice'}" in deck
+    for cell in trimbench.CELLS:
+        assert f".include {netlists / (cell + '.spice')}" in deck
+    assert "mos_ss" in (folder / "header.spice").read_text()
+
+
+def test_tester_needs_netlists(project, netlists, tmp_path, capsys):
+    (netlists / "trim_string.spice").unlink()
+    runner = StandInNgspice(StandInSimulator(fc16=4.13e6, step=0.022))
+
+    assert main(["--tester", "--process", "tt", "--dir", str(tmp_path / "tester")], runner=runner) == 1
+    error = capsys.readouterr().err
+    assert "build/netlist/trim_string.spice" in error
+    assert "make netlist" in error
+    assert runner.decks == []
+
+
+def test_tester_needs_process(capsys):
+    with pytest.raises(SystemExit):
+        main(["--tester"])
+    with pytest.raises(SystemExit):
+        main(["--tester", "--process", "sf"])
