@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {drawn by tools/draw_schematics.py, edit the script and not this sheet} -400 -900 0 0 0.3 0.3 {}
 T {load replica, 1/5 of the gm load
 at 10 uA} -70 -210 0 0 0.22 0.22 {}
 T {VBPC diode, narrow and long
@@ -74,41 +75,9 @@ C {devices/opin.sym} -400 -220 0 0 {name=p3 lab=vbpc}
 C {devices/opin.sym} -400 -180 0 0 {name=p4 lab=vcasn}
 C {devices/iopin.sym} -400 -140 0 0 {name=p5 lab=avdd}
 C {devices/iopin.sym} -400 -100 0 0 {name=p6 lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 300 0 0 {name=MB1
-w=16u
-l=2u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=MB2
-w=16u
-l=2u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 300 0 0 {name=MB3
-w=16u
-l=2u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=MB4
 w=4u
 l=2u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MB5
-w=4u
-l=1u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -130,6 +99,14 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MB5
+w=4u
+l=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 0 0 0 {name=MB8
 w=2u
 l=1u
@@ -138,9 +115,33 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=MB2
+w=16u
+l=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 300 0 0 {name=MB3
+w=16u
+l=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 300 0 0 {name=MB9
 w=2u
 l=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 300 0 0 {name=MB1
+w=16u
+l=2u
 ng=1
 m=1
 model=sg13_hv_nmos

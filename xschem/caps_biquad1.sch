@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {drawn by tools/draw_schematics.py, edit the script and not this sheet} -400 -900 0 0 0.3 0.3 {}
 T {A1 per side, 2.6 pF} 170 -210 0 0 0.22 0.22 {}
 T {matched to C1} 650 -210 0 0 0.22 0.22 {}
 T {B1 per side, two units, 8.8 pF} 1130 -210 0 0 0.22 0.22 {}

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {drawn by tools/draw_schematics.py, edit the script and not this sheet} -400 -900 0 0 0.3 0.3 {}
 T {A2 per side, two units, 6.1 pF} 170 -210 0 0 0.22 0.22 {}
 T {matched to C1} 650 -210 0 0 0.22 0.22 {}
 T {B2 per side, 1.7 pF

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {drawn by tools/draw_schematics.py, edit the script and not this sheet} -400 -900 0 0 0.3 0.3 {}
 T {replica node, 5.4 pF} 170 -210 0 0 0.22 0.22 {}
 T {VP hold, 5 pF
 to AVDD so the pMOS Vgs

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {drawn by tools/draw_schematics.py, edit the script and not this sheet} -400 -900 0 0 0.3 0.3 {}
 T {mirror load, diode side
 wide for output swing} -70 -210 0 0 0.22 0.22 {}
 T {matched to M3} 290 -210 0 0 0.22 0.22 {}
@@ -46,22 +47,6 @@ C {devices/opin.sym} -400 -220 0 0 {name=p3 lab=out}
 C {devices/ipin.sym} -400 -180 0 0 {name=p4 lab=vbn}
 C {devices/iopin.sym} -400 -140 0 0 {name=p5 lab=avdd}
 C {devices/iopin.sym} -400 -100 0 0 {name=p6 lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1
-w=2u
-l=8u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 0 0 0 {name=M2
-w=2u
-l=8u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=M3
 w=8u
 l=2u
@@ -76,6 +61,22 @@ l=2u
 ng=1
 m=1
 model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1
+w=2u
+l=8u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 0 0 0 {name=M2
+w=2u
+l=8u
+ng=1
+m=1
+model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 180 300 0 0 {name=M5

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {drawn by tools/draw_schematics.py, edit the script and not this sheet} -400 -900 0 0 0.3 0.3 {}
 T {load, 50 uA per side
 large overdrive keeps load noise low} -70 -510 0 0 0.22 0.22 {}
 T {matched to M9} 290 -510 0 0 0.22 0.22 {}
@@ -104,6 +105,54 @@ C {devices/ipin.sym} -400 -240 0 0 {name=p10 lab=vbpc}
 C {devices/ipin.sym} -400 -200 0 0 {name=p11 lab=vcasn}
 C {devices/iopin.sym} -400 -160 0 0 {name=p12 lab=avdd}
 C {devices/iopin.sym} -400 -120 0 0 {name=p13 lab=avss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -600 0 0 {name=M9
+w=20u
+l=2u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 -600 0 0 {name=M10
+w=20u
+l=2u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=M11
+w=20u
+l=1u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 -300 0 0 {name=M12
+w=20u
+l=1u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M5
+w=20u
+l=0.5u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 0 0 0 {name=M6
+w=20u
+l=0.5u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=M1
 w=60u
 l=1u
@@ -136,22 +185,6 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M5
-w=20u
-l=0.5u
-ng=2
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 0 0 0 {name=M6
-w=20u
-l=0.5u
-ng=2
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=M7
 w=120u
 l=2u
@@ -166,38 +199,6 @@ l=2u
 ng=4
 m=1
 model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -600 0 0 {name=M9
-w=20u
-l=2u
-ng=2
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 -600 0 0 {name=M10
-w=20u
-l=2u
-ng=2
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=M11
-w=20u
-l=1u
-ng=2
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 -300 0 0 {name=M12
-w=20u
-l=1u
-ng=2
-m=1
-model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cpara.sym} -400 1240 0 0 {name=CW1

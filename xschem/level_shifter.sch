@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {drawn by tools/draw_schematics.py, edit the script and not this sheet} -400 -900 0 0 0.3 0.3 {}
 T {follower bias, current set by VP} -70 -210 0 0 0.22 0.22 {}
 T {pMOS follower from x
 bulk on source, no body effect} -70 90 0 0 0.22 0.22 {}
@@ -37,7 +38,7 @@ C {devices/ipin.sym} -400 -220 0 0 {name=p3 lab=vp}
 C {devices/ipin.sym} -400 -180 0 0 {name=p4 lab=vbn}
 C {devices/iopin.sym} -400 -140 0 0 {name=p5 lab=avdd}
 C {devices/iopin.sym} -400 -100 0 0 {name=p6 lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=M2
 w=8u
 l=2u
 ng=1
@@ -45,7 +46,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=M2
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1
 w=8u
 l=2u
 ng=1

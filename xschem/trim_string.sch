@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {drawn by tools/draw_schematics.py, edit the script and not this sheet} -400 -900 0 0 0.3 0.3 {}
 T {fixed segment, sets the
 low end of the trim range} 290 -210 0 0 0.22 0.22 {}
 T {16 LSB segment, length net of
@@ -103,6 +104,14 @@ spiceprefix=X
 b=0
 m=1
 }
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=S4
+w=160u
+l=0.45u
+ng=16
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
 C {sg13g2_pr/rppd.sym} 360 300 0 0 {name=R3
 w=1u
 l=7.68u
@@ -111,6 +120,14 @@ body=avss
 spiceprefix=X
 b=0
 m=1
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=S3
+w=160u
+l=0.45u
+ng=16
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 360 600 0 0 {name=R2
 w=1u
@@ -121,6 +138,14 @@ spiceprefix=X
 b=0
 m=1
 }
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=S2
+w=160u
+l=0.45u
+ng=16
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
 C {sg13g2_pr/rppd.sym} 360 900 0 0 {name=R1
 w=1u
 l=1.79u
@@ -130,6 +155,14 @@ spiceprefix=X
 b=0
 m=1
 }
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=S1
+w=160u
+l=0.45u
+ng=16
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
 C {sg13g2_pr/rppd.sym} 360 1200 0 0 {name=R0
 w=1u
 l=0.81u
@@ -138,38 +171,6 @@ body=avss
 spiceprefix=X
 b=0
 m=1
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=S4
-w=160u
-l=0.45u
-ng=16
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=S3
-w=160u
-l=0.45u
-ng=16
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=S2
-w=160u
-l=0.45u
-ng=16
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=S1
-w=160u
-l=0.45u
-ng=16
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=S0
 w=160u

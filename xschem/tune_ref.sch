@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {drawn by tools/draw_schematics.py, edit the script and not this sheet} -400 -900 0 0 0.3 0.3 {}
 T {holds the ladder middle at VREF} -90 -110 0 0 0.22 0.22 {}
 T {follower, drives the ladder top
 wide so the error amp output

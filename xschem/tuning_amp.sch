@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {drawn by tools/draw_schematics.py, edit the script and not this sheet} -400 -900 0 0 0.3 0.3 {}
 T {plain mirror, low Vdsat so VTUNE
 reaches 2.6 V at AVDD 3.0 V
 long L for gain} -70 -210 0 0 0.22 0.22 {}
@@ -77,6 +78,38 @@ C {devices/ipin.sym} -400 -100 0 0 {name=p6 lab=vbn}
 C {devices/ipin.sym} -400 -60 0 0 {name=p7 lab=vcasn}
 C {devices/iopin.sym} -400 -20 0 0 {name=p8 lab=avdd}
 C {devices/iopin.sym} -400 20 0 0 {name=p9 lab=avss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=M7
+w=32u
+l=8u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 -300 0 0 {name=M8
+w=32u
+l=8u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M5
+w=2u
+l=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 0 0 0 {name=M6
+w=2u
+l=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=M1
 w=2u
 l=2u
@@ -107,38 +140,6 @@ l=2u
 ng=1
 m=1
 model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M5
-w=2u
-l=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 0 0 0 {name=M6
-w=2u
-l=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=M7
-w=32u
-l=8u
-ng=2
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 -300 0 0 {name=M8
-w=32u
-l=8u
-ng=2
-m=1
-model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 180 600 0 0 {name=M11

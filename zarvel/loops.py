@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from zarvel.measure import read_wrdata
+from zarvel.measure import _vector, read_wrdata
 
 TOP_FILE = "zarvel.sp"
 TOP_CELL = "zarvel"
@@ -302,12 +302,7 @@ def deck_text(header, netlist, top, source, probes):
 # return ratio and margin
 
 def _complex(name, values):
-    array = np.asarray(values, dtype=complex)
-    if array.ndim != 1 or array.size == 0:
-        raise ValueError(f"{name} must be a non-empty 1-D array")
-    if not np.all(np.isfinite(array)):
-        raise ValueError(f"{name} contains non-finite values")
-    return array
+    return _vector(name, values).astype(complex)
 
 
 def return_ratio(v1, i1, v2, i2):
