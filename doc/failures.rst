@@ -24,10 +24,14 @@ The first VP loop crossed over at 4.1 MHz with 45 degrees of margin, well above 
 
 The pair is now 2u/8u and the VP capacitor 5 pF. The loops bench gives 81 to 83 degrees with the crossover near 0.75 MHz at all three corners.
 
-Tuning loop gain
-----------------
+Tuning loop gain and range
+--------------------------
 
-The first tuning amplifier, a five-transistor stage per pair with a plain mirror, gave a low-frequency loop gain of 13.5, which leaves Gm R_T about 7 % short of 1 and lets that error drift with temperature. The amplifier now has nMOS cascodes on VCASN and a wide-swing pMOS mirror on VBPC. The loops bench gives a gain of 50 to 56 with 90 degrees of margin.
+The first tuning amplifier, a five-transistor stage per pair with a plain mirror, gave a low-frequency loop gain of 13.5, which leaves Gm R_T about 7 % short of 1 and lets that error drift with temperature. Cascodes on both sides raised the gain to about 50, but the pMOS cascode on VBPC capped VTUNE near 2.5 V at AVDD of 3.0 V. At 85 C and 3.0 V the loop ran out of range, V_M settled 5 % below the test voltage, and fc held at 4.54 MHz at typical (trim bench, first run).
+
+The amplifier now keeps its nMOS cascodes on VCASN and has a plain, wide and long pMOS mirror (64u/8u), so VTUNE reaches about 2.8 V at 3.0 V. The follower of the tuning reference and the error amplifier's mirror were widened for the same reason, since the ladder middle had dropped 39 mV below VREF at 85 C and 3.0 V.
+
+The same limit then showed at the slow corner, 85 C and 3.0 V, where the cells need VTUNE near 2.9 V, and fc held at 4.52 MHz (signoff run before the mirror change). With the wider mirror it holds at 4.62 MHz there (trim bench, slow corner at 85 C and 3.0 V), inside the 4.60 MHz limit with little margin. Wider triode devices (5u/2u) would lower the VTUNE needed to about 2.6 V, but they cost about 2 dB of THD at every corner (thd bench, -40.9 dB at typical), so they were not kept.
 
 Distortion
 ----------

@@ -188,9 +188,9 @@ def error_amp():
     sh = Sheet()
     sh.ports([("inp", "in"), ("inn", "in"), ("out", "out"), ("vbn", "in"), ("avdd", "io"), ("avss", "io")],
              -400, -300)
-    sh.mos("pmos", "M3", 0, -300, "d1", "d1", "avdd", "avdd", "8u", "2u", 1,
+    sh.mos("pmos", "M3", 0, -300, "d1", "d1", "avdd", "avdd", "16u", "2u", 2,
            "mirror load, diode side\nwide for output swing")
-    sh.mos("pmos", "M4", DX, -300, "out", "d1", "avdd", "avdd", "8u", "2u", 1, "matched to M3")
+    sh.mos("pmos", "M4", DX, -300, "out", "d1", "avdd", "avdd", "16u", "2u", 2, "matched to M3")
     sh.mos("nmos", "M1", 0, 0, "d1", "inp", "t", "avss", "2u", "8u", 1,
            "input pair, long and narrow\nso gm is low and the VP loop\ncrosses over well below the node loops")
     sh.mos("nmos", "M2", DX, 0, "out", "inn", "t", "avss", "2u", "8u", 1, "matched to M1")
@@ -204,9 +204,9 @@ def tuning_amp():
     sh = Sheet()
     sh.ports([("mp", "in"), ("mn", "in"), ("rp", "in"), ("rn", "in"), ("out", "out"), ("vbn", "in"),
               ("vcasn", "in"), ("avdd", "io"), ("avss", "io")], -400, -300)
-    sh.mos("pmos", "M7", 0, -300, "dl", "dl", "avdd", "avdd", "32u", "8u", 2,
-           "plain mirror, low Vdsat so VTUNE\nreaches 2.6 V at AVDD 3.0 V\nlong L for gain")
-    sh.mos("pmos", "M8", 3 * DX, -300, "out", "dl", "avdd", "avdd", "32u", "8u", 2, "matched to M7")
+    sh.mos("pmos", "M7", 0, -300, "dl", "dl", "avdd", "avdd", "64u", "8u", 4,
+           "plain mirror, low Vdsat so VTUNE\nreaches 2.8 V at AVDD 3.0 V\nlong L for gain")
+    sh.mos("pmos", "M8", 3 * DX, -300, "out", "dl", "avdd", "avdd", "64u", "8u", 4, "matched to M7")
     sh.mos("nmos", "M5", 0, 0, "dl", "vcasn", "d1", "avss", "2u", "1u", 1,
            "cascode on VCASN, lifts the\nloop gain near 50")
     sh.mos("nmos", "M6", 3 * DX, 0, "out", "vcasn", "d2", "avss", "2u", "1u", 1, "matched to M5")
@@ -253,7 +253,7 @@ def tune_ref():
              -500, -300)
     sh.error_amp("A1", 0, -240, "vref", "ct", "g", "vbn", "avdd", "avss",
                  "holds the ladder middle at VREF")
-    sh.mos("nmos", "M1", DX, -300, "avdd", "g", "p", "avss", "40u", "1u", 4,
+    sh.mos("nmos", "M1", DX, -300, "avdd", "g", "p", "avss", "80u", "1u", 8,
            "follower, drives the ladder top\nwide so the error amp output\nstays in range at 3.0 V and 85 C")
     sh.res("R1", 2 * DX, -300, "p", "ct", "1u", "38.4u", "10 kohm, 0.1 V at 10 uA")
     sh.res("R2", 2 * DX, 0, "ct", "n", "1u", "38.4u", "10 kohm, p to n is 0.2 V")

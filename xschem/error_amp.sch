@@ -48,17 +48,17 @@ C {devices/ipin.sym} -400 -180 0 0 {name=p4 lab=vbn}
 C {devices/iopin.sym} -400 -140 0 0 {name=p5 lab=avdd}
 C {devices/iopin.sym} -400 -100 0 0 {name=p6 lab=avss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=M3
-w=8u
+w=16u
 l=2u
-ng=1
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 -300 0 0 {name=M4
-w=8u
+w=16u
 l=2u
-ng=1
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X

@@ -49,9 +49,9 @@ C {error_amp.sym} 0 -240 0 0 {name=A1
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 -300 0 0 {name=M1
-w=40u
+w=80u
 l=1u
-ng=4
+ng=8
 m=1
 model=sg13_hv_nmos
 spiceprefix=X

@@ -6,7 +6,7 @@ S {}
 E {}
 T {drawn by tools/draw_schematics.py, edit the script and not this sheet} -400 -900 0 0 0.3 0.3 {}
 T {plain mirror, low Vdsat so VTUNE
-reaches 2.6 V at AVDD 3.0 V
+reaches 2.8 V at AVDD 3.0 V
 long L for gain} -70 -210 0 0 0.22 0.22 {}
 T {matched to M7} 1010 -210 0 0 0.22 0.22 {}
 T {cascode on VCASN, lifts the
@@ -79,17 +79,17 @@ C {devices/ipin.sym} -400 -60 0 0 {name=p7 lab=vcasn}
 C {devices/iopin.sym} -400 -20 0 0 {name=p8 lab=avdd}
 C {devices/iopin.sym} -400 20 0 0 {name=p9 lab=avss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=M7
-w=32u
+w=64u
 l=8u
-ng=2
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 1080 -300 0 0 {name=M8
-w=32u
+w=64u
 l=8u
-ng=2
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
