@@ -15,7 +15,7 @@ Common-mode error of the B nodes
 
 With gm2's control gate on VBN, the outputs sat 28 mV below VREF and the A nodes 40 mV above it at typical. The tail mirror runs at VDS of about 0.45 V while the bias diode sits at 0.75 V, so the tails carry about 6 % less than the loads. The controlled cells absorb that, but gm2's fixed tail does not, so gm2's X, and with it node B, settles away from the replica's point.
 
-gm2's control gate now takes VCMR, the control voltage of the replica loop. Its tail then carries the balanced current of the replica cells at every corner, and its X follows node B exactly as the replica's sensing cell follows VREF. No sensing X depends on another node's control voltage, so the positive ring of the first plan stays broken. The error fell to under 1 mV at all three corners (operating bench).
+gm2's control gate now takes VCMR, the control voltage of the replica loop. Its tail then carries the balanced current of the replica cells at every corner, and its X follows node B exactly as the replica's sensing cell follows VREF. No sensing X depends on another node's control voltage, so the positive ring of the first plan stays broken. The error fell to under 1.3 mV at all three corners (operating bench).
 
 VP loop margin
 --------------
@@ -29,14 +29,14 @@ Tuning loop gain and range
 
 The first tuning amplifier, a five-transistor stage per pair with a plain mirror, gave a low-frequency loop gain of 13.5, which leaves Gm R_T about 7 % short of 1 and lets that error drift with temperature. Cascodes on both sides raised the gain to about 50, but the pMOS cascode on VBPC capped VTUNE near 2.5 V at AVDD of 3.0 V. At 85 C and 3.0 V the loop ran out of range, V_M settled 5 % below the test voltage, and fc held at 4.54 MHz at typical (trim bench, first run).
 
-The amplifier now keeps its nMOS cascodes on VCASN and has a plain, wide and long pMOS mirror (64u/8u), so VTUNE reaches about 2.8 V at 3.0 V. The follower of the tuning reference and the error amplifier's mirror were widened for the same reason, since the ladder middle had dropped 39 mV below VREF at 85 C and 3.0 V.
+The amplifier now keeps its nMOS cascodes on VCASN and has a plain, wide and long pMOS mirror (64u/8u), so VTUNE reaches about 2.8 V at 3.0 V. The follower of the tuning reference and the error amplifier's mirror were widened for the same reason, since the ladder middle had dropped 39 mV below VREF at 85 C and 3.0 V. The loops bench now gives a low-frequency loop gain of 87 to 154 with 87 to 89 degrees of margin.
 
 The same limit then showed at the slow corner, 85 C and 3.0 V, where the cells need VTUNE near 2.9 V, and fc held at 4.52 MHz (signoff run before the mirror change). With the wider mirror it holds at 4.62 MHz there (trim bench, slow corner at 85 C and 3.0 V), inside the 4.60 MHz limit with little margin. Wider triode devices (5u/2u) would lower the VTUNE needed to about 2.6 V, but they cost about 2 dB of THD at every corner (thd bench, -40.9 dB at typical), so they were not kept.
 
 Distortion
 ----------
 
-THD at 1 MHz and 0.6 Vppd is -43.1 dB at typical but -40.3 dB at slow and -40.0 dB at fast (thd bench), so the row stays open. A DC sweep of one cell at 0.3 V differential peak gives HD3 of -46 dB, so the plan's figure of -55 dB for a cell is not reached.
+THD at 1 MHz and 0.6 Vppd is -42.7 dB at typical but -40.7 dB at slow and -39.6 dB at fast (thd bench in the sign-off run of the README), so the row stays open. A DC sweep of one cell at 0.3 V differential peak gives HD3 of -46 dB, so the plan's figure of -55 dB for a cell is not reached.
 
 Two causes were found in a transient with every internal node saved (typical, code 16). In each biquad, gm1 and gm2 both see the full signal and their distortion currents add at node A, so the filter is several dB worse than one cell. Also, gm2's X carries a 2.4 mV second harmonic, which the node B level shifter passes to VCMC_B and so to gm3's tail.
 

@@ -17,9 +17,26 @@ Its common-mode feedback has no high-gain amplifier in the node loops. Each node
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaf cells with estimated wire loads, hand-written SPICE above them), simulated by `signoff run signoff/zarvel.toml` in the run named in the last column. Nothing is extracted from a layout yet, and the Verilog-A model does not exist yet. Rows that are not met are listed, with their reasons, in `signoff/pending`.
+Every figure below comes from the schematic (xschem leaf cells with estimated wire loads, hand-written SPICE above them), simulated by the sign-off run named below the table. Nothing is extracted from a layout yet, and the Verilog-A model does not exist yet. Rows that are not met are listed, with their reasons, in `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| fc after trim, 27 C and 3.3 V | 4.85 to 5.15 MHz | 4.98 (code 15) | 4.96 (code 25) | 5.00 (code 1) | met |
+| fc with the code held, 3.0 to 3.6 V, -40 to 85 C | 4.60 to 5.40 MHz | 4.86 to 5.05 | 4.62 to 5.03 | 4.91 to 5.05 | met |
+| differential PSRR at 1 MHz, worst of 30 samples | at least 35 dB | 66.7 | | | met |
+| output common mode from VREF | at most 40 mV | 0.92 | 1.27 | 0.61 | met |
+| THD at 1 MHz, 0.6 Vppd | at most -42 dB | -42.7 | -40.7 | -39.6 | open |
+| output noise, 1 kHz to 10 MHz | at most 350 uVrms | 210 | 178 | 243 | met |
+| AVDD current | at most 2 mA at tt | 1.54 | 1.58 | 1.53 | met |
+| gain of a 1 MHz tone | -0.5 to 0.5 dB at tt | 0.02 | 0.02 | 0.02 | met |
+| 20 MHz tone below a 1 MHz tone | at least 35 dB | 49.4 | 49.4 | 49.5 | met |
+| phase margin, node CM loops, worst | at least 55 deg | 86.5 | 86.9 | 85.9 | met |
+| phase margin, replica loop | at least 55 deg | 81.6 | 81.3 | 82.0 | met |
+| phase margin, tuning loop | at least 55 deg | 87.3 | 87.2 | 88.7 | met |
+| start-up to settled, 1 us and 100 us ramps | at most 50 us | 3.4 to 4.1 | | | met |
+| model fc against transistors | at most 2 % | | | | not built |
+
+The run is `signoff run signoff/zarvel.toml -j 8` from `make check`, in `.ci/run` on a clean clone of commit fa17f6e (9.5 minutes on 8 cores). The held fc lists the least and greatest of the four points at each corner, and the slow corner's 4.62 MHz at 85 C and 3.0 V sits close to its limit. Start-up is the worst of the three corners. The stretch rows give -39.6 dB of THD against -50 dB (missed) and 66.7 dB of PSRR against 45 dB (met).
 
 ## Ports
 
