@@ -38,7 +38,7 @@ Distortion
 
 THD at 1 MHz and 0.6 Vppd is -42.7 dB at typical but -40.7 dB at slow and -39.6 dB at fast (thd bench in the sign-off run of the README), so the row stays open. A DC sweep of one cell at 0.3 V differential peak gives HD3 of -46 dB, so the plan's figure of -55 dB for a cell is not reached.
 
-Two causes were found in a transient with every internal node saved (typical, code 16). In each biquad, gm1 and gm2 both see the full signal and their distortion currents add at node A, so the filter is several dB worse than one cell. Also, gm2's X carries a 2.4 mV second harmonic, which the node B level shifter passes to VCMC_B and so to gm3's tail.
+A transient with every internal node saved (typical, code 15) shows where it comes from. The output of biquad 1 carries -48.5 dB and the output -42.7 dB, so both biquads contribute. In each biquad gm1 and gm2 both see the full signal, and their distortion currents only partly cancel at node A because node B lags the input. gm2's X also carries a 1.1 mV second harmonic into VCMC_B, but 20 pF added on VCMC_B (an experiment, not kept) moved the THD by under 1 dB, so that path is not the main one. The next thing to try is the common-mode ripple of the nodes, which moves X of every cell that reads the node and with it the overdrive of its triode devices.
 
 Attempts, each at typical:
 
