@@ -18,6 +18,7 @@ from pathlib import Path
 import numpy as np
 
 from zarvel.measure import _vector, read_wrdata
+from zarvel.ngspice import environment, spiceinit
 
 TOP_FILE = "zarvel.sp"
 TOP_CELL = "zarvel"
@@ -400,10 +401,9 @@ def measure_loop(folder, loop):
 def run_ngspice(folder, deck):
     """Run ngspice in batch mode in the folder and raise RuntimeError on any error it reports."""
     folder = Path(folder)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(
-            ["ngspice", "-b", deck], cwd=folder, env=environment,
+            ["ngspice", "-b", deck], cwd=folder, env=environment(),
             capture_output=True, text=True, timeout=NGSPICE_TIMEOUT,
         )
     except subprocess.TimeoutExpired:
@@ -445,7 +445,6 @@ def main():
         folder = Path(_environment("SIGNOFF_DIR"))
         header = _environment("SIGNOFF_HEADER")
         netlist = _environment("SIGNOFF_NETLIST")
-        kit = Path(_environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
         root = Path.cwd()
 
         # probed copies beside the deck, so their relative includes resolve there
@@ -455,7 +454,7 @@ def main():
             (folder / name).write_text(text)
         deck = deck_text(header, netlist, folder / TOP_FILE, root / SOURCE, probes)
         (folder / DECK).write_text(deck)
-        shutil.copy(kit, folder / ".spiceinit")
+        shutil.copy(spiceinit(), folder / ".spiceinit")
 
         run_ngspice(folder, DECK)
         results = {probe.loop: (probe.group, measure_loop(folder, probe.loop)) for probe in probes}

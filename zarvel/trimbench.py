@@ -18,9 +18,9 @@ from pathlib import Path
 import numpy as np
 
 from zarvel.measure import f3db, read_wrdata
+from zarvel.ngspice import KIT, environment, spiceinit
 from zarvel.trim import MAX_CODE, MID_CODE, TRIM_TEMP, TRIM_VDD, run_trim, trial_codes, trim_then_hold
 
-KIT = "ihp-sg13g2"
 CELLS = ("gm", "level_shifter", "error_amp", "tuning_amp", "trim_string", "tune_ref", "bias",
          "caps_biquad1", "caps_biquad2", "caps_loop")
 TABLE_CORNERS = ("tt", "slow", "fast")
@@ -74,9 +74,6 @@ def deck_text(stem, includes, codes, pinned):
         if index:
             lines += [f"alterparam trim_code={code}", "reset"]
         lines += [
-            # The transient op reads the supply's PWL at time zero, which is 0 V, so flatten it at the DC value.
-            "let supply = @vavdd[dc]",
-            "alter @vavdd[pwl] = [ 0 $&supply 1 $&supply ]",
             "op",
             f"let supply_{code} = v(avdd)",
             f"let pins_{code} = (v(t0) + 2*v(t1) + 4*v(t2) + 8*v(t3) + 16*v(t4)) / v(avdd)",
@@ -97,19 +94,12 @@ def data_name(stem, code):
 
 def run_ngspice(deck):
     """Run ngspice in batch mode in the deck's folder and return (exit code, stdout and stderr together)."""
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise BenchError("PDK_ROOT is not set")
-    spiceinit = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise BenchError(f"no .spiceinit at {spiceinit}")
-    shutil.copyfile(spiceinit, deck.parent / ".spiceinit")
-
-    # The shell may carry another kit's PDK, and .spiceinit loads the OSDI models from $PDK.
-    environment = dict(os.environ, PDK=KIT)
     try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=environment,
+        shutil.copyfile(spiceinit(), deck.parent / ".spiceinit")
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=environment(),
                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except RuntimeError as error:
+        raise BenchError(str(error)) from None
     except OSError as error:
         raise BenchError(f"cannot start ngspice: {error}") from None
     return result.returncode, result.stdout
