@@ -199,7 +199,7 @@ def test_probe_netlists_fails_on_cell_placed_twice(tmp_path):
     for path in NETLISTS.iterdir():
         shutil.copy(path, tmp_path)
     top = tmp_path / "zarvel.sp"
-    top.write_text(top.read_text().replace(".ends zarvel", "XQ3 b1p b1n x3p x3n vp vcmr vtune ibias vbp vbpc vcasn avdd avss biquad2\n.ends zarvel"))
+    top.write_text(top.read_text().replace(".ends zarvel", "XQ3 b1p b1n x3p x3n vp vcmr vtune ibias vbp vbpc avdd avss biquad2\n.ends zarvel"))
     with pytest.raises(ValueError, match="biquad2"):
         probe_netlists(tmp_path)
 

@@ -142,28 +142,27 @@ def gm():
     sh = Sheet()
     sh.ports([("inp", "in"), ("inn", "in"), ("outp", "out"), ("outn", "out"), ("x", "out"),
               ("vcmc", "in"), ("vtune", "in"), ("vbn", "in"), ("vbp", "in"), ("vbpc", "in"),
-              ("vcasn", "in"), ("avdd", "io"), ("avss", "io")], -400, -600)
+              ("avdd", "io"), ("avss", "io")], -400, -600)
     a, b = 0, DX
-    sh.mos("pmos", "M9", a, -600, "p1", "vbp", "avdd", "avdd", "20u", "2u", 2,
-           "load, 50 uA per side\nlarge overdrive keeps load noise low")
-    sh.mos("pmos", "M10", b, -600, "p2", "vbp", "avdd", "avdd", "20u", "2u", 2, "matched to M9")
-    sh.mos("pmos", "M11", a, -600 + DY, "outn", "vbpc", "p1", "avdd", "20u", "1u", 2,
+    sh.mos("pmos", "M9", a, -600, "p1", "vbp", "avdd", "avdd", "24u", "2u", 2,
+           "load, 60 uA per side\nlarge overdrive keeps load noise low")
+    sh.mos("pmos", "M10", b, -600, "p2", "vbp", "avdd", "avdd", "24u", "2u", 2, "matched to M9")
+    sh.mos("pmos", "M11", a, -600 + DY, "outn", "vbpc", "p1", "avdd", "24u", "1u", 2,
            "load cascode, L 1u for\noutput resistance")
-    sh.mos("pmos", "M12", b, -600 + DY, "outp", "vbpc", "p2", "avdd", "20u", "1u", 2, "matched to M11")
-    sh.mos("nmos", "M5", a, -600 + 2 * DY, "outn", "vcasn", "d1", "avss", "20u", "0.5u", 2,
-           "drain cascode, lifts DC gain\nabove 50 dB")
-    sh.mos("nmos", "M6", b, -600 + 2 * DY, "outp", "vcasn", "d2", "avss", "20u", "0.5u", 2, "matched to M5")
-    sh.mos("nmos", "M1", a, -600 + 3 * DY, "d1", "inp", "s1", "avss", "60u", "1u", 6,
+    sh.mos("pmos", "M12", b, -600 + DY, "outp", "vbpc", "p2", "avdd", "24u", "1u", 2, "matched to M11")
+    sh.mos("nmos", "M1", a, -600 + 2 * DY, "outn", "inp", "s1", "avss", "72u", "1u", 6,
            "input pair, wide so 1/gm is a small\npart of the degeneration")
-    sh.mos("nmos", "M2", b, -600 + 3 * DY, "d2", "inn", "s2", "avss", "60u", "1u", 6, "matched to M1")
-    sh.mos("nmos", "M3", a, -600 + 4 * DY, "s1", "vtune", "x", "avss", "4u", "2u", 1,
-           "triode degeneration, VTUNE sets Gm\noverdrive near 1 V so x follows\nthe common mode over 0.4 V")
-    sh.mos("nmos", "M4", b, -600 + 4 * DY, "s2", "vtune", "x", "avss", "4u", "2u", 1, "matched to M3")
-    sh.mos("nmos", "M7", a, -600 + 5 * DY, "x", "vbn", "avss", "avss", "120u", "2u", 8,
-           "tail mirror, 3/4 of the 100 uA tail\nlong L to match the bias diode")
-    sh.mos("nmos", "M8", b, -600 + 5 * DY, "x", "vcmc", "avss", "avss", "40u", "2u", 4,
-           "common-mode control, 1/4 of\nthe tail, moderate inversion")
-    wire_loads(sh, [("x", "20f"), ("s1", "5f"), ("s2", "5f"), ("d1", "5f"), ("d2", "5f"),
+    sh.mos("nmos", "M2", b, -600 + 2 * DY, "outp", "inn", "s2", "avss", "72u", "1u", 6, "matched to M1")
+    sh.mos("nmos", "M3", a, -600 + 3 * DY, "s1", "vtune", "x", "avss", "4u", "2u", 1,
+           "triode degeneration, carries\nsignal current only")
+    sh.mos("nmos", "M4", b, -600 + 3 * DY, "s2", "vtune", "x", "avss", "4u", "2u", 1, "matched to M3")
+    sh.mos("nmos", "M5", a, -600 + 4 * DY, "s1", "vbn", "avss", "avss", "72u", "2u", 4,
+           "tail half, 3/4 mirror")
+    sh.mos("nmos", "M6", b, -600 + 4 * DY, "s2", "vbn", "avss", "avss", "72u", "2u", 4, "matched to M5")
+    sh.mos("nmos", "M7", a, -600 + 5 * DY, "s1", "vcmc", "avss", "avss", "24u", "2u", 2,
+           "common-mode control, 1/4\nof the tail half")
+    sh.mos("nmos", "M8", b, -600 + 5 * DY, "s2", "vcmc", "avss", "avss", "24u", "2u", 2, "matched to M7")
+    wire_loads(sh, [("x", "20f"), ("s1", "5f"), ("s2", "5f"),
                     ("p1", "5f"), ("p2", "5f"), ("outp", "10f"), ("outn", "10f")], -400, -600 + 6 * DY + 40)
     return sh
 
