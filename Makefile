@@ -9,15 +9,11 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIG := signoff/zarvel.toml
 CORNER ?= tt
 
-.PHONY: all schematics netlist sim corners mismatch trim test check clean
+.PHONY: all netlist sim corners mismatch trim test check clean
 
 all: netlist
 
 netlist: $(NETLISTS)
-
-# the sheets are drawn by a script; edit it, not the sheets
-schematics:
-	python3 tools/draw_schematics.py
 
 # xschem needs a ~/.xschem of its own, and takes only its last --tcl option
 build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)

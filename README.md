@@ -67,7 +67,6 @@ The project needs these tools, which come with the machine image: `signoff` (the
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf schematics: gm, level_shifter, error_amp, tuning_amp, trim_string, tune_ref, bias, and the capacitors of each biquad and of the loops |
-| `tools/` | the script that draws the leaf schematics (`make schematics`); a test holds the sheets equal to its output |
 | `netlist/` | hand-written SPICE above the leaves: biquad1, biquad2, replica, master, and the top cell zarvel |
 | `bench/` | ngspice testbenches, their common surroundings (`source.inc`) and the table of trim codes per corner |
 | `zarvel/` | measurement, trim and loop-stability code in Python |
