@@ -36,14 +36,20 @@ The same limit then showed at the slow corner, 85 C and 3.0 V, where the cells n
 Distortion
 ----------
 
-THD at 1 MHz and 0.6 Vppd is -42.7 dB at typical but -40.7 dB at slow and -39.6 dB at fast (thd bench in the sign-off run of the README), so the row stays open. A DC sweep of one cell at 0.3 V differential peak gives HD3 of -46 dB, so the plan's figure of -55 dB for a cell is not reached.
+THD at 1 MHz and 0.6 Vppd was -42.7 dB at typical but -40.7 dB at slow and -39.6 dB at fast in the first cut, so the row was open. Three causes were found, one after the other, and each attempt below is a run of the thd bench on the schematic at the corner named.
 
-A transient with every internal node saved (typical, code 15) shows where it comes from. The output of biquad 1 carries -48.5 dB and the output -42.7 dB, so both biquads contribute. In each biquad gm1 and gm2 both see the full signal, and their distortion currents only partly cancel at node A because node B lags the input. gm2's X also carries a 1.1 mV second harmonic into VCMC_B, but 20 pF added on VCMC_B (an experiment, not kept) moved the THD by under 1 dB, so that path is not the main one. The next thing to try is the common-mode ripple of the nodes, which moves X of every cell that reads the node and with it the overdrive of its triode devices.
+The first cause was headroom. At the fast corner the input pair's drain sat only 0.16 V above its source at the signal peak, under the nMOS drain cascode, and the pair left saturation. We removed the drain cascode. With the tail split at the sources (below) but the cascode kept, the fast corner stayed at -39.9 dB; without the cascode it went to -46.7 dB.
 
-Attempts, each at typical:
+The second cause was the triode degeneration carrying the branch's DC current, so that its resistance moved with the signal. We split the tail into two halves, one at each source, so the triode devices carry the signal current only. A DC sweep of one cell at the slow corner (0.3 V peak differential) then gave HD3 of -44.6 dB at 100 uA. Note that at a fixed Gm the cell's HD3 follows VTUNE, whatever the triode width or body connection: narrower devices (3u, 2.5u, 2u) gave -43.9, -45.0 and -46.5 dB in the filter at slow but needed 2.86 to 2.90 V of VTUNE at ss, 85 C and 3.0 V, past the tuning amplifier's range, and an isolated body at X or an rppd resistor in series changed nothing at the same VTUNE. A cell current of 120 uA instead of 100 uA gave 4 dB more in the DC sweep (-48.5 dB) at a lower VTUNE.
+
+The third cause only shows in the filter. At the slow corner the filter stayed at -43.0 dB although the cell had improved by 4 dB. The common-mode loops of the B nodes crossed over at 1.9 and 4.5 MHz, so they wrote the 2 MHz ripple that the sensing cell's X carries under a full differential swing back onto node B's common mode (4.7 mV at 2 MHz). Every cell that reads node B has a Gm that moves by about 1.4 % per 10 mV of input common mode, so that ripple made third harmonic distortion. With an ideal common-mode sensor on node B, which is not part of the design, the filter gave -47.4 dB at slow. We made the control devices small (1u/2u against a 24u/2u mirror at each source), which lowers the loops' crossover well below 2 MHz, and the filter gave -45.2 dB at slow.
+
+The split tail puts the tail's noise into the differential output, where the tail at X of the reference paper's transconductor cancels it. With the first IBIAS diode (16u/2u), the noise at the fast corner rose from 243 to 335 uVrms. The diode is now 16u/8u, so every VBN mirror runs at about 0.3 V of overdrive, and the noise came back to 304 uVrms. The tail at X with 120 uA cells and small control devices was also run: 256 uVrms at fast, but -43.7 dB at slow, so it was not kept.
+
+Earlier attempts, at typical:
 
 1. Input pair from 20u to 60u, triode from 5u to 4u: cell HD3 from -44 to -46 dB, filter from -41.7 to -42.0 dB at code 16.
-2. Cell current raised 1.5 times, with half-scale master and replica cells to stay under 2 mA: cell HD3 -52 dB, but the filter gave -41.1 dB, so this was not kept.
+2. Cell current raised 1.5 times with the tail at X, with half-scale master and replica cells to stay under 2 mA: cell HD3 -52 dB, but the filter gave -41.1 dB, because the common-mode ripple above was not yet understood.
 
 Operating point
 ---------------

@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {IBIAS diode, L 8u so every VBN
-mirror runs at 0.3 V overdrive and
-the split tails stay quiet} 20 155 0 0 0.22 0.22 {}
+T {IBIAS diode, W/L 2 so every VBN
+mirror runs near 0.3 V overdrive
+and the split tails stay quiet} 20 155 0 0 0.22 0.22 {}
 T {sink for the vbpc branch} 320 155 0 0 0.22 0.22 {}
 T {sink for the vbp branch} 620 155 0 0 0.22 0.22 {}
 T {matched to MB8} 1170 155 0 0 0.22 0.22 {}
@@ -137,16 +137,16 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 580 100 0 0 {name=MB2
-w=16u
-l=8u
+w=4u
+l=2u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 280 100 0 0 {name=MB3
-w=16u
-l=8u
+w=4u
+l=2u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -161,8 +161,8 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 20 100 0 1 {name=MB1
-w=16u
-l=8u
+w=4u
+l=2u
 ng=1
 m=1
 model=sg13_hv_nmos

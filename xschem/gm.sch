@@ -16,11 +16,11 @@ T {matched to M1} 960 -495 0 0 0.22 0.22 {}
 T {triode degeneration, carries
 signal current only} 290 -270 0 0 0.22 0.22 {}
 T {matched to M3} 800 -270 0 0 0.22 0.22 {}
-T {tail half, mirror, W/L 12
-against the bias diode's 2} 20 -70 0 0 0.22 0.22 {}
+T {tail half, 55 uA, W/L 11 against
+the bias diode's 2, same L} 20 -70 0 0 0.22 0.22 {}
 T {matched to M5} 1080 -70 0 0 0.22 0.22 {}
-T {common-mode control, small so
-the B loop stays slow at 2 MHz} 460 -105 0 0 0.22 0.22 {}
+T {common-mode control, 5 uA, small so
+the B loops cross over well below 2 MHz} 460 -105 0 0 0.22 0.22 {}
 T {matched to M7} 830 -70 0 0 0.22 0.22 {}
 T {CW1 to CW7: estimated wire loads} -300 40 0 0 0.22 0.22 {layer=8}
 N -300 -980 0 -980 {lab=avdd}
@@ -179,7 +179,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} -20 -120 0 0 {name=M5
-w=24u
+w=22u
 l=2u
 ng=2
 m=1
@@ -187,7 +187,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1220 -120 0 1 {name=M6
-w=24u
+w=22u
 l=2u
 ng=2
 m=1
@@ -195,7 +195,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 -120 0 1 {name=M7
-w=1u
+w=2u
 l=2u
 ng=1
 m=1
@@ -203,7 +203,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 -120 0 0 {name=M8
-w=1u
+w=2u
 l=2u
 ng=1
 m=1
