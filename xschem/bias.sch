@@ -10,9 +10,9 @@ and the split tails stay quiet} 20 155 0 0 0.22 0.22 {}
 T {sink for the vbpc branch} 320 155 0 0 0.22 0.22 {}
 T {sink for the vbp branch} 620 155 0 0 0.22 0.22 {}
 T {matched to MB8} 1170 155 0 0 0.22 0.22 {}
-T {VBPC diode, narrow and long
-for a large Vgs, keeps MB4
-in saturation} 20 -345 0 0 0.22 0.22 {}
+T {VBPC diode, W/L 0.375 splits the load
+stack so the gm loads and their cascodes
+keep 0.6 V each at 3.0 V, -40 and 85 C} 20 -345 0 0 0.22 0.22 {}
 T {load replica, 1/5 of the gm load
 at 10 uA} 650 -360 0 0 0.22 0.22 {}
 T {10 uA into the VCASN stack} 1260 -315 0 0 0.22 0.22 {}
@@ -105,7 +105,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 -300 0 1 {name=MB6
-w=1u
+w=1.5u
 l=4u
 ng=1
 m=1

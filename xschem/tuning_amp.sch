@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {plain mirror, low Vdsat so VTUNE
-reaches 2.8 V at AVDD 3.0 V
-long L for gain} -330 -545 0 0 0.22 0.22 {}
+T {plain mirror, W/L 32 for a low Vdsat
+so VTUNE reaches 2.8 V at AVDD 3.0 V
+and 85 C with loop gain to spare} -330 -545 0 0 0.22 0.22 {}
 T {matched to M7} 520 -535 0 0 0.22 0.22 {}
 T {cascode on VCASN, lifts the
 loop gain near 50} -330 -375 0 0 0.22 0.22 {}
@@ -93,17 +93,17 @@ C {devices/ipin.sym} 120 -300 0 0 {name=p7 lab=vcasn}
 C {devices/iopin.sym} -300 -600 0 1 {name=p8 lab=avdd}
 C {devices/iopin.sym} -300 40 0 1 {name=p9 lab=avss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 20 -520 0 1 {name=M7
-w=64u
-l=8u
-ng=4
+w=128u
+l=4u
+ng=8
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 380 -520 0 0 {name=M8
-w=64u
-l=8u
-ng=4
+w=128u
+l=4u
+ng=8
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
