@@ -9,11 +9,11 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIG := signoff/zarvel.toml
 CORNER ?= tt
 
-.PHONY: all netlist sim corners mismatch trim test check clean
+.PHONY: all netlist sim corners mismatch trim test check clean layout extract
 
 all: netlist
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/biquad2_lvs.spice
 
 # xschem needs a ~/.xschem of its own, and takes only its last --tcl option
 build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
@@ -22,6 +22,28 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< > $(@D)/$*.log 2>&1
 	@if grep -q "IS MISSING" $@; then echo "$@: missing symbol"; rm -f $@; exit 1; fi
 	@grep -q "^\.subckt $* " $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+# biquad 2's LVS schematic: its leaves without the estimated wire loads
+build/netlist/biquad2_lvs.spice: build/netlist/gm.spice build/netlist/level_shifter.spice build/netlist/caps_biquad2.spice
+	grep -hv cparasitic $^ > $@
+
+# biquad 2 layout, drawn by a Magic script from the kit's generators
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: build/layout/biquad2.gds doc/biquad2_layout.png
+
+# Magic exits 0 after a script error, so the GDS is removed first and checked after.
+build/layout/biquad2.gds: layout/biquad2.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/biquad2.log 2>&1
+	@test -s $@ || { echo "$@ not written, see build/layout/biquad2.log"; exit 1; }
+
+doc/biquad2_layout.png: build/layout/biquad2.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@
+
+extract: build/layout/biquad2.gds build/netlist/biquad2_lvs.spice
+	signoff extract signoff/zarvel_biquad.toml biquad2
 
 clean:
 	rm -rf build
@@ -46,5 +68,6 @@ trim: netlist
 test:
 	python3 -m pytest -q tests
 
-check: netlist test
+check: netlist build/layout/biquad2.gds test
+	signoff run signoff/zarvel_biquad.toml -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)

@@ -4,12 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {A1 per side, 2.5 pF, less the
-cells' own load on the node} -20 -160 0 0 0.22 0.22 {}
+T {A1 per side, 2.1 pF, less the
+cells' own load and the wiring} -20 -160 0 0 0.22 0.22 {}
 T {matched to C1} 340 -160 0 0 0.22 0.22 {}
-T {B1 per side, two units, 8.9 pF} 700 -160 0 0 0.22 0.22 {}
+T {B1 per side, two units, 8.7 pF} 700 -160 0 0 0.22 0.22 {}
 T {matched to C3} 1060 -160 0 0 0.22 0.22 {}
-T {CW1 to CW4: estimated wire loads} -200 160 0 0 0.22 0.22 {layer=8}
+T {CW1 to CW4: estimated wire loads, as
+extracted from the drawn biquad 2} -200 160 0 0 0.22 0.22 {layer=8}
 N -80 -100 0 -100 {lab=ap}
 N 0 -100 120 -100 {lab=ap}
 N 0 -100 0 -30 {lab=ap}
@@ -49,49 +50,49 @@ C {devices/iopin.sym} 1000 -100 0 1 {name=p4 lab=bn}
 C {devices/iopin.sym} -200 100 0 1 {name=p5 lab=avss}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1
 model=cap_cmim
-w=40.9u
-l=40.9u
+w=37u
+l=37u
 m=1
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 360 0 0 0 {name=C2
 model=cap_cmim
-w=40.9u
-l=40.9u
+w=37u
+l=37u
 m=1
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 720 0 0 0 {name=C3
 model=cap_cmim
-w=54.3u
-l=54.3u
+w=53.7u
+l=53.7u
 m=2
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 1080 0 0 0 {name=C4
 model=cap_cmim
-w=54.3u
-l=54.3u
+w=53.7u
+l=53.7u
 m=2
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cpara.sym} 120 0 0 0 {name=CW1
 model=cparasitic
-C=10f
+C=450f
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cpara.sym} 480 0 0 0 {name=CW2
 model=cparasitic
-C=10f
+C=450f
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cpara.sym} 840 0 0 0 {name=CW3
 model=cparasitic
-C=10f
+C=190f
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=CW4
 model=cparasitic
-C=10f
+C=190f
 spiceprefix=X
 }

@@ -4,13 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {A2 per side, 22 units of 0.3 pF,
-sized with the cells' own load for Q} -20 -160 0 0 0.22 0.22 {}
+T {A2 per side, 36 units of 0.17 pF,
+sized with the cells' own load and
+the drawn wiring for Q} -20 -160 0 0 0.22 0.22 {}
 T {matched to C1} 340 -160 0 0 0.22 0.22 {}
-T {B2 per side, 5 units, 1.5 pF
+T {B2 per side, 8 units, 1.4 pF
 the ADC adds 2 pF outside} 700 -175 0 0 0.22 0.22 {}
 T {matched to C3} 1060 -160 0 0 0.22 0.22 {}
-T {CW1 to CW4: estimated wire loads} -200 160 0 0 0.22 0.22 {layer=8}
+T {CW1 to CW4: wire loads of the drawn
+layout, ap to an coupling counted twice} -200 160 0 0 0.22 0.22 {layer=8}
 N -80 -100 0 -100 {lab=ap}
 N 0 -100 120 -100 {lab=ap}
 N 0 -100 0 -30 {lab=ap}
@@ -50,49 +52,49 @@ C {devices/iopin.sym} 1000 -100 0 1 {name=p4 lab=bn}
 C {devices/iopin.sym} -200 100 0 1 {name=p5 lab=avss}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1
 model=cap_cmim
-w=14u
-l=14u
-m=22
+w=10.62u
+l=10.62u
+m=36
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 360 0 0 0 {name=C2
 model=cap_cmim
-w=14u
-l=14u
-m=22
+w=10.62u
+l=10.62u
+m=36
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 720 0 0 0 {name=C3
 model=cap_cmim
-w=14u
-l=14u
-m=5
+w=10.62u
+l=10.62u
+m=8
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 1080 0 0 0 {name=C4
 model=cap_cmim
-w=14u
-l=14u
-m=5
+w=10.62u
+l=10.62u
+m=8
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cpara.sym} 120 0 0 0 {name=CW1
 model=cparasitic
-C=10f
+C=490f
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cpara.sym} 480 0 0 0 {name=CW2
 model=cparasitic
-C=10f
+C=490f
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cpara.sym} 840 0 0 0 {name=CW3
 model=cparasitic
-C=10f
+C=190f
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=CW4
 model=cparasitic
-C=10f
+C=190f
 spiceprefix=X
 }

@@ -217,22 +217,22 @@ spiceprefix=X
 }
 C {sg13g2_pr/cap_cpara.sym} 220 -190 0 0 {name=CW2
 model=cparasitic
-C=5f
+C=25f
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cpara.sym} 980 -190 0 0 {name=CW3
 model=cparasitic
-C=5f
+C=25f
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cpara.sym} 200 -750 0 0 {name=CW4
 model=cparasitic
-C=5f
+C=12f
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cpara.sym} 1000 -750 0 0 {name=CW5
 model=cparasitic
-C=5f
+C=12f
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cpara.sym} 1340 -550 0 0 {name=CW6
