@@ -3,16 +3,16 @@
 # transconductor sizes: total width, length (um), fingers
 set input      {72 1 6}
 set degenerate {4 2 1}
-set tail       {22 2 2}
-set control    {2 2 1}
-set load       {24 2 2}
+set tail       {44 4 4}
+set control    {4 4 1}
+set load       {48 4 4}
 set cascode    {24 1 2}
 
 # level shifter sizes
 set shift_source   {8 2 1}
 set shift_follower {8 2 1}
 set shift_output   {20 1 2}
-set shift_sink     {4 2 1}
+set shift_sink     {8 4 1}
 
 # node capacitors: unit side (um), units per side of node A and of node B, array columns
 set cap_unit    10.62

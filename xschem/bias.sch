@@ -13,7 +13,7 @@ T {matched to MB8} 1170 155 0 0 0.22 0.22 {}
 T {VBPC diode, W/L 0.375 splits the load
 stack so the gm loads and their cascodes
 keep 0.6 V each at 3.0 V, -40 and 85 C} 20 -345 0 0 0.22 0.22 {}
-T {load replica, 1/5 of the gm load
+T {load replica, 1/6 of the gm load
 at 10 uA} 650 -360 0 0 0.22 0.22 {}
 T {10 uA into the VCASN stack} 1260 -315 0 0 0.22 0.22 {}
 T {wide-swing cascode, MB4 sees
@@ -97,8 +97,8 @@ C {devices/opin.sym} 1350 -200 0 0 {name=p4 lab=vcasn}
 C {devices/iopin.sym} -200 -400 0 1 {name=p5 lab=avdd}
 C {devices/iopin.sym} -200 200 0 1 {name=p6 lab=avss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 -300 0 1 {name=MB4
-w=4u
-l=2u
+w=8u
+l=4u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -137,16 +137,16 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 580 100 0 0 {name=MB2
-w=4u
-l=2u
+w=8u
+l=4u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 280 100 0 0 {name=MB3
-w=4u
-l=2u
+w=8u
+l=4u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -161,8 +161,8 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 20 100 0 1 {name=MB1
-w=4u
-l=2u
+w=8u
+l=4u
 ng=1
 m=1
 model=sg13_hv_nmos

@@ -9,7 +9,8 @@ wide for output swing} -240 -235 0 0 0.22 0.22 {}
 T {matched to M3} 510 -230 0 0 0.22 0.22 {}
 T {input pair, long and narrow
 so gm is low and the VP loop
-crosses over well below the node loops} -260 -30 0 0 0.22 0.22 {}
+crosses over well below the node loops,
+large area for a low offset} -260 -30 0 0 0.22 0.22 {}
 T {matched to M1} 450 -25 0 0 0.22 0.22 {}
 T {tail, 10 uA
 same size as the bias diode} 340 75 0 0 0.22 0.22 {}
@@ -54,40 +55,40 @@ C {devices/ipin.sym} 80 60 0 0 {name=p4 lab=vbn}
 C {devices/iopin.sym} -200 -300 0 1 {name=p5 lab=avdd}
 C {devices/iopin.sym} -200 160 0 1 {name=p6 lab=avss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 20 -220 0 1 {name=M3
-w=16u
-l=2u
-ng=2
+w=32u
+l=4u
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 380 -220 0 0 {name=M4
-w=16u
-l=2u
-ng=2
+w=32u
+l=4u
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} -20 -60 0 0 {name=M1
-w=2u
-l=8u
+w=4u
+l=16u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 -60 0 1 {name=M2
-w=2u
-l=8u
+w=4u
+l=16u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 180 60 0 0 {name=M5
-w=4u
-l=2u
+w=8u
+l=4u
 ng=1
 m=1
 model=sg13_hv_nmos

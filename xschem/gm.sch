@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {load, 60 uA per side
-large overdrive keeps load noise low} 110 -900 0 0 0.22 0.22 {}
+T {load, 60 uA per side, large overdrive
+keeps load noise low, L 4u for matching} 110 -900 0 0 0.22 0.22 {}
 T {matched to M9} 960 -895 0 0 0.22 0.22 {}
 T {load cascode, L 1u for
 output resistance} 170 -700 0 0 0.22 0.22 {}
@@ -16,11 +16,11 @@ T {matched to M1} 960 -495 0 0 0.22 0.22 {}
 T {triode degeneration, carries
 signal current only} 290 -270 0 0 0.22 0.22 {}
 T {matched to M3} 800 -270 0 0 0.22 0.22 {}
-T {tail half, 55 uA, W/L 11 against
-the bias diode's 2, same L} 20 -70 0 0 0.22 0.22 {}
+T {tail half, 55 uA, W/L 11 against the
+bias diode's 2, L 4u for matching} 20 -70 0 0 0.22 0.22 {}
 T {matched to M5} 1080 -70 0 0 0.22 0.22 {}
-T {common-mode control, 5 uA, small so
-the B loops cross over well below 2 MHz} 460 -105 0 0 0.22 0.22 {}
+T {common-mode control, 5 uA, low gm so
+the B loops cross over below 2 MHz} 460 -105 0 0 0.22 0.22 {}
 T {matched to M7} 830 -70 0 0 0.22 0.22 {}
 T {CW1 to CW7: estimated wire loads} -300 40 0 0 0.22 0.22 {layer=8}
 N -300 -980 0 -980 {lab=avdd}
@@ -115,17 +115,17 @@ C {devices/ipin.sym} -160 -680 0 0 {name=p10 lab=vbpc}
 C {devices/iopin.sym} -300 -980 0 1 {name=p11 lab=avdd}
 C {devices/iopin.sym} -300 -20 0 1 {name=p12 lab=avss}
 C {sg13g2_pr/sg13_hv_pmos.sym} -20 -880 0 0 {name=M9
-w=24u
-l=2u
-ng=2
+w=48u
+l=4u
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 1220 -880 0 1 {name=M10
-w=24u
-l=2u
-ng=2
+w=48u
+l=4u
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -179,32 +179,32 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} -20 -120 0 0 {name=M5
-w=22u
-l=2u
-ng=2
+w=44u
+l=4u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1220 -120 0 1 {name=M6
-w=22u
-l=2u
-ng=2
+w=44u
+l=4u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 -120 0 1 {name=M7
-w=2u
-l=2u
+w=4u
+l=4u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 -120 0 0 {name=M8
-w=2u
-l=2u
+w=4u
+l=4u
 ng=1
 m=1
 model=sg13_hv_nmos

@@ -69,8 +69,8 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 40 0 0 {name=M4
-w=4u
-l=2u
+w=8u
+l=4u
 ng=1
 m=1
 model=sg13_hv_nmos

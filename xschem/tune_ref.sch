@@ -76,8 +76,8 @@ b=0
 m=1
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 280 300 0 0 {name=M2
-w=4u
-l=2u
+w=8u
+l=4u
 ng=1
 m=1
 model=sg13_hv_nmos

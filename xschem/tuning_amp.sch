@@ -157,16 +157,16 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 220 -70 0 1 {name=M11
-w=2u
-l=2u
+w=4u
+l=4u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 980 -70 0 0 {name=M12
-w=2u
-l=2u
+w=4u
+l=4u
 ng=1
 m=1
 model=sg13_hv_nmos
