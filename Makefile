@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIG := signoff/zarvel.toml
 CORNER ?= tt
 
-.PHONY: all netlist sim corners mismatch trim test check clean layout extract
+.PHONY: all netlist sim corners mismatch trim test check clean layout extract crossings
 
 all: netlist
 
@@ -50,16 +50,22 @@ clean:
 
 # signoff runs; JOBS cores, one ngspice thread each
 JOBS ?= $(shell nproc)
-BENCHES := operating function thd noise psrr startup loops trim
+BENCHES := operating function input_cm thd noise psrr startup loops trim
 
-sim: netlist
+sim: netlist build/layout/biquad2.gds
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS)
 
-corners: netlist
+corners: netlist build/layout/biquad2.gds
 	signoff sim $(CONFIG) $(BENCHES) --corner slow,fast --samples 0 -j $(JOBS)
 
-mismatch: netlist
-	signoff sim $(CONFIG) psrr --corner tt --samples 30 -j $(JOBS)
+mismatch: netlist build/layout/biquad2.gds
+	signoff sim $(CONFIG) psrr operating_mismatch --corner tt --samples 30 -j $(JOBS)
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+CROSSINGS := slow,fast_hot_low,slow_hot_low,fast_cold_high,slow_mos_fast_passives,fast_mos_slow_passives
+
+crossings: netlist build/layout/biquad2.gds
+	signoff sim bench/crossings.toml operating loops startup function --corner $(CROSSINGS) --samples 0 -j $(JOBS)
 
 # production trim as a tester runs it, CORNER = tt, ss or ff
 trim: netlist

@@ -23,17 +23,14 @@ vinn sn 0 dc {vref_volts} ac -0.5
 set num_threads=1
 * Newton's homotopies fail on the whole filter, so the operating point comes from a power-up.
 optran 0 0 0 10n 20u 0
-save xdut.b1p xdut.b1n outp outn
+save inp inn xdut.b1p xdut.b1n outp outn
 
-* Q is |H| where the phase of H crosses -90 degrees, over |H| at 10 kHz
-ac dec 200 10k 100meg
-let h = v(outp, outn)/v(xdut.b1p, xdut.b1n)
-let phase = cph(h)*180/pi
-let gain = mag(h)
-meas ac f0 when phase=-90
-meas ac peak find gain when phase=-90
-meas ac low find gain at=10k
-let q = peak/low
+* Q of biquad 2 from its own output over its input
+ac dec 100 10k 100meg
+let h_biquad1 = v(xdut.b1p, xdut.b1n)/v(inp, inn)
+let h_biquad2 = v(outp, outn)/v(xdut.b1p, xdut.b1n)
+.include biquad_q.inc
+let q = q_biquad2
 echo "q = $&q"
 .endc
 .end

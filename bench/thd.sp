@@ -3,9 +3,9 @@
 .include ../netlist/zarvel.sp
 .include source.inc
 
-* 0.3 V peak differential, the passband gain is 0 dB
-vinp sp 0 dc {vref_volts} sin({vref_volts} 0.15 1meg)
-vinn sn 0 dc {vref_volts} sin({vref_volts} -0.15 1meg)
+* 0.306 V peak differential for 0.6 Vppd out, since the gain at 1 MHz is -0.17 dB
+vinp sp 0 dc {vref_volts} sin({vref_volts} 0.153 1meg)
+vinn sn 0 dc {vref_volts} sin({vref_volts} -0.153 1meg)
 
 .control
 set num_threads=1

@@ -67,6 +67,47 @@ def test_startup_never_settled_fails(tmp_path, capsys, monkeypatch):
     assert post.main(["startup"]) == 1
 
 
+def write_input_cm(folder, gains, sides=post.INPUT_CM_SIDES):
+    time = np.linspace(0.0, 6e-6, 12001)
+    vin = 0.1 * np.sin(2 * np.pi * 1e6 * time)
+    for side in sides:
+        # a decaying offset before INPUT_CM_START must not reach the figures
+        start = 0.05 * np.exp(-time / 0.3e-6)
+        vout = gains[side] * 0.1 * np.sin(2 * np.pi * 1e6 * time - 0.4) + start
+        write_columns(folder / f"input_cm_{side}.txt", time, vin, vout)
+
+
+@pytest.mark.parametrize("low, high", [(1.1, 0.9), (0.9, 1.1)])
+def test_input_cm_figures(tmp_path, low, high):
+    write_input_cm(tmp_path, {"low": low, "mid": 1.0, "high": high})
+    figures = post.input_cm_figures(tmp_path)
+    assert figures["gain_mid_db"] == pytest.approx(0.0, abs=0.005)
+    assert figures["gain_shift_low_db"] == pytest.approx(20 * math.log10(low), abs=0.005)
+    assert figures["gain_shift_high_db"] == pytest.approx(20 * math.log10(high), abs=0.005)
+
+
+def test_input_cm_shift_is_against_mid(tmp_path):
+    write_input_cm(tmp_path, {"low": 0.5, "mid": 0.5, "high": 1.0})
+    figures = post.input_cm_figures(tmp_path)
+    assert figures["gain_mid_db"] == pytest.approx(20 * math.log10(0.5), abs=0.005)
+    assert figures["gain_shift_low_db"] == pytest.approx(0.0, abs=0.005)
+    assert figures["gain_shift_high_db"] == pytest.approx(20 * math.log10(2.0), abs=0.005)
+
+
+def test_input_cm_missing_side_fails(tmp_path, monkeypatch):
+    write_input_cm(tmp_path, {"low": 1.0, "mid": 1.0}, sides=("low", "mid"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["input_cm"]) == 1
+
+
+def test_input_cm_garbled_file_fails(tmp_path, monkeypatch):
+    write_input_cm(tmp_path, {"low": 1.0, "mid": 1.0, "high": 1.0})
+    with open(tmp_path / "input_cm_high.txt", "a") as handle:
+        handle.write("6.1e-06 0.0 6.1e-06 nan\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["input_cm"]) == 1
+
+
 def test_missing_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["thd"]) == 1

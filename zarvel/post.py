@@ -1,4 +1,4 @@
-"""Figures from the transients that the function, thd and startup testbenches write.
+"""Figures from the transients that the function, thd, startup and input_cm testbenches write.
 
 signoff runs this after each deck, with SIGNOFF_DIR pointing at the run folder. Each command reads the
 deck's wrdata file there and prints its figures as "name = value" lines. A missing or garbled file, or
@@ -17,6 +17,8 @@ CM_TOLERANCE = 0.040
 TUNE_TOLERANCE = 0.01
 RAMPS = {"fast": 1e-6, "slow": 100e-6}
 STARTUP_NODES = ["cm_a1", "cm_b1", "cm_a2", "cm_b2", "cm_r", "cm_m"]
+INPUT_CM_SIDES = ("low", "mid", "high")
+INPUT_CM_START = 2e-6
 
 
 def function_figures(folder):
@@ -55,7 +57,25 @@ def startup_figures(folder):
     return figures
 
 
-COMMANDS = {"function": function_figures, "thd": thd_figures, "startup": startup_figures}
+def input_cm_figures(folder):
+    gain_db = {}
+    for side in INPUT_CM_SIDES:
+        time, vin, _, vout = read_wrdata(folder / f"input_cm_{side}.txt", 4)
+        gain = tone_amplitude(time, vout, 1e6, INPUT_CM_START) / tone_amplitude(time, vin, 1e6, INPUT_CM_START)
+        gain_db[side] = 20.0 * math.log10(gain)
+    return {
+        "gain_mid_db": gain_db["mid"],
+        "gain_shift_low_db": gain_db["low"] - gain_db["mid"],
+        "gain_shift_high_db": gain_db["high"] - gain_db["mid"],
+    }
+
+
+COMMANDS = {
+    "function": function_figures,
+    "thd": thd_figures,
+    "startup": startup_figures,
+    "input_cm": input_cm_figures,
+}
 
 
 def main(argv=None):
