@@ -3,7 +3,7 @@
 .include ../netlist/zarvel.sp
 .include source.inc
 
-.param input_cm_delta=0.01 input_cm_side=0
+.param input_cm_delta=0.008 input_cm_side=0
 
 * 1 MHz tone, 0.1 V peak differential, around VREF + input_cm_side * input_cm_delta
 vinp sp 0 dc {vref_volts + input_cm_side*input_cm_delta} sin({vref_volts + input_cm_side*input_cm_delta} 0.05 1meg)
