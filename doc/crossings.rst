@@ -89,7 +89,7 @@ Every bench runs at the code of ``bench/trim_codes.inc``, which is picked from t
      - 5.02 MHz
      - 25
 
-The code follows the passives alone. The MOS corner does not move it, because the tuning loop locks the cells to the rppd reference. Picking the code from the capacitor corner is therefore what a trimmed part does, also when passives and transistors disagree. On this design the table itself is stale, though. Every entry is two or three codes below what the trim finds, so each run here has its corner 3 to 4 % low (f0 of the biquads near 4.8 MHz instead of 5.0 MHz).
+The code follows the passives alone. The MOS corner does not move it, because the tuning loop locks the cells to the rppd reference. Picking the code from the capacitor corner is therefore what a trimmed part does, also when passives and transistors disagree. These runs were made before the table was brought up to date. It then held 15, 25 and 1, two or three codes below what the trim finds, so each run here has its corner 3 to 4 % low (f0 of the biquads near 4.8 MHz instead of 5.0 MHz). The table now holds 17, 27 and 4, and the sign-off runs hold it to the trim.
 
 Results
 -------

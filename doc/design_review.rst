@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan. They worked concrete cases through it and reported the faults they could show. A second review of the plan added two cases (R2-1 and R2-2). The table keeps each finding, its fix, and the run that covers it, with what that run gave on the schematic in the sign-off run named in the README.
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan. They worked concrete cases through it and reported the faults they could show. A second review of the plan added two cases (R2-1 and R2-2). The table keeps each finding, its fix, and the run that covers it, with what that run gave in the sign-off run named in the README (schematic leaves, biquad 2 extracted).
 
 .. list-table::
    :header-rows: 1
@@ -16,22 +16,22 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - The cell sensing node B was controlled by node A's shifter and the cell sensing A by B's. With dV(X)/dVCMC near 1 at the slow corner, the two loops form a positive ring that latches or keeps under 45 degrees.
      - high
      - Node A is sensed at its own gmQ, whose control gate is on VCMC_A. Node B is sensed at gm2, whose control gate is on VCMR, the replica's control voltage, which no filter node moves (see the B-node entry of the design failures).
-     - loops bench: worst node-loop margin 86 to 87 degrees at all three corners. startup bench: settled in 3.4 to 4.1 us from zero at all three corners.
+     - loops bench: worst node-loop margin 76.9 to 88.4 degrees at the three corners. startup bench: settled in 4.0 to 4.1 us from zero at the three corners.
    * - DR2
      - The trim formula used 5.00/fc16 - 1, but the code is linear in 1/fc. At the slow corner it ends over the limit.
      - high
      - code = 16 + round((1 - fc16/5.00 MHz)/s), then the code and both neighbours are measured and the nearest is kept.
-     - unit tests on a known fc(code) law (fc16 = 4.13 MHz gives 26, 6.17 MHz gives 3, the nearest neighbour below in one case and above in the other). trim bench: fc after trim 4.96 to 5.00 MHz at all three corners.
+     - unit tests on a known fc(code) law (fc16 = 4.13 MHz gives 26, 6.17 MHz gives 3, the nearest neighbour below in one case and above in the other). trim bench: fc after trim 4.97 to 5.02 MHz at the three corners.
    * - DR3
      - With C0 = 2 pF the noise is 229 uVrms at 27 C and 264 uVrms at the fast corner, over the 250 uV budget.
      - medium
      - C0 of about 2.5 pF with Gm0 near 79 uS.
-     - noise bench: 210 uVrms at tt, 178 at slow, 243 at fast.
+     - noise bench: 243 uVrms at tt, 204 at slow, 281 at fast (the split tail of R3-1 adds its noise).
    * - DR4
      - The VP pole at a fifth of the inner loop's unity-gain frequency puts the outer crossover above the inner loop, with 23 to 34 degrees.
      - high
      - Low-gm error amplifier pair and 5 pF on VP, so the outer loop crosses near 0.75 MHz against 7 to 8 MHz for the inner loop.
-     - loops bench: replica_pm_deg 81 to 82 at all three corners.
+     - loops bench: replica loop 69.2 to 69.8 degrees at the three corners.
    * - DR5
      - A trim step run inside the corner's header finds its code at the run's own temperature and supply, so fc_held never sees the drift.
      - medium
@@ -41,24 +41,94 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - The master's outputs rest on parasitics alone, so its CM loop crosses over about seven times higher and keeps about 28 degrees.
      - medium
      - 2 pF of cap_cmim on each master output.
-     - loops bench: master CM loop 101 to 106 degrees at all three corners.
+     - loops bench: master CM loop 91.8 to 93.6 degrees at the three corners.
    * - DR7
      - Node A carries three cells' output conductance. At 40 dB a cell the Q of biquad 2 falls 4 %.
      - medium
-     - nMOS and pMOS cascodes on every cell output.
-     - function bench: passband gain within 0.03 dB and alias rejection 49.4 to 49.5 dB at all three corners. The Q row of the drawn biquad is not built yet.
+     - pMOS cascodes on every cell output. The nMOS cascode was dropped for headroom (R3-1), and the Q that the lower gain costs is taken up by the capacitor ratio (R3-5).
+     - function bench: passband gain -0.19 dB at tt, alias rejection 48.2 to 48.7 dB, and the Q rows of both biquads at the three corners (see R3-5).
    * - DR8
      - The shifter's range may not cover the +0.3 to +0.7 V shift with the nMOS follower's body effect.
      - medium
      - The shift is set by the pMOS follower's current, which VP controls over a wide range. The needed shift came out smaller than planned because the control transistors sit in moderate inversion.
-     - operating bench: shift at node A1 of 0.15 V (fast) to 0.40 V (slow) with VP at 2.69 V and 1.62 V, inside the error amplifier's range at 3.6 V and 3.0 V.
+     - operating bench: shift at node A1 of 0.11 V (fast) to 0.39 V (slow) with VP at 2.68 V and 1.60 V, inside the error amplifier's range at 3.6 V and 3.0 V. Crossings table: 0.10 to 0.39 V with VP at 1.60 to 2.51 V.
    * - R2-1
      - Rows other than fc were judged at an unstated code. At the slow corner the shipped part runs at code 26 with less degeneration, where distortion is about 5 dB worse than at code 16.
      - medium
      - Every bench takes the code that the trim gives at its corner from one table that all decks include. The trim bench reports the difference between its code and the table as code_table_error, held to zero by the project's own row trim_code_table.
-     - operating bench prints the code used (15, 25 and 1 at tt, slow and fast), and the trim bench finds the same codes, so trim_code_table reads 0 at all three corners.
+     - operating bench prints the code used (17, 27 and 4 at tt, slow and fast), and the trim bench finds the same codes, so trim_code_table reads 0 at the three corners.
    * - R2-2
      - Over half of the output node's capacitance is the ADC's 2 pF. An ADC that disconnects its sampling capacitor moves biquad 2 to 7.2 MHz with a Q of 1.89 and gives wrong samples on reconnection.
      - medium
      - The ports table and the datasheet state that each output needs a constant 2 pF, also during conversion, and that the ADC must not switch its sampling capacitor directly onto these pins.
      - A documentation fix, so no run covers it. Every bench loads each output with a fixed 2 pF of cap_cmim.
+
+Review of the first cut
+-----------------------
+
+The first cut was read again, netlist by netlist, and run at the code table's codes with a 1 MHz tone at 0.6 Vppd. Its findings and the fixes are below. The cell that came out of repair 1 was then reviewed again, by a reviewer who had only the specification and the changed plan (R3-6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R3-1
+     - THD at 1 MHz and 0.6 Vppd was -40.7 dB at slow and -39.6 dB at fast. The input pair left saturation at the fast corner under the nMOS drain cascode, and the triode devices carried the branch current, so their resistance moved with the signal.
+     - high
+     - No drain cascode. The tail is split in two halves, one at each source, so the triode devices carry signal current only. Cells at 120 uA. Small control devices, so the B loops no longer write the sensing cell's 2 MHz ripple onto node B (see the distortion entry of the design failures).
+     - thd bench in the sign-off run of the README: -46.7, -44.4 and -48.5 dB at tt, slow and fast (extracted biquad 2). The slow corner misses the -45 dB target by 0.6 dB. noise bench: 243, 204 and 281 uVrms.
+   * - R3-2
+     - fc with the code held was 4.62 MHz at slow, 85 C and 3.0 V. VTUNE needed 2.82 V there, near the tuning amplifier's ceiling, and the gm loads' cascodes kept only 0.35 V.
+     - medium
+     - The VBPC diode is wider (1.5u/4u), so the loads and their cascodes keep about 0.6 V each at 3.0 V and both temperature ends, and the tuning mirror is 128u/4u, so VTUNE reaches 2.79 V at 3.0 V and 85 C with loop gain left.
+     - trim bench: fc with the code held 4.81 to 5.09 MHz over the four points of every corner, worst at ss, 85 C and 3.0 V.
+   * - R3-3
+     - The gain at 1 MHz moved by +0.74 and -0.90 dB at input common modes of 1.5 and 1.7 V, because gm1's X follows its input common mode and with it the triode overdrive.
+     - medium
+     - The input range is stated as the range over which the gain holds within 0.1 dB, in the ports table, and held by two rows of the project's own at both ends.
+     - input_cm bench at VREF +- 8 mV: +0.06 to +0.09 dB and -0.06 to -0.09 dB over the three corners.
+   * - R3-4
+     - The xschem sheets were grids of devices joined by labels, written by a script and held to it by a test.
+     - low
+     - Every leaf is redrawn by hand as a circuit. The script, its test and its make target are gone.
+     - make netlist, compared device by device with the netlists of the first cut before any size changed.
+   * - R3-5
+     - Biquad 1's Q was 0.563 (+4.1 %) and biquad 2's 1.3245 (+1.4 %), since the node capacitors did not count the cells' own capacitance.
+     - medium
+     - Node capacitors sized for the capacitance that is really there, including the cells' drains and gates, the drawn wiring of biquad 2 and, for biquad 1, the same wiring as an estimate. Without the drain cascode the cells' DC gain is near 40 dB, and the Q that this costs (about 5 % in biquad 2) is the same within 0.3 % at every corner, so the capacitor ratio takes it up.
+     - function bench: Q 0.539 to 0.542 for biquad 1 (schematic) and 1.317 to 1.318 for biquad 2 (extracted). biquad bench of the drawn biquad 2: 1.317 to 1.318.
+   * - R3-6
+     - The cell of R3-1 changes the node that every CM loop senses, so it was reviewed again. The findings are RV-1 to RV-5.
+     - medium
+     - See below.
+     - See below.
+   * - RV-1
+     - The tail mirrors (L 2u) and the IBIAS diode (L 8u, at the time) differed in length, so the tail-to-IBIAS ratio moved 2.4 % over temperature, while the control devices carried only about 1 uA at ff and -40 C. A CM loop that runs out of control current latches.
+     - high
+     - Every VBN mirror and the diode now have L = 4u, and the control devices carry about 5 uA.
+     - operating bench: output common mode within 0.7 mV of VREF at every corner. startup bench: settled in 4.0 to 4.1 us. Crossings table: every block works at ff, -40 C and 3.6 V.
+   * - RV-2
+     - With small control devices the node CM error over mismatch is ΔI/gm of the control devices. The first small devices gave 63 mV in the worst of 30 samples.
+     - medium
+     - Loads and tails at 4x the area (48u/4u, 44u/4u), control devices 4u/4u, and the error amplifier's pair 4u/16u, so the current mismatch and the replica's offset fall.
+     - operating_mismatch bench: 18.2 mV in the worst of 30 samples at tt.
+   * - RV-3
+     - The VP loop was estimated at about 40 degrees with a guessed error amplifier (10u/2u pair), since the slower replica node adds phase.
+     - low
+     - Not a fault of this design. The error amplifier's pair is 4u/16u, with far less gm than the guess.
+     - loops bench: replica loop 69.2 to 69.8 degrees at every corner.
+   * - RV-4
+     - PSRR would suffer if the VP capacitor returned to AVSS.
+     - low
+     - Not a fault. The VP capacitor returns to AVDD.
+     - psrr bench: 71.1 dB in the worst of 30 samples.
+   * - RV-5
+     - A second reviewer read the node capacitances of the plan as per-side values and found the 2 pF ADC larger than the whole output node.
+     - none
+     - Not a fault. The plan's capacitances are differential. Per side, the output node holds 1.4 pF of cap_cmim, the ADC's 2 pF, the wiring and the cells, about 3.7 pF.
+     - function and biquad benches, Q and alias rejection.

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was brought up, with its cause and the fix that is now in the design. Figures come from the schematic, in the runs named.
+Each entry is a failure met while the design was brought up, with its cause and the fix that is now in the design. Figures come from the schematic, in the runs named.
 
 Master common-mode lock-up
 --------------------------
@@ -22,14 +22,14 @@ VP loop margin
 
 The first VP loop crossed over at 4.1 MHz with 45 degrees of margin, well above a third of the replica inner loop's 7.2 MHz. The error amplifier's pair (10u/2u) had too much gm for the 2.4 pF on VP.
 
-The pair is now 2u/8u and the VP capacitor 5 pF. The loops bench gives 81 to 83 degrees with the crossover near 0.75 MHz at all three corners.
+The pair is now 2u/8u (4u/16u since the mismatch fix below, at the same W/L) and the VP capacitor 5 pF. The loops bench gives 81 to 83 degrees with the crossover near 0.75 MHz at all three corners.
 
 Tuning loop gain and range
 --------------------------
 
 The first tuning amplifier, a five-transistor stage per pair with a plain mirror, gave a low-frequency loop gain of 13.5, which leaves Gm R_T about 7 % short of 1 and lets that error drift with temperature. Cascodes on both sides raised the gain to about 50, but the pMOS cascode on VBPC capped VTUNE near 2.5 V at AVDD of 3.0 V. At 85 C and 3.0 V the loop ran out of range, V_M settled 5 % below the test voltage, and fc held at 4.54 MHz at typical (trim bench, first run).
 
-The amplifier now keeps its nMOS cascodes on VCASN and has a plain, wide and long pMOS mirror (64u/8u), so VTUNE reaches about 2.8 V at 3.0 V. The follower of the tuning reference and the error amplifier's mirror were widened for the same reason, since the ladder middle had dropped 39 mV below VREF at 85 C and 3.0 V. The loops bench now gives a low-frequency loop gain of 87 to 154 with 87 to 89 degrees of margin.
+The amplifier now keeps its nMOS cascodes on VCASN and has a plain, wide and long pMOS mirror (64u/8u, now 128u/4u, see the headroom entry below), so VTUNE reaches about 2.8 V at 3.0 V. The follower of the tuning reference and the error amplifier's mirror were widened for the same reason, since the ladder middle had dropped 39 mV below VREF at 85 C and 3.0 V. The loops bench now gives a low-frequency loop gain of 87 to 154 with 87 to 89 degrees of margin.
 
 The same limit then showed at the slow corner, 85 C and 3.0 V, where the cells need VTUNE near 2.9 V, and fc held at 4.52 MHz (signoff run before the mirror change). With the wider mirror it holds at 4.62 MHz there (trim bench, slow corner at 85 C and 3.0 V), inside the 4.60 MHz limit with little margin. Wider triode devices (5u/2u) would lower the VTUNE needed to about 2.6 V, but they cost about 2 dB of THD at every corner (thd bench, -40.9 dB at typical), so they were not kept.
 
@@ -50,6 +50,25 @@ Earlier attempts, at typical:
 
 1. Input pair from 20u to 60u, triode from 5u to 4u: cell HD3 from -44 to -46 dB, filter from -41.7 to -42.0 dB at code 16.
 2. Cell current raised 1.5 times with the tail at X, with half-scale master and replica cells to stay under 2 mA: cell HD3 -52 dB, but the filter gave -41.1 dB, because the common-mode ripple above was not yet understood.
+
+Output common mode over mismatch
+--------------------------------
+
+With the small control devices of the distortion fix (1u/2u), the output common mode was 63 mV from VREF in the worst of 30 mismatch samples at tt, and two samples were over the 40 mV limit (operating_mismatch bench). A node's common mode settles where its control devices absorb the load and tail mismatch, so its error is that current over the control devices' gm, and the small devices that keep the B loops slow also make this error large. The error amplifier's offset adds to every node through VP.
+
+The loads and tails are now 4 times the area (48u/4u and 44u/4u), the control devices 4u/4u at about 5 uA, and the error amplifier's pair 4u/16u. Six hand-run samples then gave 6 to 13 mV. Every VBN mirror now has the IBIAS diode's length of 4u, because the first split tails (L 2u) against an 8u diode moved the tail current by 2.4 % over temperature, which the small control devices could not absorb at ff and -40 C.
+
+Headroom at 3.0 V and 85 C
+--------------------------
+
+At ss, 85 C and 3.0 V, fc with the code held was 4.68 MHz. The VBPC diode (1u/4u) put the load cascodes' sources at 1.95 V, so the cascodes kept 0.35 V at rest and went into triode at the output's peak, and the cells' DC gain fell. The tuning amplifier's mirror (64u/8u) had 0.26 V of overdrive and no gain left at a VTUNE of 2.78 V.
+
+The VBPC diode is now 1.5u/4u, which leaves about 0.6 V to both the loads and their cascodes at 3.0 V at both temperature ends, and the mirror is 128u/4u. fc with the code held is 4.81 MHz there (trim bench). The tuning loop's gain at that point is still only about 6, against 55 to 270 at the other crossings (crossings table), because VTUNE sits at 2.80 V on a 3.0 V supply.
+
+Input common-mode range
+-----------------------
+
+The gain at 1 MHz moves by about 9 dB per volt of input common mode, because gm1's X follows its input and the triode devices' overdrive with it. Over VREF +- 0.1 V the gain moves by +0.84 and -1.00 dB at tt (input_cm bench). We found no change to the cell that holds its Gm over that range without costing distortion, so the range is stated instead. The gain holds within 0.1 dB over VREF +- 8 mV at every corner (at +- 10 mV it moved 0.11 dB at slow), and the input_cm rows hold that.
 
 Operating point
 ---------------

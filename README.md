@@ -11,56 +11,67 @@ Its common-mode feedback has no high-gain amplifier in the node loops. Each node
               |  one level shifter per node        |   |  one level shifter per node        |
               +------------------------------------+   +------------------------------------+
    VREF ---> replica CM loop (5T error amplifier) --- VP, VCMR --> every level shifter, every gm2 tail
-   IBIAS --> bias --- VBN, VBP, VBPC, VCASN ---------------> every transconductor, shifter, amplifier
+   IBIAS --> bias --- VBN, VBP, VBPC ---------------------> every transconductor, shifter, amplifier (VCASN: tuning amplifier)
    TRIM[4:0] -> trim string -> master transconductor and tuning amplifier --- VTUNE ---> every transconductor
 ```
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaf cells with estimated wire loads, hand-written SPICE above them), simulated by the sign-off run named below the table. Nothing is extracted from a layout yet, and the Verilog-A model does not exist yet. Rows that are not met are listed, with their reasons, in `signoff/pending`.
+Every figure below comes from transistors: the xschem leaf cells with estimated wire loads and the hand-written SPICE above them, except biquad 2, which is simulated from its extracted layout in every row. The Verilog-A model does not exist yet. Rows that are not met, and parts not yet built, are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| fc after trim, 27 C and 3.3 V | 4.85 to 5.15 MHz | 4.98 (code 15) | 4.96 (code 25) | 5.00 (code 1) | met |
-| fc with the code held, 3.0 to 3.6 V, -40 to 85 C | 4.60 to 5.40 MHz | 4.86 to 5.05 | 4.62 to 5.03 | 4.91 to 5.05 | met |
-| differential PSRR at 1 MHz, worst of 30 samples | at least 35 dB | 66.7 | | | met |
-| output common mode from VREF | at most 40 mV | 0.92 | 1.27 | 0.61 | met |
-| THD at 1 MHz, 0.6 Vppd | at most -42 dB | -42.7 | -40.7 | -39.6 | open |
-| output noise, 1 kHz to 10 MHz | at most 350 uVrms | 210 | 178 | 243 | met |
-| AVDD current | at most 2 mA at tt | 1.54 | 1.58 | 1.53 | met |
-| gain of a 1 MHz tone | -0.5 to 0.5 dB at tt | 0.02 | 0.02 | 0.02 | met |
-| 20 MHz tone below a 1 MHz tone | at least 35 dB | 49.4 | 49.4 | 49.5 | met |
-| phase margin, node CM loops, worst | at least 55 deg | 86.5 | 86.9 | 85.9 | met |
-| phase margin, replica loop | at least 55 deg | 81.6 | 81.3 | 82.0 | met |
-| phase margin, tuning loop | at least 55 deg | 87.3 | 87.2 | 88.7 | met |
-| start-up to settled, 1 us and 100 us ramps | at most 50 us | 3.4 to 4.1 | | | met |
+| fc after trim, 27 C and 3.3 V | 4.85 to 5.15 MHz | 4.97 (code 17) | 5.02 (code 27) | 4.99 (code 4) | met |
+| fc with the code held, 3.0 to 3.6 V, -40 to 85 C | 4.60 to 5.40 MHz | 4.88 to 5.03 | 4.81 to 5.09 | 4.91 to 5.04 | met |
+| differential PSRR at 1 MHz, worst of 30 samples | at least 35 dB | 71.1 | | | met |
+| output common mode from VREF | at most 40 mV | 0.52 | 0.70 | 0.35 | met |
+| THD at 1 MHz, 0.6 Vppd | at most -42 dB | -46.7 | -44.4 | -48.5 | met |
+| output noise, 1 kHz to 10 MHz | at most 350 uVrms | 243 | 204 | 281 | met |
+| AVDD current | at most 2 mA at tt | 1.76 | | | met |
+| gain of a 1 MHz tone | -0.5 to 0.5 dB at tt | -0.19 | | | met |
+| 20 MHz tone below a 1 MHz tone | at least 35 dB | 48.6 | 48.2 | 48.7 | met |
+| phase margin, node CM loops, worst | at least 55 deg | 76.9 | 77.0 | 88.4 | met |
+| phase margin, replica loop | at least 55 deg | 69.5 | 69.8 | 69.2 | met |
+| phase margin, tuning loop | at least 55 deg | 88.8 | 88.7 | 89.1 | met |
+| start-up to settled, 1 us and 100 us ramps | at most 50 us | 4.0 | 4.0 | 4.1 | met |
+| Q of biquad 2, drawn and extracted alone | 1.241 to 1.372 | 1.317 | 1.317 | 1.318 | met |
 | model fc against transistors | at most 2 % | | | | not built |
 
-The run is `signoff run signoff/zarvel.toml -j 8` from `make check`, in `.ci/run` on a clean clone of commit fa17f6e (9.5 minutes on 8 cores). The held fc lists the least and greatest of the four points at each corner, and the slow corner's 4.62 MHz at 85 C and 3.0 V sits close to its limit. Start-up is the worst of the three corners. The stretch rows give -39.6 dB of THD against -50 dB (missed) and 66.7 dB of PSRR against 45 dB (met).
+The rows of our own hold the trim code table to the trim (0 codes at every corner), the Q of biquad 1 (0.539 to 0.542, within 2 % of 0.5412) and of biquad 2 in the filter (1.317 to 1.318, within 2 % of 1.3066), the gain at an input common mode of VREF +- 8 mV (within 0.09 dB of the gain at VREF), and the output common mode over 30 mismatch samples at tt (18.2 mV at worst, against 40 mV).
+
+The runs are `signoff run signoff/zarvel_biquad.toml -j 8` (SIGNOFF PASS: zero DRC errors, LVS match, the Q row and the planted layout fault) and `signoff run signoff/zarvel.toml -j 8` (SIGNOFF OPEN, the model row open), both from `make check` in `.ci/run` on a clean clone of commit 8c8521f. The whole of `.ci/run` took 25 minutes on 8 cores (169 CPU minutes). The held fc lists the least and greatest of the four points at each corner. The stretch rows give -44.4 dB of THD against -50 dB (missed) and 71.1 dB of PSRR against 45 dB (met).
+
+Some of the design's own margins are thinner than we aimed for, although every limit holds. THD at the slow corner is -44.4 dB against a target of -45 dB. At ss, 85 C and 3.0 V the tuning loop has VTUNE at 2.80 V and a low-frequency gain of only about 6, which is where the held fc is lowest. The input common-mode range over which the gain holds within 0.1 dB is only VREF +- 8 mV (see the ports table). The crossings of the ranges were run on an earlier commit with the schematic biquad 2 and are in `doc/crossings.rst`.
 
 ## Ports
 
 | Pin | Direction | Description |
 |---|---|---|
 | AVDD, AVSS | supply | 3.0 to 3.6 V, shared with the MCU's I/O |
-| INP, INN | input | differential input, common mode VREF +- 0.1 V, from a 1 kohm differential source |
+| INP, INN | input | differential input from a 1 kohm differential source, common mode VREF +- 8 mV for a gain within 0.1 dB (the gain moves by about 9 dB per volt of input common mode, so by up to 1 dB at VREF +- 0.1 V) |
 | OUTP, OUTN | output | to the SAR ADC, common mode VREF |
 | VREF | input | 1.6 V common-mode reference, high impedance |
 | IBIAS | input | 10 uA sunk by the macro, from the MCU's bias |
 | TRIM[4:0] | input | static trim code at AVDD levels, 1 = AVDD; a set bit raises fc |
 
-Each output must see a constant 2 pF to AVSS, also while the ADC converts. That capacitance is part of the last integrator (node B2 has 1.7 pF inside the macro), so the ADC must not switch its sampling capacitor directly onto OUTP and OUTN. Without it, biquad 2 moves to about 7.2 MHz with a Q of about 1.9, and a reconnected capacitor that still holds the old sample disturbs the output for about 0.6 us.
+Each output must see a constant 2 pF to AVSS, also while the ADC converts. That capacitance is part of the last integrator (node B2 has about 1.7 pF inside the macro, cap_cmim and wiring), so the ADC must not switch its sampling capacitor directly onto OUTP and OUTN. Without it, biquad 2 moves to about 7.2 MHz with a Q of about 1.9, and a reconnected capacitor that still holds the old sample disturbs the output for about 0.6 us.
+
+## Layout
+
+Biquad 2 is drawn in Magic by `layout/biquad2.tcl` from the kit's device generators: its four transconductors in a row with the two level shifters, and above them one array of unit cap_cmim for its four node capacitors. Each input pair is mirrored about its row's centre with end dummies, and the capacitor array places the P and N units of each node about one centre, inside a ring of dummies. The signoff configuration `signoff/zarvel_biquad.toml` holds it to zero DRC errors in the kit's KLayout deck, an LVS match, and its Q row on the extracted netlist, and every row of `signoff/zarvel.toml` runs with that extracted netlist in the filter. The estimated wire loads of the leaf schematics were taken from this extraction (about 0.49 pF on each A2 node and 0.19 pF on each B2 node, the P-to-N coupling counted twice).
+
+![biquad 2](doc/biquad2_layout.png)
 
 ## Use
 
 ```
 make sim        # every bench at the typical corner
-make check      # the unit tests, then signoff run on signoff/zarvel.toml
+make check      # the unit tests, then signoff run on signoff/zarvel_biquad.toml and signoff/zarvel.toml
 ```
 
-`make corners` runs the benches at the slow and fast corners, `make mismatch` the PSRR bench over 30 fixed-seed samples, and `make trim CORNER=ss` the production trim as a tester runs it (tt, ss or ff). `make netlist` writes the leaf netlists from the xschem schematics into `build/netlist/`.
+`make corners` runs the benches at the slow and fast corners, `make mismatch` the PSRR and output common-mode benches over 30 fixed-seed samples, and `make trim CORNER=ss` the production trim as a tester runs it (tt, ss or ff). `make crossings` runs the shortest bench of each block at the crossings of the ranges, outside CI (results in `doc/crossings.rst`). `make netlist` writes the leaf netlists from the xschem schematics into `build/netlist/`. `make layout` draws biquad 2 into `build/layout/biquad2.gds` and its picture `doc/biquad2_layout.png`, and `make extract` extracts it.
 
-The project needs these tools, which come with the machine image: `signoff` (the sign-off command), ngspice 45 with the OSDI models of the kit, xschem, and the IHP SG13G2 0.3.0 kit under `$PDK_ROOT`. Python 3 with numpy and pytest runs the measurement code and its tests. `signoff` prints its verdict on its last line, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
+The project needs these tools, which come with the machine image: `signoff` (the sign-off command), ngspice 45 with the OSDI models of the kit, xschem, Magic, netgen and KLayout (with the klayout Python module in `$PYTHON_EXE` for the layout picture), and the IHP SG13G2 0.3.0 kit under `$PDK_ROOT`. Python 3 with numpy and pytest runs the measurement code and its tests. `signoff` prints its verdict on its last line, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
 ## Layout of the repository
 
@@ -68,8 +79,9 @@ The project needs these tools, which come with the machine image: `signoff` (the
 |---|---|
 | `xschem/` | leaf schematics: gm, level_shifter, error_amp, tuning_amp, trim_string, tune_ref, bias, and the capacitors of each biquad and of the loops |
 | `netlist/` | hand-written SPICE above the leaves: biquad1, biquad2, replica, master, and the top cell zarvel |
-| `bench/` | ngspice testbenches, their common surroundings (`source.inc`) and the table of trim codes per corner |
+| `bench/` | ngspice testbenches, their common surroundings (`source.inc`), the table of trim codes per corner, and the crossings configuration |
+| `layout/` | the Magic script that draws biquad 2 from the kit's device generators, and the script of its picture |
 | `zarvel/` | measurement, trim and loop-stability code in Python |
-| `tests/` | unit tests with known answers, their inputs in `tests/cases/`, and the planted fault in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | design review table and design failure notes |
+| `tests/` | unit tests with known answers, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configurations (the filter, kind models, and the drawn biquad 2, kind analog), the locked limits and the open items |
+| `doc/` | design review table, design failure notes, the crossings table and the layout picture |
