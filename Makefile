@@ -28,6 +28,7 @@ build/netlist/biquad2_lvs.spice: build/netlist/gm.spice build/netlist/level_shif
 	grep -hv cparasitic $^ > $@
 
 # biquad 2 layout, drawn by a Magic script from the kit's generators
+PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 layout: build/layout/biquad2.gds doc/biquad2_layout.png
