@@ -58,7 +58,7 @@ Each output must see a constant 2 pF to AVSS, also while the ADC converts. That 
 
 ## Layout
 
-Biquad 2 is drawn in Magic by `layout/biquad2.tcl` from the kit's device generators: its four transconductors in a row with the two level shifters, and above them one array of unit cap_cmim for its four node capacitors. Each input pair is mirrored about its row's centre with end dummies, and the capacitor array places the P and N units of each node about one centre, inside a ring of dummies. The signoff configuration `signoff/zarvel_biquad.toml` holds it to zero DRC errors in the kit's KLayout deck, an LVS match, and its Q row on the extracted netlist, and every row of `signoff/zarvel.toml` runs with that extracted netlist in the filter. The estimated wire loads of the leaf schematics were taken from this extraction (about 0.49 pF on each A2 node and 0.19 pF on each B2 node, the P-to-N coupling counted twice).
+Biquad 2 is drawn in Magic by `layout/biquad2.tcl` from the kit's device generators: its four transconductors in a row with the two level shifters, and above them one array of unit cap_cmim for its four node capacitors. Each input pair is mirrored about its row's centre with end dummies, and the capacitor array places the P and N units of each node about one centre, inside a ring of dummies. The signoff configuration `signoff/zarvel_biquad.toml` holds it to zero DRC errors in the kit's KLayout deck, an LVS match, and its Q row on the extracted netlist, and every row of `signoff/zarvel.toml` runs with that extracted netlist in the filter. The estimated wire loads of the leaf schematics were taken from an earlier extraction of this layout, before its loads and tails grew (about 0.49 pF on each A2 node and 0.19 pF on each B2 node, the P-to-N coupling counted twice).
 
 ![biquad 2](doc/biquad2_layout.png)
 
