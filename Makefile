@@ -9,7 +9,8 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIG := signoff/zarvel.toml
 CORNER ?= tt
 
-.PHONY: all netlist sim corners mismatch trim test check clean layout extract crossings
+.PHONY: all netlist sim corners mismatch trim test check clean layout extract crossings model model-check \
+        model-records datasheet
 
 all: netlist
 
@@ -67,6 +68,29 @@ CROSSINGS := slow,fast_hot_low,slow_hot_low,fast_cold_high,slow_mos_fast_passive
 
 crossings: netlist build/layout/biquad2.gds
 	signoff sim bench/crossings.toml operating loops startup function --corner $(CROSSINGS) --samples 0 -j $(JOBS)
+
+# Verilog-A model; the model bench compiles its own copy in each run folder
+model: build/model/zarvel.osdi
+
+build/model/zarvel.osdi: model/zarvel.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+# the model fitted at one corner and compared with the transistors, CORNER = tt, slow or fast (ss, ff)
+MODEL_CORNER = $(patsubst ss,slow,$(patsubst ff,fast,$(CORNER)))
+
+model-check: netlist build/layout/biquad2.gds
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNER) --samples 0 -j 1
+
+# records too long for CI, on the model fitted at every corner, plus one transistor two-tone run at tt
+model-records: netlist build/layout/biquad2.gds
+	signoff sim $(CONFIG) model --corner tt,slow,fast --samples 0 -j 3
+	signoff sim bench/records.toml two_tone --corner tt --samples 0 -j 1
+	python3 -m zarvel.records
+
+# datasheet from the last make check and the model's records
+datasheet:
+	python3 -m zarvel.datasheet
 
 # production trim as a tester runs it, CORNER = tt, ss or ff
 trim: netlist

@@ -1,0 +1,1 @@
+include = "tests/cases/datasheet_signoff/zarvel_biquad.limits.toml"

@@ -69,9 +69,9 @@ make sim        # every bench at the typical corner
 make check      # the unit tests, then signoff run on signoff/zarvel_biquad.toml and signoff/zarvel.toml
 ```
 
-`make corners` runs the benches at the slow and fast corners, `make mismatch` the PSRR and output common-mode benches over 30 fixed-seed samples, and `make trim CORNER=ss` the production trim as a tester runs it (tt, ss or ff). `make crossings` runs the shortest bench of each block at the crossings of the ranges, outside CI (results in `doc/crossings.rst`). `make netlist` writes the leaf netlists from the xschem schematics into `build/netlist/`. `make layout` draws biquad 2 into `build/layout/biquad2.gds` and its picture `doc/biquad2_layout.png`, and `make extract` extracts it.
+`make corners` runs the benches at the slow and fast corners, `make mismatch` the PSRR and output common-mode benches over 30 fixed-seed samples, and `make trim CORNER=ss` the production trim as a tester runs it (tt, ss or ff). `make crossings` runs the shortest bench of each block at the crossings of the ranges, outside CI (results in `doc/crossings.rst`). `make model-check CORNER=slow` fits the Verilog-A model at one corner and compares its fc with the transistors' (see `doc/model.rst`), `make model-records` runs the records that are too long for CI on the model fitted at every corner, with one transistor two-tone run at tt (results in `doc/model_records.rst`), and `make datasheet` writes `doc/datasheet.rst` and its plots from the last `make check` and those records. `make netlist` writes the leaf netlists from the xschem schematics into `build/netlist/`. `make layout` draws biquad 2 into `build/layout/biquad2.gds` and its picture `doc/biquad2_layout.png`, and `make extract` extracts it.
 
-The project needs these tools, which come with the machine image: `signoff` (the sign-off command), ngspice 45 with the OSDI models of the kit, xschem, Magic, netgen and KLayout (with the klayout Python module in `$PYTHON_EXE` for the layout picture), and the IHP SG13G2 0.3.0 kit under `$PDK_ROOT`. Python 3 with numpy and pytest runs the measurement code and its tests. `signoff` prints its verdict on its last line, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
+The project needs these tools, which come with the machine image: `signoff` (the sign-off command), ngspice 45 with the OSDI models of the kit, OpenVAF for the Verilog-A model, xschem, Magic, netgen and KLayout (with the klayout Python module in `$PYTHON_EXE` for the layout picture), and the IHP SG13G2 0.3.0 kit under `$PDK_ROOT`. Python 3 with numpy, pytest and matplotlib runs the measurement code, the datasheet and the tests. `signoff` prints its verdict on its last line, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
 ## Layout of the repository
 
@@ -81,7 +81,8 @@ The project needs these tools, which come with the machine image: `signoff` (the
 | `netlist/` | hand-written SPICE above the leaves: biquad1, biquad2, replica, master, and the top cell zarvel |
 | `bench/` | ngspice testbenches, their common surroundings (`source.inc`), the table of trim codes per corner, and the crossings configuration |
 | `layout/` | the Magic script that draws biquad 2 from the kit's device generators, and the script of its picture |
-| `zarvel/` | measurement, trim and loop-stability code in Python |
+| `model/` | the Verilog-A model of the filter |
+| `zarvel/` | measurement, trim, loop-stability, model-fitting, records and datasheet code in Python |
 | `tests/` | unit tests with known answers, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (the filter, kind models, and the drawn biquad 2, kind analog), the locked limits and the open items |
-| `doc/` | design review table, design failure notes, the crossings table and the layout picture |
+| `doc/` | the datasheet and its plots, the model and its records, design review table, design failure notes, the crossings table and the layout picture |
