@@ -63,6 +63,45 @@ The bench then runs the fitted model in the transistors' own surroundings (``ben
 
 The same fit gives the trim's differential nonlinearity (``trim_dnl_lsb``). The LSB is the mean fall of 1/fc over the 31 code changes, and each change's fall is taken from the bits' steps. Our own row holds it within +-1 LSB, so the trim is monotonic and no step is more than twice the mean. The tester's search (a predicted code and its two neighbours) depends on that. The planted fault ``trim_segments_exchanged`` exchanges the resistor segments of bits 1 and 2 in the trim string, and this row catches it.
 
+Agreement
+---------
+
+The sign-off run from ``make check`` in ``.ci/run`` on a clean clone of commit 881062a gave these figures from the model bench (leaf cells from their schematics, biquad 2 extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - fc_error_pct, worst of 9 codes (at code 15 or 31)
+     - 0.57 %
+     - 0.51 %
+     - 0.55 %
+   * - trim_dnl_lsb
+     - -0.43
+     - -0.31
+     - -0.46
+   * - c3
+     - -0.114 /V^2
+     - -0.140 /V^2
+     - -0.094 /V^2
+   * - supply gain at 1 MHz
+     - -79.2 dB
+     - -80.1 dB
+     - -78.4 dB
+   * - output noise, 1 kHz to 10 MHz, transistors
+     - 242.9 uVrms
+     - 203.5 uVrms
+     - 281.0 uVrms
+   * - output noise, 1 kHz to 10 MHz, model
+     - 246.4 uVrms
+     - 206.3 uVrms
+     - 285.4 uVrms
+
+The supply gain comes from the asymmetry of biquad 2's drawn layout, since the schematic cells are exactly symmetric. Over mismatch the transistors' worst PSRR is 71.1 dB, so the model's nominal supply gain is smaller than that of a real part. The fit puts no white noise at the input at any corner: all of it enters biquad 2, and the input carries only flicker noise. That split is a fit of the spectrum's shape, not a breakdown of the noise by block.
+
 Running it
 ----------
 
@@ -83,6 +122,6 @@ The model has no headroom. It keeps its cubic law at any amplitude, while the tr
 Failures met
 ------------
 
-Noise at the input alone. The first model had one white and flicker source at its input. Fitted to the transistors' passband density, it gave 181 uVrms at tt against their 244 uVrms, because above fc their output noise falls at only 40 dB a decade. Most of it comes from biquad 2's own transconductors and does not pass biquad 1. The white source into biquad 2 was added, and the fit now puts nearly all the white noise there.
+Noise at the input alone. The first model had one white and flicker source at its input. Fitted to the transistors' passband density, it gave 181 uVrms at tt against their 244 uVrms, because above fc their output noise falls at only 40 dB a decade. Most of it comes from biquad 2's own transconductors and does not pass biquad 1. The white source into biquad 2 was added, and the fit now puts all the white noise there.
 
 A bench that took 14 minutes at slow. The first bench swept the codes in one ngspice process with ``alterparam`` and ``reset``, with an ``op`` before each AC run. At the slow corner Newton's homotopies fail, so every operating point, including the one that each AC run makes for itself, is a transient power-up. The first took about 40 s, and each later one in the same process took longer, over 2 minutes in one trial. Each code now has its own deck with one analysis.

@@ -17,7 +17,7 @@ Its common-mode feedback has no high-gain amplifier in the node loops. Each node
 
 ## Results
 
-Every figure below comes from transistors: the xschem leaf cells with estimated wire loads and the hand-written SPICE above them, except biquad 2, which is simulated from its extracted layout in every row. The Verilog-A model does not exist yet. Rows that are not met, and parts not yet built, are listed with their reasons in `signoff/pending`.
+Every figure in the first table comes from transistors: the xschem leaf cells with estimated wire loads and the hand-written SPICE above them, except biquad 2, which is simulated from its extracted layout in every row. The model's row compares the Verilog-A model, fitted at each corner, with those transistors. The full datasheet, with the plots, is `doc/datasheet.rst`, written by `make datasheet` from the same runs. Nothing stands in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -35,11 +35,23 @@ Every figure below comes from transistors: the xschem leaf cells with estimated 
 | phase margin, tuning loop | at least 55 deg | 88.8 | 88.7 | 89.1 | met |
 | start-up to settled, 1 us and 100 us ramps | at most 50 us | 4.0 | 4.0 | 4.1 | met |
 | Q of biquad 2, drawn and extracted alone | 1.241 to 1.372 | 1.317 | 1.317 | 1.318 | met |
-| model fc against transistors | at most 2 % | | | | not built |
+| model fc against transistors, worst of 9 codes | at most 2 % | 0.57 | 0.51 | 0.55 | met |
 
-The rows of our own hold the trim code table to the trim (0 codes at every corner), the Q of biquad 1 (0.539 to 0.542, within 2 % of 0.5412) and of biquad 2 in the filter (1.317 to 1.318, within 2 % of 1.3066), the gain at an input common mode of VREF +- 8 mV (within 0.09 dB of the gain at VREF), and the output common mode over 30 mismatch samples at tt (18.2 mV at worst, against 40 mV).
+The rows of our own hold the trim code table to the trim (0 codes at every corner), the trim's differential nonlinearity from the model's fit of each bit within 1 LSB (-0.43, -0.31 and -0.46 LSB), the Q of biquad 1 (0.539 to 0.542, within 2 % of 0.5412) and of biquad 2 in the filter (1.317 to 1.318, within 2 % of 1.3066), the gain at an input common mode of VREF +- 8 mV (within 0.09 dB of the gain at VREF), and the output common mode over 30 mismatch samples at tt (18.2 mV at worst, against 40 mV).
 
-The runs are `signoff run signoff/zarvel_biquad.toml -j 8` (SIGNOFF PASS: zero DRC errors, LVS match, the Q row and the planted layout fault) and `signoff run signoff/zarvel.toml -j 8` (SIGNOFF OPEN, the model row open), both from `make check` in `.ci/run` on a clean clone of commit 8c8521f. The whole of `.ci/run` took 25 minutes on 8 cores (169 CPU minutes). The held fc lists the least and greatest of the four points at each corner. The stretch rows give -44.4 dB of THD against -50 dB (missed) and 71.1 dB of PSRR against 45 dB (met).
+The runs are `signoff run signoff/zarvel_biquad.toml -j 8` (SIGNOFF PASS: zero DRC errors, LVS match, the Q row and the planted layout fault) and `signoff run signoff/zarvel.toml -j 8` (SIGNOFF PASS: every row, and both planted circuit faults caught), both from `make check` in `.ci/run` on a clean clone of commit 881062a. The whole of `.ci/run` took 32 minutes on 8 cores (206 CPU minutes), a little over the 30 minutes we aim at. The held fc lists the least and greatest of the four points at each corner. The stretch rows give -44.4 dB of THD against -50 dB (missed) and 71.1 dB of PSRR against 45 dB (met).
+
+The model gives the records that are too long for CI (`make model-records`, in `doc/model_records.rst`). They were run on commit ae07ae7 with the records code not yet committed, and the circuits are those of 881062a. Each figure below comes from the model, over the transistors' integrated noise and power from the model bench.
+
+| Figure (model) | tt | slow | fast |
+|---|---|---|---|
+| largest 1 MHz output at -42 dB THD | 0.82 Vppd | 0.75 Vppd | 0.90 Vppd |
+| dynamic range for the ADC, that output over the noise | 61.6 dB | 62.2 dB | 61.1 dB |
+| one tone at 33 dB of signal to IM3 (0.9 and 1.1 MHz) | 1.11 Vppd | 1.00 Vppd | 1.22 Vppd |
+| dynamic range at 33 dB of signal to IM3 | 64.1 dB | 64.8 dB | 63.7 dB |
+| figure of merit, P / (poles x fc x DR) | 113 aJ | 89 aJ | 134 aJ |
+
+The dynamic range at 33 dB and the figure of merit follow "A Divide and Conquer Technique for Implementing Wide Dynamic Range Continuous-Time Filters" (section V and equation 1). The model is a little more linear than the transistors. A two-tone run on transistors at tt, with 0.3 Vppd a tone, gives 55.0 dB of signal to IM3 against the model's 57.5 dB, and the model's THD at 0.6 Vppd is 0.8 to 1.5 dB below the transistors' at the three corners, so these ranges lean optimistic by about 1 dB. Every amplitude above is larger than any at which the transistors were run.
 
 Some of the design's own margins are thinner than we aimed for, although every limit holds. THD at the slow corner is -44.4 dB against a target of -45 dB. At ss, 85 C and 3.0 V the tuning loop has VTUNE at 2.80 V and a low-frequency gain of only about 6, which is where the held fc is lowest. The input common-mode range over which the gain holds within 0.1 dB is only VREF +- 8 mV (see the ports table). The crossings of the ranges were run on an earlier commit with the schematic biquad 2 and are in `doc/crossings.rst`.
 
@@ -71,7 +83,7 @@ make check      # the unit tests, then signoff run on signoff/zarvel_biquad.toml
 
 `make corners` runs the benches at the slow and fast corners, `make mismatch` the PSRR and output common-mode benches over 30 fixed-seed samples, and `make trim CORNER=ss` the production trim as a tester runs it (tt, ss or ff). `make crossings` runs the shortest bench of each block at the crossings of the ranges, outside CI (results in `doc/crossings.rst`). `make model-check CORNER=slow` fits the Verilog-A model at one corner and compares its fc with the transistors' (see `doc/model.rst`), `make model-records` runs the records that are too long for CI on the model fitted at every corner, with one transistor two-tone run at tt (results in `doc/model_records.rst`), and `make datasheet` writes `doc/datasheet.rst` and its plots from the last `make check` and those records. `make netlist` writes the leaf netlists from the xschem schematics into `build/netlist/`. `make layout` draws biquad 2 into `build/layout/biquad2.gds` and its picture `doc/biquad2_layout.png`, and `make extract` extracts it.
 
-The project needs these tools, which come with the machine image: `signoff` (the sign-off command), ngspice 45 with the OSDI models of the kit, OpenVAF for the Verilog-A model, xschem, Magic, netgen and KLayout (with the klayout Python module in `$PYTHON_EXE` for the layout picture), and the IHP SG13G2 0.3.0 kit under `$PDK_ROOT`. Python 3 with numpy, pytest and matplotlib runs the measurement code, the datasheet and the tests. `signoff` prints its verdict on its last line, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
+The project needs these tools, which come with the machine image: `signoff` (the sign-off command), ngspice 45 with the OSDI models of the kit, OpenVAF for the Verilog-A model, xschem, Magic, netgen and KLayout (with the klayout Python module in `$PYTHON_EXE` for the layout picture), and the IHP SG13G2 0.3.0 kit under `$PDK_ROOT`. Python 3 with numpy, pytest and matplotlib runs the measurement code, the datasheet and the tests. `signoff` prints its verdict on its last line, and only SIGNOFF PASS is signed off. Were rows to stand in `signoff/pending`, the verdict would be SIGNOFF OPEN.
 
 ## Layout of the repository
 
