@@ -63,7 +63,7 @@ class StandIn:
         if deck.stem.startswith("filter_code"):
             self.response(folder, f"{deck.stem}.txt", fc_of_code(int(code.group(1)), self.fc_mid, self.steps))
         elif deck.stem == "bias":
-            log += [f"supply_volts = {self.vdd}", f"pins_code = {code.group(1)}", "vtune_volts = 2.3",
+            log += [f"supply_{code.group(1)} = {self.vdd}", f"pins_{code.group(1)} = {code.group(1)}", "vtune_volts = 2.3",
                     "vcmc_volts = 0.95", "supply_amps = 1.76e-3"]
         elif deck.stem == "supply":
             log += ["supply_gain = 1.0e-4"]

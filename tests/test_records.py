@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from zarvel import records
+from zarvel import post, records
 from zarvel.records import (RecordError, dynamic_range_db, figure_of_merit, harmonic_distortion, interpolate_db,
                             level_crossing, line_amplitudes, read_corner, read_fit, read_header, two_tone,
                             two_tone_figures)
@@ -204,20 +204,22 @@ def test_run_writes_nothing_without_its_inputs(tmp_path):
 
 # post of the transistor run
 
-def test_two_tone_post(tmp_path, capsys):
+def test_two_tone_post(tmp_path, capsys, monkeypatch):
     time = np.arange(0, 18e-6 + 1e-15, 2e-9)
     write_columns(tmp_path / "two_tone.txt", time,
                   sines(time, (F1, 0.15, 0.0), (F2, 0.15, 0.2), (0.7e6, 1.5e-4, 0.0), (1.3e6, 3e-4, 0.0)))
-    assert records.post(tmp_path) == 0
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["two_tone"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["tone_vppd"]) == pytest.approx(0.3, rel=1e-5)
     assert float(printed["sim3_db"]) == pytest.approx(20 * math.log10(500), abs=1e-3)
     assert float(printed["im3_low_dbc"]) == pytest.approx(-60, abs=1e-3)
 
 
-def test_two_tone_post_fails_on_a_garbled_record(tmp_path, capsys):
+def test_two_tone_post_fails_on_a_garbled_record(tmp_path, capsys, monkeypatch):
     shutil.copy(CASES / "wrdata_garbled.wrdata", tmp_path / "two_tone.txt")
-    assert records.post(tmp_path) == 1
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["two_tone"]) == 1
     assert "two_tone" in capsys.readouterr().err
 
 

@@ -9,6 +9,13 @@ from zarvel.trim import MAX_CODE, MID_CODE
 
 BITS = 5
 
+# the OSDI device under the macro's name, for decks that instantiate zarvel
+WRAPPER = [
+    ".subckt zarvel inp inn outp outn vref ibias trim0 trim1 trim2 trim3 trim4 avdd avss",
+    "nfilter inp inn outp outn vref ibias trim0 trim1 trim2 trim3 trim4 avdd avss zarvel_fit",
+    ".ends zarvel",
+]
+
 # code 16 with each bit changed in turn: 17, 18, 20 and 24 set bits 0 to 3, code 0 clears bit 4
 FIT_CODES = (MID_CODE, MID_CODE + 1, MID_CODE + 2, MID_CODE + 4, MID_CODE + 8, 0)
 

@@ -5,27 +5,22 @@ one transconductor is swept for its third-order term, and the fitted model is ru
 """
 
 import math
-import os
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from zarvel.measure import f3db, integrated_noise, read_figures, read_wrdata
-from zarvel.model import FIT_CODES, Fit, fit_c3, fit_noise, fit_steps, trim_dnl
-from zarvel.ngspice import environment
+from zarvel.measure import integrated_noise, read_figures, read_wrdata
+from zarvel.model import FIT_CODES, WRAPPER, Fit, fit_c3, fit_noise, fit_steps, trim_dnl
 from zarvel.trim import MID_CODE
-from zarvel.trimbench import (BenchError, check_log, corner_frequency, read_code_table, run_ngspice, table_code,
-                              _environment, _number)
+from zarvel.trimbench import (BenchError, check_log, check_readings, corner_frequency, read_code_table,
+                              readings, reading_lines, run_ngspice, signoff_run, table_code)
 
 # 15 and 31 carry every bit at once, so they show what the per-bit fit misses
 CHECK_CODES = (15, 31)
 SWEEP_SPAN = 0.4
 C3_SPAN = 0.3
 NOISE_BAND = (1e3, 10e6)
-SUPPLY_TOLERANCE = 1e-3
 VREF = 1.6
 
 
@@ -77,12 +72,11 @@ def bias_deck(includes, code):
     lines = _filter_head(f"* zarvel model fit, operating point at code {code}", includes, code)
     lines += [
         "op",
-        "let supply_volts = v(avdd)",
-        "let pins_code = (v(t0) + 2*v(t1) + 4*v(t2) + 8*v(t3) + 16*v(t4)) / v(avdd)",
+        *reading_lines(code),
         "let vtune_volts = v(xdut.vtune)",
         "let vcmc_volts = v(xdut.xq1.vca)",
         "let supply_amps = -i(vavdd)",
-        "print supply_volts pins_code vtune_volts vcmc_volts supply_amps",
+        "print vtune_volts vcmc_volts supply_amps",
     ]
     return "\n".join(lines + _TAIL)
 
@@ -151,9 +145,7 @@ def model_deck(includes, osdi, fit, codes, shipped):
     lines += [f".include {path}" for path in includes]
     lines += [
         "",
-        ".subckt zarvel inp inn outp outn vref ibias trim0 trim1 trim2 trim3 trim4 avdd avss",
-        "nfilter inp inn outp outn vref ibias trim0 trim1 trim2 trim3 trim4 avdd avss zarvel_fit",
-        ".ends zarvel",
+        *WRAPPER,
         fit.model_line(),
         "",
         f".param trim_code={codes[0]}",
@@ -224,14 +216,10 @@ def compile_model(root, folder):
 
 
 def bench(root, runner=run_ngspice):
-    corner = _environment("SIGNOFF_CORNER")
-    header = Path(_environment("SIGNOFF_HEADER"))
-    netlist = Path(_environment("SIGNOFF_NETLIST"))
-    folder = Path(_environment("SIGNOFF_DIR"))
-    temp = _number("SIGNOFF_TEMP", _environment("SIGNOFF_TEMP"))
-    vdd = _number("SIGNOFF_VDD", _environment("SIGNOFF_VDD"))
+    signoff = signoff_run()
+    header, netlist, folder, temp = signoff.header, signoff.netlist, signoff.folder, signoff.temp
 
-    shipped = table_code(read_code_table(root / "bench" / "trim_codes.inc"), corner)
+    shipped = table_code(read_code_table(root / "bench" / "trim_codes.inc"), signoff.corner)
     codes = transistor_codes(shipped)
     surroundings = [root / "netlist" / "zarvel.sp", root / "bench" / "source.inc"]
 
@@ -239,21 +227,17 @@ def bench(root, runner=run_ngspice):
     includes = [header, netlist, *surroundings]
     for code in codes:
         run(folder, f"filter_code{code}", response_deck(includes, code), temp, runner)
+    outputs = {stem: run(folder, stem, deck(includes, shipped), temp, runner)
+               for stem, deck in (("bias", bias_deck), ("supply", supply_deck), ("noise", noise_deck))}
+    log = folder / "bias.log"
+    check_readings(readings(outputs["bias"]), [shipped], signoff.vdd, log)
     printed = {}
-    for stem, deck in (("bias", bias_deck), ("supply", supply_deck), ("noise", noise_deck)):
-        output = run(folder, stem, deck(includes, shipped), temp, runner)
+    for stem, output in outputs.items():
         try:
             printed.update(read_figures(output))
         except ValueError as error:
             raise BenchError(f"{folder / stem}.log: {error}") from None
 
-    log = folder / "bias.log"
-    supply = figure(printed, "supply_volts", log)
-    pins = figure(printed, "pins_code", log)
-    if not abs(supply - vdd) <= SUPPLY_TOLERANCE:
-        raise BenchError(f"{log}: AVDD was {supply:g} V, expected {vdd:g} V")
-    if not abs(pins - shipped) <= 0.01:
-        raise BenchError(f"{log}: the trim pins read code {pins:g}, expected {shipped}")
     fc = {code: corner_frequency(folder / f"filter_code{code}.txt") for code in codes}
     vtune = figure(printed, "vtune_volts", log)
     vcmc = figure(printed, "vcmc_volts", log)

@@ -1,4 +1,4 @@
-"""Figures from the transients that the function, thd, startup and input_cm testbenches write.
+"""Figures from the transients that the function, thd, startup, input_cm and two_tone testbenches write.
 
 signoff runs this after each deck, with SIGNOFF_DIR pointing at the run folder. Each command reads the
 deck's wrdata file there and prints its figures as "name = value" lines. A missing or garbled file, or
@@ -11,6 +11,7 @@ import sys
 from pathlib import Path
 
 from zarvel.measure import read_wrdata, settle_time, thd_db, tone_amplitude
+from zarvel.records import two_tone_figures
 
 VREF = 1.6
 CM_TOLERANCE = 0.040
@@ -70,11 +71,16 @@ def input_cm_figures(folder):
     }
 
 
+def two_tone_run_figures(folder):
+    return two_tone_figures(*read_wrdata(folder / "two_tone.txt", 2))
+
+
 COMMANDS = {
     "function": function_figures,
     "thd": thd_figures,
     "startup": startup_figures,
     "input_cm": input_cm_figures,
+    "two_tone": two_tone_run_figures,
 }
 
 

@@ -1,7 +1,6 @@
 """Long records of the Verilog-A model at every corner, and the transistor two-tone check that goes with them."""
 
 import math
-import os
 import re
 import subprocess
 import sys
@@ -12,10 +11,11 @@ from pathlib import Path
 import numpy as np
 
 from zarvel.measure import f3db, read_figures, read_wrdata
-from zarvel.model import Q1, Q2, section
+from zarvel.model import Q1, Q2, WRAPPER, section
 from zarvel.modelbench import compile_model
 from zarvel.trim import MAX_CODE
-from zarvel.trimbench import BenchError, check_log, corner_frequency, read_code_table, readings, run_ngspice, table_code
+from zarvel.trimbench import (BenchError, check_log, check_readings, corner_frequency, read_code_table, readings,
+                              reading_lines, run_ngspice, table_code)
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_RUNS = Path("build/signoff/zarvel.sim.model/spec/model")
@@ -345,9 +345,7 @@ def _prelude(corner, title, code):
         f".include {corner.header}",
         f".include {corner.source}",
         "",
-        ".subckt zarvel inp inn outp outn vref ibias trim0 trim1 trim2 trim3 trim4 avdd avss",
-        "nfilter inp inn outp outn vref ibias trim0 trim1 trim2 trim3 trim4 avdd avss zarvel_fit",
-        ".ends zarvel",
+        *WRAPPER,
         corner.model_line,
         "",
         f".param trim_code={code}",
@@ -355,12 +353,7 @@ def _prelude(corner, title, code):
 
 
 def _checks(code):
-    return [
-        "op",
-        f"let supply_{code} = v(avdd)",
-        f"let pins_{code} = (v(t0) + 2*v(t1) + 4*v(t2) + 8*v(t3) + 16*v(t4)) / v(avdd)",
-        f"print supply_{code} pins_{code}",
-    ]
+    return ["op", *reading_lines(code)]
 
 
 def fc_deck(corner, osdi):
@@ -431,16 +424,9 @@ def simulate(folder, stem, text, temp, codes, vdd):
         if returncode != 0:
             raise RecordError(f"ngspice exited with {returncode}, see {deck.with_suffix('.log')}")
         check_log(output, temp, str(deck.with_suffix(".log")))
-        values = readings(output)
+        check_readings(readings(output), codes, vdd, deck.with_suffix(".log"))
     except BenchError as error:
         raise RecordError(str(error)) from None
-    for code in codes:
-        supply, pins = values.get(("supply", code)), values.get(("pins", code))
-        if supply is None or pins is None:
-            raise RecordError(f"{deck.with_suffix('.log')}: no supply or pin reading at code {code}")
-        if not abs(supply - vdd) <= 1e-3 or not abs(pins - code) <= 0.01:
-            raise RecordError(f"{deck.with_suffix('.log')}: AVDD {supply:g} V and pins {pins:g} at code {code}, "
-                              f"expected {vdd:g} V and {code}")
 
 
 def model_fc(corner, osdi, folder):
@@ -535,17 +521,6 @@ def two_tone_figures(time, vout):
         "im3_low_dbc": 20.0 * math.log10(max(low, 1e-300) / tone),
         "im3_high_dbc": 20.0 * math.log10(max(high, 1e-300) / tone),
     }
-
-
-def post(folder):
-    try:
-        figures = two_tone_figures(*read_wrdata(Path(folder) / "two_tone.txt", 2))
-    except ValueError as error:
-        print(f"records two_tone: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
 
 
 # records
@@ -881,10 +856,8 @@ def document(corners, results, tree):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if argv == ["two_tone"]:
-        return post(Path(os.environ.get("SIGNOFF_DIR", ".")))
     if argv:
-        print("usage: python3 -m zarvel.records [two_tone]", file=sys.stderr)
+        print("usage: python3 -m zarvel.records", file=sys.stderr)
         return 2
     try:
         run()

@@ -13,6 +13,7 @@ import re
 import shutil
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -75,15 +76,22 @@ def deck_text(stem, includes, codes, pinned):
             lines += [f"alterparam trim_code={code}", "reset"]
         lines += [
             "op",
-            f"let supply_{code} = v(avdd)",
-            f"let pins_{code} = (v(t0) + 2*v(t1) + 4*v(t2) + 8*v(t3) + 16*v(t4)) / v(avdd)",
-            f"print supply_{code} pins_{code}",
+            *reading_lines(code),
             "ac dec 40 100k 100meg",
             "let gain = v(outp) - v(outn)",
             f"wrdata {data_name(stem, code)} gain",
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def reading_lines(code):
+    """Control lines that print AVDD and the code on the trim pins, for check_readings."""
+    return [
+        f"let supply_{code} = v(avdd)",
+        f"let pins_{code} = (v(t0) + 2*v(t1) + 4*v(t2) + 8*v(t3) + 16*v(t4)) / v(avdd)",
+        f"print supply_{code} pins_{code}",
+    ]
 
 
 def data_name(stem, code):
@@ -143,6 +151,19 @@ def readings(text):
         except ValueError:
             raise BenchError(f"unreadable {name}_{code} value {value!r}") from None
     return values
+
+
+def check_readings(values, codes, vdd, log):
+    """Raise BenchError unless AVDD and the trim pins read as programmed at every code."""
+    for code in codes:
+        supply = values.get(("supply", code))
+        pins = values.get(("pins", code))
+        if supply is None or pins is None:
+            raise BenchError(f"{log}: no supply or pin reading for code {code}")
+        if not abs(supply - vdd) <= SUPPLY_TOLERANCE:
+            raise BenchError(f"{log}: AVDD was {supply:g} V at code {code}, expected {vdd:g} V")
+        if not abs(pins - code) <= 0.01:
+            raise BenchError(f"{log}: the trim pins read code {pins:g}, expected {code}")
 
 
 def corner_frequency(path):
@@ -215,16 +236,8 @@ class Bench:
             raise BenchError(f"ngspice exited with {returncode}, see {log}")
         check_log(output, point[0], str(log))
 
-        values = readings(output)
+        check_readings(readings(output), codes, point[1], log)
         for code in codes:
-            supply = values.get(("supply", code))
-            pins = values.get(("pins", code))
-            if supply is None or pins is None:
-                raise BenchError(f"{log}: no supply or pin reading for code {code}")
-            if not abs(supply - point[1]) <= SUPPLY_TOLERANCE:
-                raise BenchError(f"{log}: AVDD was {supply:g} V at code {code}, expected {point[1]:g} V")
-            if not abs(pins - code) <= 0.01:
-                raise BenchError(f"{log}: the trim pins read code {pins:g}, expected {code}")
             self.results[(code, *point)] = corner_frequency(self.folder / data_name(stem, code))
 
 
@@ -280,19 +293,35 @@ def _number(name, text):
     return value
 
 
+@dataclass(frozen=True)
+class SignoffRun:
+    corner: str
+    header: Path
+    netlist: Path
+    folder: Path
+    temp: float
+    vdd: float
+
+
+def signoff_run():
+    """Return the corner, files and condition that signoff gives a command bench in its environment."""
+    return SignoffRun(
+        corner=_environment("SIGNOFF_CORNER"),
+        header=Path(_environment("SIGNOFF_HEADER")),
+        netlist=Path(_environment("SIGNOFF_NETLIST")),
+        folder=Path(_environment("SIGNOFF_DIR")),
+        temp=_number("SIGNOFF_TEMP", _environment("SIGNOFF_TEMP")),
+        vdd=_number("SIGNOFF_VDD", _environment("SIGNOFF_VDD")),
+    )
+
+
 def signoff_bench(root, runner):
-    corner = _environment("SIGNOFF_CORNER")
-    header = Path(_environment("SIGNOFF_HEADER"))
-    netlist = Path(_environment("SIGNOFF_NETLIST"))
-    folder = Path(_environment("SIGNOFF_DIR"))
-    temp = _number("SIGNOFF_TEMP", _environment("SIGNOFF_TEMP"))
-    vdd = _number("SIGNOFF_VDD", _environment("SIGNOFF_VDD"))
+    run = signoff_run()
+    shipped = table_code(read_code_table(root / "bench" / "trim_codes.inc"), run.corner)
 
-    shipped = table_code(read_code_table(root / "bench" / "trim_codes.inc"), corner)
-
-    includes = [header, netlist, root / "netlist" / "zarvel.sp", root / "bench" / "source.inc"]
-    bench = Bench(folder, includes, (temp, vdd), runner)
-    result, held = trim_then_hold(bench, temp, vdd)
+    includes = [run.header, run.netlist, root / "netlist" / "zarvel.sp", root / "bench" / "source.inc"]
+    bench = Bench(run.folder, includes, (run.temp, run.vdd), runner)
+    result, held = trim_then_hold(bench, run.temp, run.vdd)
 
     print(f"fc_trimmed_mhz = {result.fc / 1e6:.4f}")
     print(f"fc_held_mhz = {held / 1e6:.4f}")
