@@ -66,7 +66,7 @@ The same fit gives the trim's differential nonlinearity (``trim_dnl_lsb``). The 
 Agreement
 ---------
 
-The sign-off run from ``make check`` in ``.ci/run`` on a clean clone of commit 881062a gave these figures from the model bench (leaf cells from their schematics, biquad 2 extracted).
+The sign-off runs from ``make check`` in ``.ci/run`` on clean clones of commits 881062a and cb0f728 both gave these figures from the model bench (leaf cells from their schematics, biquad 2 extracted).
 
 .. list-table::
    :header-rows: 1

@@ -39,9 +39,9 @@ Every figure in the first table comes from transistors: the xschem leaf cells wi
 
 The rows of our own hold the trim code table to the trim (0 codes at every corner), the trim's differential nonlinearity from the model's fit of each bit within 1 LSB (-0.43, -0.31 and -0.46 LSB), the Q of biquad 1 (0.539 to 0.542, within 2 % of 0.5412) and of biquad 2 in the filter (1.317 to 1.318, within 2 % of 1.3066), the gain at an input common mode of VREF +- 8 mV (within 0.09 dB of the gain at VREF), and the output common mode over 30 mismatch samples at tt (18.2 mV at worst, against 40 mV).
 
-The runs are `signoff run signoff/zarvel_biquad.toml -j 8` (SIGNOFF PASS: zero DRC errors, LVS match, the Q row and the planted layout fault) and `signoff run signoff/zarvel.toml -j 8` (SIGNOFF PASS: every row, and both planted circuit faults caught), both from `make check` in `.ci/run` on a clean clone of commit 881062a. The whole of `.ci/run` took 32 minutes on 8 cores (206 CPU minutes), a little over the 30 minutes we aim at. The held fc lists the least and greatest of the four points at each corner. The stretch rows give -44.4 dB of THD against -50 dB (missed) and 71.1 dB of PSRR against 45 dB (met).
+The runs are `signoff run signoff/zarvel_biquad.toml -j 8` (SIGNOFF PASS: zero DRC errors, LVS match, the Q row and the planted layout fault) and `signoff run signoff/zarvel.toml -j 8` (SIGNOFF PASS: every row, and both planted circuit faults caught), both from `make check` in `.ci/run` on a clean clone of commit cb0f728 (an earlier run on 881062a gave exactly the same figures). The whole of `.ci/run` took 32 minutes on 8 cores (205 CPU minutes), a little over the 30 minutes we aim at. The held fc lists the least and greatest of the four points at each corner. The stretch rows give -44.4 dB of THD against -50 dB (missed) and 71.1 dB of PSRR against 45 dB (met).
 
-The model gives the records that are too long for CI (`make model-records`, in `doc/model_records.rst`). They were run on commit ae07ae7 with the records code not yet committed, and the circuits are those of 881062a. Each figure below comes from the model, over the transistors' integrated noise and power from the model bench.
+The model gives the records that are too long for CI (`make model-records`, in `doc/model_records.rst`). They were run on commit ae07ae7 with the records code not yet committed, and the circuits are those of cb0f728. Each figure below comes from the model, over the transistors' integrated noise and power from the model bench.
 
 | Figure (model) | tt | slow | fast |
 |---|---|---|---|
