@@ -10,6 +10,8 @@
 .include ../build/netlist/error_amp.spice
 .include ../build/netlist/tuning_amp.spice
 .include ../build/netlist/trim_string.spice
+.include ../build/netlist/string_select.spice
+.include ../build/netlist/mode_switch.spice
 .include ../build/netlist/tune_ref.spice
 .include ../build/netlist/bias.spice
 .include ../build/netlist/caps_biquad1.spice

@@ -1,5 +1,6 @@
 * zarvel bench surroundings
 .param vref_volts=1.6 ac_supply=0 ramp=1u supply_start=1
+.param fsel=0 fsel_toggle=0 fsel_time=1
 .include trim_codes.inc
 
 * supply
@@ -31,8 +32,12 @@ rtrim2 t2 trim2 1k
 rtrim3 t3 trim3 1k
 rtrim4 t4 trim4 1k
 
+* FSEL through 1 kohm, 0 for 5 MHz and 1 for 1.25 MHz; fsel_toggle = 1 flips it at fsel_time
+vfsel f0 0 pwl(0 {vdd*fsel} {fsel_time} {vdd*fsel} {fsel_time + 10n} {vdd*abs(fsel - fsel_toggle)})
+rfsel f0 fsel 1k
+
 * ADC sampling capacitors, 2 pF a side
 XCLP outp 0 cap_cmim w=36.5u l=36.5u m=1
 XCLN outn 0 cap_cmim w=36.5u l=36.5u m=1
 
-XDUT inp inn outp outn vref ibias trim0 trim1 trim2 trim3 trim4 avdd 0 zarvel
+XDUT inp inn outp outn vref ibias trim0 trim1 trim2 trim3 trim4 fsel avdd 0 zarvel

@@ -1,17 +1,27 @@
 * zarvel master transconductor and tuning loop
 
-.subckt master vref vp vtune trim0 trim1 trim2 trim3 trim4 vbn vbp vbpc vcasn avdd avss mp mn
+.subckt master vref vp vtune trim0 trim1 trim2 trim3 trim4 fsel fselb vtune_hi vbn vbn_hi vbp vbp_hi
++ vbpc vbpc_hi vcasn avdd avss mp mn
 * 0.2 V test voltage centred on VREF
 XR vref p n vbn avdd avss tune_ref
 
 * master cell into the trim string
-XD p n mp mn xd vcm vtune vbn vbp vbpc avdd avss gm
-XT mp mn ms trim0 trim1 trim2 trim3 trim4 avss trim_string
+XD p n mp mn xd vcm vtune vtune_hi vbn vbn_hi vbp vbp_hi vbpc vbpc_hi avdd avss gm
+
+* R_T: copy 1 alone at FSEL = 0, four copies in series on the same TRIM bits at FSEL = 1.
+* The tuning reference stays at 0.2 V in both modes, so the trim takes out the tuning
+* amplifier's offset in both and one code serves both. The middles of copies 2 to 4 stay
+* open, so each copy carries its own 200 kohm tap across it exactly as copy 1 does.
+XT1 mp c1 tap trim0 trim1 trim2 trim3 trim4 avss trim_string
+XT2 c1 c2 open2 trim0 trim1 trim2 trim3 trim4 avss trim_string
+XT3 c2 c3 open3 trim0 trim1 trim2 trim3 trim4 avss trim_string
+XT4 c3 c4 open4 trim0 trim1 trim2 trim3 trim4 avss trim_string
+XW c1 c4 mn tap c2 ms fsel fselb avss string_select
 
 * common-mode loop of the master outputs
 * The sensing cell returns its current to the string's common-mode tap, not
 * across the string, so it adds no differential load and Gm R_T = 1 holds.
-XS mp mn ms ms xs vcm vtune vbn vbp vbpc avdd avss gm
+XS mp mn ms ms xs vcm vtune vtune_hi vbn vbn_hi vbp vbp_hi vbpc vbpc_hi avdd avss gm
 XL xs vcm vp vbn avdd avss level_shifter
 
 * VTUNE moves until the string voltage equals the test voltage

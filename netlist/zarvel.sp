@@ -5,15 +5,19 @@
 .include replica.sp
 .include master.sp
 
-.subckt zarvel inp inn outp outn vref ibias trim0 trim1 trim2 trim3 trim4 avdd avss
+.subckt zarvel inp inn outp outn vref ibias trim0 trim1 trim2 trim3 trim4 fsel avdd avss
 XB ibias vbp vbpc vcasn avdd avss bias
 
+* FSEL = 1 turns off three of every four triode, load, cascode and tail units
+XF fsel fselb vtune vtune_hi ibias vbn_hi vbp vbp_hi vbpc vbpc_hi avdd avss mode_switch
+
 * filter
-XQ1 inp inn b1p b1n vp vcmr vtune ibias vbp vbpc avdd avss biquad1
-XQ2 b1p b1n outp outn vp vcmr vtune ibias vbp vbpc avdd avss biquad2
+XQ1 inp inn b1p b1n vp vcmr vtune vtune_hi ibias vbn_hi vbp vbp_hi vbpc vbpc_hi avdd avss biquad1
+XQ2 b1p b1n outp outn vp vcmr vtune vtune_hi ibias vbn_hi vbp vbp_hi vbpc vbpc_hi avdd avss biquad2
 
 * loops shared by every cell
-XR vref vp vcmr r vtune ibias vbp vbpc avdd avss replica
-XM vref vp vtune trim0 trim1 trim2 trim3 trim4 ibias vbp vbpc vcasn avdd avss mp mn master
+XR vref vp vcmr r vtune vtune_hi ibias vbn_hi vbp vbp_hi vbpc vbpc_hi avdd avss replica
+XM vref vp vtune trim0 trim1 trim2 trim3 trim4 fsel fselb vtune_hi ibias vbn_hi vbp vbp_hi vbpc vbpc_hi
++ vcasn avdd avss mp mn master
 XC r vp vtune mp mn avss avdd caps_loop
 .ends zarvel

@@ -4,149 +4,233 @@ K {}
 V {}
 S {}
 E {}
-T {load, 60 uA per side, large overdrive
-keeps load noise low, L 4u for matching} 110 -900 0 0 0.22 0.22 {}
-T {matched to M9} 960 -895 0 0 0.22 0.22 {}
+T {load, 60 uA a side in four 12u/4u units,
+large overdrive keeps load noise low} 60 -955 0 0 0.22 0.22 {}
+T {three load units, off at FSEL = 1
+so each unit keeps its overdrive} -700 -960 0 0 0.22 0.22 {}
+T {matched to M9 and M13} 1260 -955 0 0 0.22 0.22 {}
 T {load cascode, L 1u for
-output resistance} 170 -700 0 0 0.22 0.22 {}
-T {matched to M11} 950 -700 0 0 0.22 0.22 {}
+output resistance} 60 -755 0 0 0.22 0.22 {}
+T {three cascode units, off
+with their loads} -700 -760 0 0 0.22 0.22 {}
+T {matched to M11 and M15} 1260 -755 0 0 0.22 0.22 {}
 T {input pair, wide so 1/gm is a small
-part of the degeneration} 170 -500 0 0 0.22 0.22 {}
-T {matched to M1} 960 -495 0 0 0.22 0.22 {}
-T {triode degeneration, carries
-signal current only} 290 -270 0 0 0.22 0.22 {}
-T {matched to M3} 800 -270 0 0 0.22 0.22 {}
-T {tail half, 55 uA, W/L 11 against the
-bias diode's 2, L 4u for matching} 20 -70 0 0 0.22 0.22 {}
-T {matched to M5} 1080 -70 0 0 0.22 0.22 {}
+part of the degeneration} 60 -555 0 0 0.22 0.22 {}
+T {matched to M1} 1260 -555 0 0 0.22 0.22 {}
+T {triode degeneration in four 2u/4u units, signal
+current only; the unit left on at FSEL = 1 is 6 %
+narrower so VTUNE lands where it does at FSEL = 0} 240 -470 0 0 0.22 0.22 {}
+T {matched to M3 and M17} 700 -360 0 0 0.22 0.22 {}
+T {tail half, 55 uA in four 11u/4u units,
+W/L 11 a side against the bias diode's 2} -700 -190 0 0 0.22 0.22 {}
+T {matched to M5 and M19} 1260 -190 0 0 0.22 0.22 {}
 T {common-mode control, 5 uA, low gm so
-the B loops cross over below 2 MHz} 460 -105 0 0 0.22 0.22 {}
-T {matched to M7} 830 -70 0 0 0.22 0.22 {}
-T {CW1 to CW7: estimated wire loads} -300 40 0 0 0.22 0.22 {layer=8}
-N -300 -980 0 -980 {lab=avdd}
-N 0 -980 1200 -980 {lab=avdd}
-N 0 -910 0 -980 {lab=avdd}
-N 0 -880 0 -910 {lab=avdd}
-N 1200 -910 1200 -980 {lab=avdd}
-N 1200 -880 1200 -910 {lab=avdd}
-N -160 -880 -40 -880 {lab=vbp}
-N 1240 -880 1360 -880 {lab=vbp}
-N 0 -850 0 -780 {lab=p1}
-N 0 -780 0 -710 {lab=p1}
-N 0 -780 200 -780 {lab=p1}
-N 1200 -850 1200 -780 {lab=p2}
-N 1200 -780 1200 -710 {lab=p2}
-N 1200 -780 1000 -780 {lab=p2}
-N -160 -680 -40 -680 {lab=vbpc}
-N 1240 -680 1360 -680 {lab=vbpc}
-N 0 -680 110 -680 {lab=avdd}
-N 1200 -680 1090 -680 {lab=avdd}
-N 0 -650 0 -580 {lab=outn}
-N 0 -580 0 -510 {lab=outn}
-N 0 -580 -140 -580 {lab=outn}
-N -140 -580 -240 -580 {lab=outn}
-N 1200 -650 1200 -580 {lab=outp}
-N 1200 -580 1200 -510 {lab=outp}
-N 1200 -580 1340 -580 {lab=outp}
-N 1340 -580 1440 -580 {lab=outp}
-N -160 -480 -40 -480 {lab=inp}
-N 1240 -480 1360 -480 {lab=inn}
-N 0 -480 110 -480 {lab=avss}
-N 1200 -480 1090 -480 {lab=avss}
-N 0 -450 0 -380 {lab=s1}
-N 0 -380 450 -380 {lab=s1}
-N 0 -380 0 -220 {lab=s1}
-N 0 -220 0 -150 {lab=s1}
-N 0 -220 220 -220 {lab=s1}
-N 220 -220 400 -220 {lab=s1}
-N 400 -220 400 -150 {lab=s1}
-N 1200 -450 1200 -380 {lab=s2}
-N 1200 -380 750 -380 {lab=s2}
-N 1200 -380 1200 -220 {lab=s2}
-N 1200 -220 1200 -150 {lab=s2}
-N 1200 -220 980 -220 {lab=s2}
-N 980 -220 800 -220 {lab=s2}
-N 800 -220 800 -150 {lab=s2}
-N 490 -350 600 -350 {lab=vtune}
-N 600 -350 710 -350 {lab=vtune}
-N 600 -350 600 -440 {lab=vtune}
-N 520 -440 600 -440 {lab=vtune}
-N 450 -350 340 -350 {lab=avss}
-N 750 -350 860 -350 {lab=avss}
-N 450 -320 450 -280 {lab=x}
-N 450 -280 600 -280 {lab=x}
-N 600 -280 750 -280 {lab=x}
-N 750 -280 750 -320 {lab=x}
-N 600 -280 600 -240 {lab=x}
-N 600 -240 660 -240 {lab=x}
-N 600 -240 600 -220 {lab=x}
-N -160 -120 -40 -120 {lab=vbn}
-N 1240 -120 1360 -120 {lab=vbn}
-N 440 -120 600 -120 {lab=vcmc}
-N 600 -120 760 -120 {lab=vcmc}
-N 600 -120 600 -60 {lab=vcmc}
-N 600 -60 680 -60 {lab=vcmc}
-N 0 -120 0 -90 {lab=avss}
-N 400 -120 400 -90 {lab=avss}
-N 800 -120 800 -90 {lab=avss}
-N 1200 -120 1200 -90 {lab=avss}
-N 0 -90 0 -20 {lab=avss}
-N 400 -90 400 -20 {lab=avss}
-N 800 -90 800 -20 {lab=avss}
-N 1200 -90 1200 -20 {lab=avss}
-N 220 -160 220 -20 {lab=avss}
-N 980 -160 980 -20 {lab=avss}
-N -300 -20 0 -20 {lab=avss}
-N 0 -20 220 -20 {lab=avss}
-N 220 -20 400 -20 {lab=avss}
-N 400 -20 800 -20 {lab=avss}
-N 800 -20 980 -20 {lab=avss}
-N 980 -20 1200 -20 {lab=avss}
-C {devices/ipin.sym} -160 -480 0 0 {name=p1 lab=inp}
-C {devices/ipin.sym} 1360 -480 0 1 {name=p2 lab=inn}
-C {devices/opin.sym} 1440 -580 0 0 {name=p3 lab=outp}
-C {devices/opin.sym} -240 -580 0 1 {name=p4 lab=outn}
-C {devices/opin.sym} 660 -240 0 0 {name=p5 lab=x}
-C {devices/ipin.sym} 680 -60 0 1 {name=p6 lab=vcmc}
-C {devices/ipin.sym} 520 -440 0 0 {name=p7 lab=vtune}
-C {devices/ipin.sym} -160 -120 0 0 {name=p8 lab=vbn}
-C {devices/ipin.sym} -160 -880 0 0 {name=p9 lab=vbp}
-C {devices/ipin.sym} -160 -680 0 0 {name=p10 lab=vbpc}
-C {devices/iopin.sym} -300 -980 0 1 {name=p11 lab=avdd}
-C {devices/iopin.sym} -300 -20 0 1 {name=p12 lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} -20 -880 0 0 {name=M9
-w=48u
+the B loops cross over below 2 MHz} 180 -60 0 0 0.22 0.22 {}
+T {matched to M7} 900 -60 0 0 0.22 0.22 {}
+T {CW1 to CW7: estimated wire loads} -600 40 0 0 0.22 0.22 {layer=8}
+N -600 -1000 -400 -1000 {lab=avdd}
+N -400 -1000 0 -1000 {lab=avdd}
+N 0 -1000 1200 -1000 {lab=avdd}
+N 1200 -1000 1600 -1000 {lab=avdd}
+N -400 -930 -400 -1000 {lab=avdd}
+N -400 -900 -400 -930 {lab=avdd}
+N 0 -930 0 -1000 {lab=avdd}
+N 0 -900 0 -930 {lab=avdd}
+N 1200 -930 1200 -1000 {lab=avdd}
+N 1200 -900 1200 -930 {lab=avdd}
+N 1600 -930 1600 -1000 {lab=avdd}
+N 1600 -900 1600 -930 {lab=avdd}
+N -560 -900 -440 -900 {lab=vbp_hi}
+N -160 -900 -40 -900 {lab=vbp}
+N 1240 -900 1360 -900 {lab=vbp}
+N 1640 -900 1760 -900 {lab=vbp_hi}
+N -400 -870 -400 -800 {lab=p1}
+N 0 -870 0 -800 {lab=p1}
+N -400 -800 -200 -800 {lab=p1}
+N -200 -800 0 -800 {lab=p1}
+N 0 -800 0 -730 {lab=p1}
+N -400 -800 -400 -730 {lab=p1}
+N 0 -800 200 -800 {lab=p1}
+N 1200 -870 1200 -800 {lab=p2}
+N 1600 -870 1600 -800 {lab=p2}
+N 1200 -800 1400 -800 {lab=p2}
+N 1400 -800 1600 -800 {lab=p2}
+N 1200 -800 1200 -730 {lab=p2}
+N 1600 -800 1600 -730 {lab=p2}
+N 1000 -800 1200 -800 {lab=p2}
+N -560 -700 -440 -700 {lab=vbpc_hi}
+N -160 -700 -40 -700 {lab=vbpc}
+N 1240 -700 1360 -700 {lab=vbpc}
+N 1640 -700 1760 -700 {lab=vbpc_hi}
+N -400 -700 -300 -700 {lab=avdd}
+N 0 -700 110 -700 {lab=avdd}
+N 1200 -700 1090 -700 {lab=avdd}
+N 1600 -700 1500 -700 {lab=avdd}
+N -400 -670 -400 -600 {lab=outn}
+N 0 -670 0 -600 {lab=outn}
+N -400 -600 0 -600 {lab=outn}
+N -600 -600 -500 -600 {lab=outn}
+N -500 -600 -400 -600 {lab=outn}
+N 0 -600 0 -530 {lab=outn}
+N 1600 -670 1600 -600 {lab=outp}
+N 1200 -670 1200 -600 {lab=outp}
+N 1200 -600 1600 -600 {lab=outp}
+N 1600 -600 1700 -600 {lab=outp}
+N 1700 -600 1800 -600 {lab=outp}
+N 1200 -600 1200 -530 {lab=outp}
+N -160 -500 -40 -500 {lab=inp}
+N 1240 -500 1360 -500 {lab=inn}
+N 0 -500 110 -500 {lab=avss}
+N 1200 -500 1090 -500 {lab=avss}
+N 0 -470 0 -400 {lab=s1}
+N 0 -400 160 -400 {lab=s1}
+N 160 -400 200 -400 {lab=s1}
+N 200 -400 320 -400 {lab=s1}
+N 320 -400 480 -400 {lab=s1}
+N 320 -330 320 -400 {lab=s1}
+N 480 -330 480 -400 {lab=s1}
+N 0 -400 0 -170 {lab=s1}
+N 0 -170 0 -130 {lab=s1}
+N -400 -130 -400 -170 {lab=s1}
+N -400 -170 0 -170 {lab=s1}
+N 0 -170 120 -170 {lab=s1}
+N 120 -170 120 -130 {lab=s1}
+N 1200 -470 1200 -400 {lab=s2}
+N 880 -400 1000 -400 {lab=s2}
+N 1000 -400 1040 -400 {lab=s2}
+N 1040 -400 1200 -400 {lab=s2}
+N 720 -400 880 -400 {lab=s2}
+N 880 -330 880 -400 {lab=s2}
+N 720 -330 720 -400 {lab=s2}
+N 1200 -400 1200 -170 {lab=s2}
+N 1200 -170 1200 -130 {lab=s2}
+N 1600 -130 1600 -170 {lab=s2}
+N 1200 -170 1600 -170 {lab=s2}
+N 1080 -170 1200 -170 {lab=s2}
+N 1080 -170 1080 -130 {lab=s2}
+N 240 -300 280 -300 {lab=vtune_hi}
+N 400 -300 440 -300 {lab=vtune}
+N 760 -300 800 -300 {lab=vtune}
+N 920 -300 960 -300 {lab=vtune_hi}
+N 320 -300 360 -300 {lab=avss}
+N 480 -300 520 -300 {lab=avss}
+N 680 -300 720 -300 {lab=avss}
+N 840 -300 880 -300 {lab=avss}
+N 320 -270 320 -200 {lab=x}
+N 480 -270 480 -200 {lab=x}
+N 720 -270 720 -200 {lab=x}
+N 880 -270 880 -200 {lab=x}
+N 320 -200 480 -200 {lab=x}
+N 480 -200 600 -200 {lab=x}
+N 600 -200 720 -200 {lab=x}
+N 720 -200 880 -200 {lab=x}
+N 600 -200 600 -150 {lab=x}
+N -560 -100 -440 -100 {lab=vbn_hi}
+N -160 -100 -40 -100 {lab=vbn}
+N 1240 -100 1360 -100 {lab=vbn}
+N 1640 -100 1760 -100 {lab=vbn_hi}
+N 160 -100 600 -100 {lab=vcmc}
+N 600 -100 1040 -100 {lab=vcmc}
+N 600 -100 600 -60 {lab=vcmc}
+N -400 -100 -400 -70 {lab=avss}
+N 0 -100 0 -70 {lab=avss}
+N 120 -100 120 -70 {lab=avss}
+N 1080 -100 1080 -70 {lab=avss}
+N 1200 -100 1200 -70 {lab=avss}
+N 1600 -100 1600 -70 {lab=avss}
+N -400 -70 -400 -20 {lab=avss}
+N 0 -70 0 -20 {lab=avss}
+N 120 -70 120 -20 {lab=avss}
+N 1080 -70 1080 -20 {lab=avss}
+N 1200 -70 1200 -20 {lab=avss}
+N 1600 -70 1600 -20 {lab=avss}
+N -600 -20 -400 -20 {lab=avss}
+N -400 -20 0 -20 {lab=avss}
+N 0 -20 120 -20 {lab=avss}
+N 120 -20 1080 -20 {lab=avss}
+N 1080 -20 1200 -20 {lab=avss}
+N 1200 -20 1600 -20 {lab=avss}
+C {devices/ipin.sym} -160 -500 0 0 {name=p1 lab=inp}
+C {devices/ipin.sym} 1360 -500 0 1 {name=p2 lab=inn}
+C {devices/opin.sym} 1800 -600 0 0 {name=p3 lab=outp}
+C {devices/opin.sym} -600 -600 0 1 {name=p4 lab=outn}
+C {devices/opin.sym} 600 -150 1 0 {name=p5 lab=x}
+C {devices/ipin.sym} 600 -60 3 0 {name=p6 lab=vcmc}
+C {devices/ipin.sym} -560 -320 0 0 {name=p7 lab=vtune}
+C {devices/ipin.sym} -560 -260 0 0 {name=p8 lab=vtune_hi}
+C {devices/ipin.sym} -160 -100 0 0 {name=p9 lab=vbn}
+C {devices/ipin.sym} -560 -100 0 0 {name=p10 lab=vbn_hi}
+C {devices/ipin.sym} -160 -900 0 0 {name=p11 lab=vbp}
+C {devices/ipin.sym} -560 -900 0 0 {name=p12 lab=vbp_hi}
+C {devices/ipin.sym} -160 -700 0 0 {name=p13 lab=vbpc}
+C {devices/ipin.sym} -560 -700 0 0 {name=p14 lab=vbpc_hi}
+C {devices/iopin.sym} -600 -1000 0 1 {name=p15 lab=avdd}
+C {devices/iopin.sym} -600 -20 0 1 {name=p16 lab=avss}
+C {sg13g2_pr/sg13_hv_pmos.sym} -20 -900 0 0 {name=M9
+w=12u
 l=4u
-ng=4
+ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 1220 -880 0 1 {name=M10
-w=48u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1220 -900 0 1 {name=M10
+w=12u
 l=4u
-ng=4
+ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} -20 -680 0 0 {name=M11
-w=24u
+C {sg13g2_pr/sg13_hv_pmos.sym} -420 -900 0 0 {name=M13
+w=36u
+l=4u
+ng=3
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1620 -900 0 1 {name=M14
+w=36u
+l=4u
+ng=3
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} -20 -700 0 0 {name=M11
+w=6u
 l=1u
-ng=2
+ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 1220 -680 0 1 {name=M12
-w=24u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1220 -700 0 1 {name=M12
+w=6u
 l=1u
-ng=2
+ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} -20 -480 0 0 {name=M1
+C {sg13g2_pr/sg13_hv_pmos.sym} -420 -700 0 0 {name=M15
+w=18u
+l=1u
+ng=3
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1620 -700 0 1 {name=M16
+w=18u
+l=1u
+ng=3
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} -20 -500 0 0 {name=M1
 w=72u
 l=1u
 ng=6
@@ -154,7 +238,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 1220 -480 0 1 {name=M2
+C {sg13g2_pr/sg13_hv_nmos.sym} 1220 -500 0 1 {name=M2
 w=72u
 l=1u
 ng=6
@@ -162,47 +246,71 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 470 -350 0 1 {name=M3
-w=4u
-l=2u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 730 -350 0 0 {name=M4
-w=4u
-l=2u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} -20 -120 0 0 {name=M5
-w=44u
-l=4u
-ng=4
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1220 -120 0 1 {name=M6
-w=44u
-l=4u
-ng=4
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 -120 0 1 {name=M7
-w=4u
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 -300 0 0 {name=M3
+w=1.88u
 l=4u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 -120 0 0 {name=M8
+C {sg13g2_pr/sg13_hv_nmos.sym} 740 -300 0 1 {name=M4
+w=1.88u
+l=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -300 0 0 {name=M17
+w=6u
+l=4u
+ng=3
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -300 0 1 {name=M18
+w=6u
+l=4u
+ng=3
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} -20 -100 0 0 {name=M5
+w=11u
+l=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1220 -100 0 1 {name=M6
+w=11u
+l=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} -420 -100 0 0 {name=M19
+w=33u
+l=4u
+ng=3
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1620 -100 0 1 {name=M20
+w=33u
+l=4u
+ng=3
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 140 -100 0 1 {name=M7
 w=4u
 l=4u
 ng=1
@@ -210,56 +318,77 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cpara.sym} 600 -190 0 0 {name=CW1
+C {sg13g2_pr/sg13_hv_nmos.sym} 1060 -100 0 0 {name=M8
+w=4u
+l=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cpara.sym} 600 -230 0 0 {name=CW1
 model=cparasitic
 C=20f
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cpara.sym} 220 -190 0 0 {name=CW2
+C {sg13g2_pr/cap_cpara.sym} 200 -370 0 0 {name=CW2
 model=cparasitic
 C=25f
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cpara.sym} 980 -190 0 0 {name=CW3
+C {sg13g2_pr/cap_cpara.sym} 1000 -370 0 0 {name=CW3
 model=cparasitic
 C=25f
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cpara.sym} 200 -750 0 0 {name=CW4
+C {sg13g2_pr/cap_cpara.sym} 200 -770 0 0 {name=CW4
 model=cparasitic
 C=12f
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cpara.sym} 1000 -750 0 0 {name=CW5
+C {sg13g2_pr/cap_cpara.sym} 1000 -770 0 0 {name=CW5
 model=cparasitic
 C=12f
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cpara.sym} 1340 -550 0 0 {name=CW6
+C {sg13g2_pr/cap_cpara.sym} 1700 -570 0 0 {name=CW6
 model=cparasitic
 C=10f
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cpara.sym} -140 -550 0 0 {name=CW7
+C {sg13g2_pr/cap_cpara.sym} -500 -570 0 0 {name=CW7
 model=cparasitic
 C=10f
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1360 -880 0 1 {name=l1 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 1360 -680 0 1 {name=l2 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 1360 -120 0 1 {name=l3 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 110 -680 0 1 {name=l4 sig_type=std_logic lab=avdd}
-C {devices/lab_pin.sym} 1090 -680 0 0 {name=l5 sig_type=std_logic lab=avdd}
-C {devices/lab_pin.sym} 110 -480 0 1 {name=l6 sig_type=std_logic lab=avss}
-C {devices/lab_pin.sym} 1090 -480 0 0 {name=l7 sig_type=std_logic lab=avss}
-C {devices/lab_pin.sym} 340 -350 0 0 {name=l8 sig_type=std_logic lab=avss}
-C {devices/lab_pin.sym} 860 -350 0 1 {name=l9 sig_type=std_logic lab=avss}
-C {devices/lab_pin.sym} 600 -160 0 1 {name=l10 sig_type=std_logic lab=avss}
-C {devices/lab_pin.sym} 200 -720 0 0 {name=l11 sig_type=std_logic lab=avss}
-C {devices/lab_pin.sym} 1000 -720 0 1 {name=l12 sig_type=std_logic lab=avss}
-C {devices/lab_pin.sym} 1340 -520 0 1 {name=l13 sig_type=std_logic lab=avss}
-C {devices/lab_pin.sym} -140 -520 0 0 {name=l14 sig_type=std_logic lab=avss}
-C {devices/lab_wire.sym} 100 -780 0 0 {name=l15 sig_type=std_logic lab=p1}
-C {devices/lab_wire.sym} 1100 -780 0 0 {name=l16 sig_type=std_logic lab=p2}
-C {devices/lab_wire.sym} 220 -380 0 0 {name=l17 sig_type=std_logic lab=s1}
-C {devices/lab_wire.sym} 980 -380 0 0 {name=l18 sig_type=std_logic lab=s2}
+C {devices/lab_pin.sym} 1360 -900 0 1 {name=l1 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1760 -900 0 1 {name=l2 sig_type=std_logic lab=vbp_hi}
+C {devices/lab_pin.sym} 1360 -700 0 1 {name=l3 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 1760 -700 0 1 {name=l4 sig_type=std_logic lab=vbpc_hi}
+C {devices/lab_pin.sym} 1360 -100 0 1 {name=l5 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1760 -100 0 1 {name=l6 sig_type=std_logic lab=vbn_hi}
+C {devices/lab_pin.sym} -300 -700 0 1 {name=l7 sig_type=std_logic lab=avdd}
+C {devices/lab_pin.sym} 110 -700 0 1 {name=l8 sig_type=std_logic lab=avdd}
+C {devices/lab_pin.sym} 1090 -700 0 0 {name=l9 sig_type=std_logic lab=avdd}
+C {devices/lab_pin.sym} 1500 -700 0 0 {name=l10 sig_type=std_logic lab=avdd}
+C {devices/lab_pin.sym} 110 -500 0 1 {name=l11 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 1090 -500 0 0 {name=l12 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 240 -300 0 0 {name=l13 sig_type=std_logic lab=vtune_hi}
+C {devices/lab_pin.sym} 400 -300 0 0 {name=l14 sig_type=std_logic lab=vtune}
+C {devices/lab_pin.sym} 800 -300 0 1 {name=l15 sig_type=std_logic lab=vtune}
+C {devices/lab_pin.sym} 960 -300 0 1 {name=l16 sig_type=std_logic lab=vtune_hi}
+C {devices/lab_pin.sym} 360 -300 0 1 {name=l17 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 520 -300 0 1 {name=l18 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 680 -300 0 0 {name=l19 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 840 -300 0 0 {name=l20 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 600 -260 0 1 {name=l21 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 200 -340 0 1 {name=l22 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 1000 -340 0 1 {name=l23 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 200 -740 0 1 {name=l24 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 1000 -740 0 1 {name=l25 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 1700 -540 0 1 {name=l26 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} -500 -540 0 0 {name=l27 sig_type=std_logic lab=avss}
+C {devices/lab_wire.sym} -200 -800 0 0 {name=l28 sig_type=std_logic lab=p1}
+C {devices/lab_wire.sym} 1400 -800 0 0 {name=l29 sig_type=std_logic lab=p2}
+C {devices/lab_wire.sym} 160 -400 0 0 {name=l30 sig_type=std_logic lab=s1}
+C {devices/lab_wire.sym} 1040 -400 0 0 {name=l31 sig_type=std_logic lab=s2}

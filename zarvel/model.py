@@ -11,7 +11,7 @@ BITS = 5
 
 # the OSDI device under the macro's name, for decks that instantiate zarvel
 WRAPPER = [
-    ".subckt zarvel inp inn outp outn vref ibias trim0 trim1 trim2 trim3 trim4 avdd avss",
+    ".subckt zarvel inp inn outp outn vref ibias trim0 trim1 trim2 trim3 trim4 fsel avdd avss",
     "nfilter inp inn outp outn vref ibias trim0 trim1 trim2 trim3 trim4 avdd avss zarvel_fit",
     ".ends zarvel",
 ]

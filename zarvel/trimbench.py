@@ -22,7 +22,7 @@ from zarvel.measure import f3db, read_wrdata
 from zarvel.ngspice import KIT, environment, spiceinit
 from zarvel.trim import MAX_CODE, MID_CODE, TRIM_TEMP, TRIM_VDD, run_trim, trial_codes, trim_then_hold
 
-CELLS = ("gm", "level_shifter", "error_amp", "tuning_amp", "trim_string", "tune_ref", "bias",
+CELLS = ("gm", "level_shifter", "error_amp", "tuning_amp", "trim_string", "string_select", "mode_switch", "tune_ref", "bias",
          "caps_biquad1", "caps_biquad2", "caps_loop")
 TABLE_CORNERS = ("tt", "slow", "fast")
 TESTER_CORNERS = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
