@@ -17,16 +17,19 @@ T {matched to M11 and M15} 1260 -755 0 0 0.22 0.22 {}
 T {input pair, wide so 1/gm is a small
 part of the degeneration} 60 -555 0 0 0.22 0.22 {}
 T {matched to M1} 1260 -555 0 0 0.22 0.22 {}
-T {triode degeneration in four 2u/4u units, signal
-current only; the unit left on at FSEL = 1 is 6 %
-narrower so VTUNE lands where it does at FSEL = 0} 240 -470 0 0 0.22 0.22 {}
-T {matched to M3 and M17} 700 -360 0 0 0.22 0.22 {}
+T {degeneration in four units of rppd and a triode device, signal current
+only; the rppd carries most of the swing, so the triode only tunes and
+X ripples less; three units are off at FSEL = 1} 200 -480 0 0 0.22 0.22 {}
+T {matched to R1, R3, M3 and M17} 740 -470 0 0 0.22 0.22 {}
 T {tail half, 55 uA in four 11u/4u units,
 W/L 11 a side against the bias diode's 2} -700 -190 0 0 0.22 0.22 {}
 T {matched to M5 and M19} 1260 -190 0 0 0.22 0.22 {}
 T {common-mode control, 5 uA, low gm so
 the B loops cross over below 2 MHz} 180 -60 0 0 0.22 0.22 {}
 T {matched to M7} 900 -60 0 0 0.22 0.22 {}
+T {unit rppd, 9 kohm; R3 and R4 are
+three such strips for the three
+switched units} 500 -420 0 0 0.22 0.22 {}
 T {CW1 to CW7: estimated wire loads} -600 40 0 0 0.22 0.22 {layer=8}
 N -600 -1000 -400 -1000 {lab=avdd}
 N -400 -1000 0 -1000 {lab=avdd}
@@ -87,8 +90,8 @@ N 0 -400 160 -400 {lab=s1}
 N 160 -400 200 -400 {lab=s1}
 N 200 -400 320 -400 {lab=s1}
 N 320 -400 480 -400 {lab=s1}
-N 320 -330 320 -400 {lab=s1}
-N 480 -330 480 -400 {lab=s1}
+N 320 -340 320 -330 {lab=n3}
+N 480 -340 480 -330 {lab=n1}
 N 0 -400 0 -170 {lab=s1}
 N 0 -170 0 -130 {lab=s1}
 N -400 -130 -400 -170 {lab=s1}
@@ -100,8 +103,8 @@ N 880 -400 1000 -400 {lab=s2}
 N 1000 -400 1040 -400 {lab=s2}
 N 1040 -400 1200 -400 {lab=s2}
 N 720 -400 880 -400 {lab=s2}
-N 880 -330 880 -400 {lab=s2}
-N 720 -330 720 -400 {lab=s2}
+N 880 -340 880 -330 {lab=n4}
+N 720 -340 720 -330 {lab=n2}
 N 1200 -400 1200 -170 {lab=s2}
 N 1200 -170 1200 -130 {lab=s2}
 N 1600 -130 1600 -170 {lab=s2}
@@ -247,7 +250,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 460 -300 0 0 {name=M3
-w=1.88u
+w=6.5u
 l=4u
 ng=1
 m=1
@@ -255,7 +258,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 740 -300 0 1 {name=M4
-w=1.88u
+w=6.5u
 l=4u
 ng=1
 m=1
@@ -263,7 +266,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -300 0 0 {name=M17
-w=6u
+w=19.5u
 l=4u
 ng=3
 m=1
@@ -271,7 +274,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 -300 0 1 {name=M18
-w=6u
+w=19.5u
 l=4u
 ng=3
 m=1
@@ -325,6 +328,42 @@ ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
+}
+C {sg13g2_pr/rppd.sym} 480 -370 0 0 {name=R1
+w=1u
+l=35u
+model=rppd
+body=avss
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/rppd.sym} 320 -370 0 0 {name=R3
+w=1u
+l=35u
+model=rppd
+body=avss
+spiceprefix=X
+b=0
+m=3
+}
+C {sg13g2_pr/rppd.sym} 720 -370 0 0 {name=R2
+w=1u
+l=35u
+model=rppd
+body=avss
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/rppd.sym} 880 -370 0 0 {name=R4
+w=1u
+l=35u
+model=rppd
+body=avss
+spiceprefix=X
+b=0
+m=3
 }
 C {sg13g2_pr/cap_cpara.sym} 600 -230 0 0 {name=CW1
 model=cparasitic
@@ -392,3 +431,7 @@ C {devices/lab_wire.sym} -200 -800 0 0 {name=l28 sig_type=std_logic lab=p1}
 C {devices/lab_wire.sym} 1400 -800 0 0 {name=l29 sig_type=std_logic lab=p2}
 C {devices/lab_wire.sym} 160 -400 0 0 {name=l30 sig_type=std_logic lab=s1}
 C {devices/lab_wire.sym} 1040 -400 0 0 {name=l31 sig_type=std_logic lab=s2}
+C {devices/lab_wire.sym} 320 -340 0 0 {name=l32 sig_type=std_logic lab=n3}
+C {devices/lab_wire.sym} 480 -340 0 0 {name=l33 sig_type=std_logic lab=n1}
+C {devices/lab_wire.sym} 720 -340 0 0 {name=l34 sig_type=std_logic lab=n2}
+C {devices/lab_wire.sym} 880 -340 0 0 {name=l35 sig_type=std_logic lab=n4}
