@@ -52,7 +52,7 @@ clean:
 
 # signoff runs; JOBS cores, one ngspice thread each
 JOBS ?= $(shell nproc)
-BENCHES := operating function input_cm thd noise psrr startup loops trim
+BENCHES := operating function input_cm thd noise psrr startup fsel_settle fsel_ratio loops trim
 
 sim: netlist build/layout/biquad2.gds
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS)
@@ -61,13 +61,13 @@ corners: netlist build/layout/biquad2.gds
 	signoff sim $(CONFIG) $(BENCHES) --corner slow,fast --samples 0 -j $(JOBS)
 
 mismatch: netlist build/layout/biquad2.gds
-	signoff sim $(CONFIG) psrr operating_mismatch --corner tt --samples 30 -j $(JOBS)
+	signoff sim $(CONFIG) psrr operating_mismatch fsel_ratio --corner tt --samples 30 -j $(JOBS)
 
 # each block's shortest bench at the crossings of the ranges, outside CI
-CROSSINGS := slow,fast_hot_low,slow_hot_low,fast_cold_high,slow_mos_fast_passives,fast_mos_slow_passives
+CROSSINGS := slow,fast_hot_low,slow_hot_low,fast_cold_high,slow_mos_fast_passives,fast_mos_slow_passives,sf_cold_low,fs_hot_high
 
 crossings: netlist build/layout/biquad2.gds
-	signoff sim bench/crossings.toml operating loops startup function --corner $(CROSSINGS) --samples 0 -j $(JOBS)
+	signoff sim bench/crossings.toml operating loops startup function thd --corner $(CROSSINGS) --samples 0 -j $(JOBS)
 
 # Verilog-A model; the model bench compiles its own copy in each run folder
 model: build/model/zarvel.osdi

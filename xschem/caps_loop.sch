@@ -8,7 +8,8 @@ T {replica node, 5.4 pF} -20 -160 0 0 0.22 0.22 {}
 T {VP hold, 5 pF
 to AVDD so the pMOS Vgs
 rides supply steps} 480 -250 0 0 0.22 0.22 {}
-T {VTUNE loop cap, 2.4 pF} 700 -160 0 0 0.22 0.22 {}
+T {VTUNE loop cap, 0.6 pF, the triode
+gates on VTUNE add several pF} 700 -160 0 0 0.22 0.22 {}
 T {master output, 2 pF} 1060 -160 0 0 0.22 0.22 {}
 T {matched to C4} 1420 -160 0 0 0.22 0.22 {}
 T {CW1 to CW5: estimated wire loads} -200 160 0 0 0.22 0.22 {layer=8}
@@ -75,8 +76,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 720 0 0 0 {name=C3
 model=cap_cmim
-w=40u
-l=40u
+w=20u
+l=20u
 m=1
 spiceprefix=X
 }

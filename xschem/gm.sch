@@ -250,7 +250,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 460 -300 0 0 {name=M3
-w=6.5u
+w=7.8u
 l=4u
 ng=1
 m=1
@@ -258,7 +258,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 740 -300 0 1 {name=M4
-w=6.5u
+w=7.8u
 l=4u
 ng=1
 m=1
@@ -266,7 +266,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -300 0 0 {name=M17
-w=19.5u
+w=23.4u
 l=4u
 ng=3
 m=1
@@ -274,7 +274,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 -300 0 1 {name=M18
-w=19.5u
+w=23.4u
 l=4u
 ng=3
 m=1

@@ -17,7 +17,8 @@ T {matched to M1} 450 -160 0 0 0.22 0.22 {}
 T {reference pair, same size
 as the master pair} 830 -300 0 0 0.22 0.22 {}
 T {matched to M3} 1260 -160 0 0 0.22 0.22 {}
-T {tail, half the bias diode, 5 uA} 230 -25 0 0 0.22 0.22 {}
+T {tail, 10 uA, so the loop settles
+against the triode gates on VTUNE} 230 -25 0 0 0.22 0.22 {}
 T {matched to M11} 1010 -25 0 0 0.22 0.22 {}
 T {CW1 to CW4: estimated wire loads} -300 100 0 0 0.22 0.22 {layer=8}
 N -300 -600 0 -600 {lab=avdd}
@@ -157,7 +158,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 220 -70 0 1 {name=M11
-w=4u
+w=8u
 l=4u
 ng=1
 m=1
@@ -165,7 +166,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 980 -70 0 0 {name=M12
-w=4u
+w=8u
 l=4u
 ng=1
 m=1
