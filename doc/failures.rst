@@ -74,3 +74,27 @@ Operating point
 ---------------
 
 Newton, gmin stepping and source stepping all fail on the whole filter, which has several high-gain loops in one operating point. ngspice's transient fallback then finds it, but it failed in the distortion bench and in some mismatch samples. Every bench that needs an operating point now sets ``optran 0 0 0 10n 20u 0``, which replaces the stepping by a 20 us power-up from zero at full supply. The supply source of the benches holds its full value at time zero except in the power-up benches, because the fallback takes the time-zero value of a ramped source, which first gave a noise figure of 1.3 uVrms from an unpowered filter.
+
+Distortion at the crossings
+---------------------------
+
+An independent run on the landed design gave -42.8 dB of THD at 1 MHz and 0.6 Vppd at ff, -40 C and 3.6 V with bcs passives (the fast_cold_high crossing), 0.8 dB from the limit. The sign-off corners had never shown it, because THD was not run at the crossings. A run of the thd bench on the schematic at fast_cold_high gave -42.4 dB here.
+
+We took the waveforms apart at that crossing. Each cell's X carries a 2 MHz ripple of about 6 mV, because the two triode devices meet there and their square-law term lifts and drops X with the square of the differential swing. The level shifter of each B node carries that ripple to VCMC (5 mV at 2 MHz), the control devices of gm3 write it onto node B's common mode (4.3 mV on the output), and every cell that reads node B has a Gm that moves with its input common mode. The product is third-harmonic distortion, mostly from biquad 2, whose A2 node carried 1 mV at 3 MHz on a 44 mV fundamental. Both the ripple and the Gm's common-mode sensitivity grow as the triode devices' overdrive shrinks, and the overdrive is least at ff and -40 C, where the mobility is highest and the trim asks for the lowest Gm. VTUNE was 2.04 V there, while at ss, 85 C and 3.0 V it already sat at the tuning amplifier's ceiling of about 2.8 V. A narrower triode device buys overdrive at the cold corner only by pushing VTUNE past that ceiling at the hot one.
+
+Attempts, each a run of the thd bench at fast_cold_high and of the operating bench at slow_hot_low for VTUNE, on the schematic:
+
+1. The FSEL cell's triode degeneration in four units of L 4u (1.88u and 3 x 2u against the old 4u/2u): -43.7 dB, but VTUNE 2.87 V at slow_hot_low, over the ceiling. Widened by 5 % and 10 % to come back under it: -43.2 and -42.7 dB.
+2. Triode bodies on X, in an isolated p-well: -40.1 dB at the same widths (VTUNE 2.70 V), and -43.5 dB when narrowed by a quarter (VTUNE 2.90 V). The body then carries X's ripple, so this was not kept.
+3. An rppd resistor in series with each triode unit, so the resistor takes most of the swing and the triode device only tunes. With 2.3 kohm a side (about 0.4 of the degeneration) the triode must be about three times wider for the same VTUNE, and fast_cold_high gave -48.4 to -52.6 dB over the widths tried. The same with L 2u triode devices (a quarter of the gate area) gave -45.4 dB, and needed more VTUNE at the hot corner than L 4u, so L 4u was kept.
+
+The cell now has a 9.1 kohm rppd (1u/35u) in series with a 7.8u/4u triode device in each of its four units. The thd bench gives -45.9 dB at fast_cold_high, -50.0 dB at slow and -48.9 dB at sf, 3.0 V and -40 C (schematic, 30 us power-up), against -42.4, -44.4 and -44.3 dB before, and VTUNE is 2.66 V at slow_hot_low, 0.14 V under the ceiling. The crossings table has the figures of the final design.
+
+Our first VTUNE figures at slow_hot_low for the rppd cells came from 40 us transients and were up to 0.15 V low, because the tuning loop had not settled (next entry). Every VTUNE figure above comes from a 100 us transient.
+
+Tuning loop settling
+--------------------
+
+With the rppd and the wider triode devices, start-up took 20.8 us at tt and 29.2 us at slow (startup bench, schematic), against about 4 us before. Every common mode settled in about 4 us, and VTUNE crept to its final value with a time constant near 7 us. Two causes add up. The triode gates now put several pF on VTUNE, against 2.4 pF of loop capacitor before, and the triode takes only part of the degeneration, so VTUNE moves Gm about three times less than it did.
+
+The tuning amplifier's tails now carry 10 uA each, and the VTUNE capacitor is 0.6 pF, because the gates already hold the node. Start-up takes 8.2, 13.0 and 9.0 us at tt, slow and fast. Four times the tail current settles faster still, but the pair's tails then leave saturation, and VTUNE at slow_hot_low rose to 2.77 V, so it was not kept.

@@ -1,12 +1,27 @@
 # zarvel biquad 2, drawn from the kit's device generators
 
-# transconductor sizes: total width, length (um), fingers
-set input      {72 1 6}
-set degenerate {4 2 1}
-set tail       {44 4 4}
-set control    {4 4 1}
-set load       {48 4 4}
-set cascode    {24 1 2}
+# transconductor sizes: total width, length (um), fingers, and the rppd unit of each
+# degeneration path, width and length. A switched device is drawn as single-finger units,
+# each as wide as one of its fingers, and its rppd as three units.
+set input            {72 1 6}
+set triode           {7.8 4 1}
+set triode_switched  {23.4 4 3}
+set resistor         {1 35}
+set tail             {11 4 1}
+set tail_switched    {33 4 3}
+set control          {4 4 1}
+set load             {12 4 1}
+set load_switched    {36 4 3}
+set cascode          {6 1 1}
+set cascode_switched {18 1 3}
+
+# The centroid patterns below need three switched units as long as the unit on the fixed line.
+foreach {unit switched} [list $triode $triode_switched $tail $tail_switched $control $tail_switched \
+        $load $load_switched $cascode $cascode_switched] {
+    if {[lindex $unit 1] != [lindex $switched 1] || [lindex $switched 2] != 3} {
+        error "no centroid pattern for $unit with $switched"
+    }
+}
 
 # level shifter sizes
 set shift_source   {8 2 1}
@@ -68,9 +83,12 @@ proc finger {size} {
     return [expr {double($width) / $fingers}]
 }
 
-# A device cell. A dummy has its gate tied to both diffusions in metal1, and a stub
-# down (nMOS) or up (pMOS) to the tie that runs 1.6 um from its gate contacts.
-proc device {name kind width length fingers {dummy ""}} {
+# A device cell of some fingers, each as wide as one finger of size. A dummy has its gate
+# tied to both diffusions in metal1, and a stub down (nMOS) or up (pMOS) to the tie that
+# runs 1.6 um from its gate contacts, or reach um from its centre when that is given.
+proc device {name kind size fingers {dummy ""} {reach 0}} {
+    set width [finger $size]
+    set length [lindex $size 1]
     load $name
     box values 0 0 0 0
     sg13g2::${kind}_draw [dict merge [sg13g2::${kind}_defaults] \
@@ -78,8 +96,9 @@ proc device {name kind width length fingers {dummy ""}} {
     if {$dummy ne ""} {
         set x [expr {[span $length $fingers] / 2.0}]
         set y [expr {$width / 2.0}]
-        set top [expr {$dummy eq "up" ? $y + 1.8 : $y + 0.325}]
-        set bottom [expr {$dummy eq "down" ? -$y - 1.8 : -$y - 0.325}]
+        set stub [expr {$reach > 0 ? $reach + 0.2 : $y + 1.8}]
+        set top [expr {$dummy eq "up" ? $stub : $y + 0.325}]
+        set bottom [expr {$dummy eq "down" ? -$stub : -$y - 0.325}]
         rect m1 -$x [expr {$y - 0.3}] $x $top
         rect m1 -$x $bottom $x [expr {-$y + 0.3}]
     }
@@ -91,33 +110,63 @@ proc capacitor {name side} {
     sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w $side l $side doports 0]]
 }
 
-# A matched row: a dummy at each end and pairs mirrored about the centre, outermost first.
-# A pair is: name kind size contacts_a gate_a contacts_b gate_b, where contacts are the nets
-# of the even and odd diffusions. A pair with an even finger count is split in halves (ABBA),
-# and one with an odd count sits whole at the centre, its even diffusions facing.
-proc mirrored {dummy pairs} {
-    lassign $dummy name kind size side
-    device $name $kind [finger $size] [lindex $size 1] 1 $side
-    set left [list [list $name $size 1 0 "" "" ""]]
-    set right [list [list $name $size 1 1 "" "" ""]]
-    set centre {}
-    foreach pair $pairs {
-        lassign $pair name kind size a gate_a b gate_b
-        set fingers [lindex $size 2]
-        if {$fingers % 2} {
-            device $name $kind [finger $size] [lindex $size 1] $fingers
-            lappend centre [list $name $size $fingers 1 {*}$a $gate_a] [list $name $size $fingers 0 {*}$b $gate_b]
-        } else {
-            set half [expr {$fingers / 2}]
-            device $name $kind [finger $size] [lindex $size 1] $half
-            lappend left [list $name $size $half 0 {*}$a $gate_a] [list $name $size $half 0 {*}$b $gate_b]
-            set right [concat [list [list $name $size $half 1 {*}$b $gate_b] [list $name $size $half 1 {*}$a $gate_a]] $right]
-        }
+# An rppd strip standing upright, its heads 0.43 um past its body. A dummy is shorted in
+# metal1 and carried down to the tie reach um below its centre.
+proc strip {name size {reach 0}} {
+    lassign $size width length
+    load $name
+    box values 0 0 0 0
+    sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] [list w $width l $length guard 0 bar 0 doports 0]]
+    if {$reach > 0} {
+        rect m1 [expr {-$width / 2.0}] [expr {-$reach - 0.2}] [expr {$width / 2.0}] [expr {$length / 2.0 + 0.385}]
     }
-    return [concat $left $centre $right]
 }
 
-# Place devices left to right, centred on y, and wire each to its row's metal3 bus.
+# Place strips left to right from x at one pitch, centred on y. An item is: cell top_net
+# bottom_net. Each end is carried in metal2 to its net's metal3 bus, above or below.
+proc strips {x y pitch length buses items} {
+    global reach
+    foreach item $items {
+        lassign $item cell top bottom
+        set cx [expr {$x + $pitch / 2.0}]
+        box values [snap $cx]um [snap $y]um [snap $cx]um [snap $y]um
+        getcell $cell child 0 0
+        foreach net [list $top $bottom] sign {1 -1} {
+            if {$net eq ""} continue
+            set at [expr {$y + [dict get $buses $net]}]
+            set end [expr {$y + $sign * ($length / 2.0 + 0.2)}]
+            rect m2 [expr {$cx - 0.15}] [expr {min($end, $at)}] [expr {$cx + 0.15}] [expr {max($end, $at)}]
+            cut via2 $cx $at
+            lappend reach($net,$at) $cx
+        }
+        set x [expr {$x + $pitch}]
+    }
+    return $x
+}
+
+# A row's items from its codes, left to right. Each code names a part: cell size fingers
+# even_net odd_net gate. The right half is drawn flipped, so that every device mirrors its
+# partner about the cell's centre.
+proc arrange {codes parts} {
+    set count [llength $codes]
+    set items {}
+    for {set k 0} {$k < $count} {incr k} {
+        lassign [dict get $parts [lindex $codes $k]] cell size fingers even odd gate
+        lappend items [list $cell $size $fingers [expr {2 * $k >= $count}] $even $odd $gate]
+    }
+    return $items
+}
+
+proc extent {gap items} {
+    set total [expr {-$gap}]
+    foreach item $items {
+        lassign $item cell size fingers
+        set total [expr {$total + [span [lindex $size 1] $fingers] + $gap}]
+    }
+    return $total
+}
+
+# Place devices left to right from x, centred on y, and wire each to its row's metal3 bus.
 # An item is: cell size fingers flip even_net odd_net gate. buses: net {offset ...} from y.
 # An end diffusion too short for its bus is carried there in metal2, jogged clear of the gate.
 proc row {x y gap buses items} {
@@ -205,7 +254,8 @@ proc post {kind net x y1 y2 y} {
     lappend reach($net,$y) $x
 }
 
-# Tracks are metal4 columns at the left of a cell, one a net, 1 um apart.
+# Tracks are metal4 columns at the left of a cell, one a net, 1 um apart. A track added
+# later may stand anywhere.
 proc tracks {nets} {
     set tracks {}
     set x 1.0
@@ -224,13 +274,15 @@ proc wire {tracks ports low top} {
         lassign [split $key ,] net y
         set xs [lsort -real $reach($key)]
         set left [lindex $xs 0]
+        set right [lindex $xs end]
         if {[dict exists $tracks $net]} {
             set track [dict get $tracks $net]
             set left [expr {min($left, $track)}]
+            set right [expr {max($right, $track)}]
             cut via3 $track $y
             lappend heights($net) $y
         }
-        rect m3 [expr {$left - 0.2}] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.2}]
+        rect m3 [expr {$left - 0.2}] [expr {$y - 0.2}] [expr {$right + 0.2}] [expr {$y + 0.2}]
     }
     dict for {net x} $tracks {
         set ys [lsort -real $heights($net)]
@@ -243,41 +295,124 @@ proc wire {tracks ports low top} {
     array unset reach
 }
 
-# Transconductor cell: tail row, input row, load row from the bottom. Every signal track
-# has quiet neighbours, and s1 and s2 stay clear of the outputs, since capacitance on the
-# source nodes lowers the biquad's Q (about 0.3 % for 10 fF on each).
-set input_finger [finger $input]
-set tail_finger [finger $tail]
-set control_finger [finger $control]
-set degenerate_finger [finger $degenerate]
-set load_finger [finger $load]
-set cascode_finger [finger $cascode]
+# Transconductor cell: tail, resistor, triode, input, cascode and load rows from the bottom,
+# each centred on the cell's axis. The inner nets (s, n and p) run on short tracks beside
+# the resistors and the cascodes, since capacitance on the s nodes lowers the biquad's Q
+# (about 0.3 % for 10 fF on each). The ports' tracks stand at the cell's left, each signal
+# between quiet ones.
+proc half {args} {
+    set most 0.0
+    foreach size $args {
+        set most [expr {max($most, [finger $size] / 2.0)}]
+    }
+    return $most
+}
 
-set tail_items [mirrored [list gm_tail_dummy sg13_hv_nmos $tail down] [list \
-    [list gm_tail sg13_hv_nmos $tail {avss s1} vbn {avss s2} vbn] \
-    [list gm_control sg13_hv_nmos $control {avss s1} vcmc {avss s2} vcmc]]]
-set input_items [mirrored [list gm_input_dummy sg13_hv_nmos $input down] [list \
-    [list gm_input sg13_hv_nmos $input {outn s1} inp {outp s2} inn] \
-    [list gm_degenerate sg13_hv_nmos $degenerate {x s1} vtune {x s2} vtune]]]
-set load_items [mirrored [list gm_load_dummy sg13_hv_pmos $load up] [list \
-    [list gm_load sg13_hv_pmos $load {avdd p1} vbp {avdd p2} vbp] \
-    [list gm_cascode sg13_hv_pmos $cascode {p1 outn} vbpc {p2 outp} vbpc]]]
+proc gate {size} {
+    return [expr {[finger $size] / 2.0 + 0.22}]
+}
+
+# resistor row buses from its centre: n nets above, s nets and the dummies' tie below
+set strip_end [expr {[lindex $resistor 1] / 2.0 + 0.43}]
+set strip_buses [list n1 [expr {$strip_end + 1.0}] n3 [expr {$strip_end + 2.0}] \
+    n4 [expr {$strip_end + 3.0}] n2 [expr {$strip_end + 4.0}] \
+    s1 [expr {-$strip_end - 1.0}] s2 [expr {-$strip_end - 2.0}]]
+set strip_tie [expr {$strip_end + 3.2}]
+set strip_pitch [expr {[lindex $resistor 0] + 1.0}]
+
+set tail_half [half $tail $tail_switched $control]
+set triode_half [half $triode $triode_switched]
+set input_half [half $input]
+set cascode_half [half $cascode $cascode_switched]
+set load_half [half $load $load_switched]
+set tail_row [expr {$tail_half + 2.6}]
+set strip_row [expr {$tail_row + $tail_half + $strip_tie + 1.4}]
+set triode_row [expr {$strip_row + $strip_end + 4.0 + 2.6 + $triode_half}]
+set input_row [expr {$triode_row + $triode_half + $input_half + 3.0}]
+set cascode_row [expr {$input_row + $input_half + $cascode_half + 3.4}]
+set well_tie [expr {$cascode_row + $cascode_half + 1.6}]
+set load_row [expr {$well_tie + 1.6 + $load_half}]
+set gm_top [expr {$load_row + $load_half + 3.1}]
+
+set input_fingers [expr {[lindex $input 2] / 2}]
+device gm_input sg13_hv_nmos $input $input_fingers
+device gm_input_dummy sg13_hv_nmos $input 1 down
+device gm_triode sg13_hv_nmos $triode 1
+device gm_triode_switched sg13_hv_nmos $triode_switched 1
+device gm_triode_dummy sg13_hv_nmos $triode_switched 1 down
+device gm_tail sg13_hv_nmos $tail 1
+device gm_tail_switched sg13_hv_nmos $tail_switched 1
+device gm_tail_dummy sg13_hv_nmos $tail_switched 1 down
+device gm_control sg13_hv_nmos $control 1
+device gm_cascode sg13_hv_pmos $cascode 1
+device gm_cascode_switched sg13_hv_pmos $cascode_switched 1
+device gm_cascode_dummy sg13_hv_pmos $cascode_switched 1 up
+device gm_load sg13_hv_pmos $load 1
+device gm_load_switched sg13_hv_pmos $load_switched 1
+device gm_load_dummy sg13_hv_pmos $load_switched 1 up
+strip gm_resistor $resistor
+strip gm_resistor_dummy $resistor $strip_tie
+
+# Lower case is the s1 (p1) side and upper case its mirror. Each side's unit on the fixed
+# line (a) stands at the centroid of its three switched units (h): at place 3 with them at
+# 0, 2 and 7 in the nine places of the resistor, triode, cascode and load patterns, whose
+# centre is a dummy (d), and at 5 with them at 0, 7 and 8 in the ten of the tail, whose
+# gaps the controls (c) fill. Every place of a pattern has one pitch. The input pair's
+# halves (i, j) stand in ABBA order.
+set tail_items [arrange {D h H H c A a C h h H D} [dict create \
+    D [list gm_tail_dummy $tail_switched 1 "" "" ""] \
+    a [list gm_tail $tail 1 avss s1 vbn] \
+    A [list gm_tail $tail 1 avss s2 vbn] \
+    h [list gm_tail_switched $tail_switched 1 avss s1 vbn_hi] \
+    H [list gm_tail_switched $tail_switched 1 avss s2 vbn_hi] \
+    c [list gm_control $control 1 avss s1 vcmc] \
+    C [list gm_control $control 1 avss s2 vcmc]]]
+set strip_codes {D h H h a d A H h H D}
+set strip_parts [dict create D {gm_resistor_dummy "" ""} d {gm_resistor_dummy "" ""} \
+    a {gm_resistor n1 s1} A {gm_resistor n2 s2} h {gm_resistor n3 s1} H {gm_resistor n4 s2}]
+set strip_items [lmap code $strip_codes {dict get $strip_parts $code}]
+set triode_items [arrange {D h H h a d A H h H D} [dict create \
+    D [list gm_triode_dummy $triode_switched 1 "" "" ""] \
+    d [list gm_triode_dummy $triode_switched 1 "" "" ""] \
+    a [list gm_triode $triode 1 x n1 vtune] \
+    A [list gm_triode $triode 1 x n2 vtune] \
+    h [list gm_triode_switched $triode_switched 1 x n3 vtune_hi] \
+    H [list gm_triode_switched $triode_switched 1 x n4 vtune_hi]]]
+set input_items [arrange {D i j j i D} [dict create \
+    D [list gm_input_dummy $input 1 "" "" ""] \
+    i [list gm_input $input $input_fingers outn s1 inp] \
+    j [list gm_input $input $input_fingers outp s2 inn]]]
+set cascode_items [arrange {D h H h a d A H h H D} [dict create \
+    D [list gm_cascode_dummy $cascode_switched 1 "" "" ""] \
+    d [list gm_cascode_dummy $cascode_switched 1 "" "" ""] \
+    a [list gm_cascode $cascode 1 p1 outn vbpc] \
+    A [list gm_cascode $cascode 1 p2 outp vbpc] \
+    h [list gm_cascode_switched $cascode_switched 1 p1 outn vbpc_hi] \
+    H [list gm_cascode_switched $cascode_switched 1 p2 outp vbpc_hi]]]
+set load_items [arrange {D h H h a d A H h H D} [dict create \
+    D [list gm_load_dummy $load_switched 1 "" "" ""] \
+    d [list gm_load_dummy $load_switched 1 "" "" ""] \
+    a [list gm_load $load 1 avdd p1 vbp] \
+    A [list gm_load $load 1 avdd p2 vbp] \
+    h [list gm_load_switched $load_switched 1 avdd p1 vbp_hi] \
+    H [list gm_load_switched $load_switched 1 avdd p2 vbp_hi]]]
 
 load gm_cell
-set gm_ports {avss avdd vbn vcmc vtune x inp inn outp outn vbp vbpc}
-set gm_tracks [tracks {avss inp vtune inn avdd outp vbp outn vcmc vbn vbpc s1 x s2}]
+set gm_ports {avss avdd vbn vbn_hi vcmc vtune vtune_hi x inp inn outp outn vbp vbp_hi vbpc vbpc_hi}
+set gm_tracks [tracks {avss inp vtune inn avdd outp vbp outn vbp_hi vbpc vbpc_hi vcmc vbn x \
+    vbn_hi vtune_hi}]
 set left [expr {[dict size $gm_tracks] + 1.0}]
 set gap 1.2
-
-set tail_half [expr {max($tail_finger, $control_finger) / 2.0}]
-set tail_row [expr {$tail_half + 2.6}]
-set input_row [expr {$tail_row + $tail_half + $input_finger / 2.0 + 3.0}]
-set load_row [expr {$input_row + $input_finger / 2.0 + $load_finger / 2.0 + 3.4}]
-set gm_top [expr {$load_row + $load_finger / 2.0 + 3.1}]
+set widest [expr {[llength $strip_items] * $strip_pitch}]
+foreach items [list $tail_items $triode_items $input_items $cascode_items $load_items] {
+    set widest [expr {max($widest, [extent $gap $items])}]
+}
+set axis [expr {$left + $widest / 2.0}]
 
 # metal5 bus heights from the top down. avss is the wide strip under the capacitors, and a
 # second avss bus (shield) parts node A from node B, whose cross coupling would move Q.
-set order {avss ap an shield bn bp avdd vbn inp inn vtune vbp vbpc vcmr vca vcb xq x2 vp}
+set order {avss ap an shield bn bp avdd vbn vbn_hi inp inn vtune vtune_hi vbp vbp_hi vbpc vbpc_hi \
+    vcmr vca vcb xq x2 vp}
 set y [expr {$gm_top - 2.0}]
 foreach net $order {
     dict set heights $net $y
@@ -285,38 +420,68 @@ foreach net $order {
 }
 set bus_floor [expr {$y + 1.0}]
 
-set right [row $left $tail_row $gap [list \
-        vbn [expr {$tail_finger / 2.0 + 0.22}] \
-        vcmc [expr {-$control_finger / 2.0 - 0.22}] \
-        s1 3.0 avss 0.0 s2 -3.0] $tail_items]
-tie p avss $left $right [expr {$tail_row - $tail_half - 1.6}]
+set start [expr {$axis - [extent $gap $tail_items] / 2.0}]
+set right [row $start $tail_row $gap [list \
+        vbn [gate $tail] vbn_hi [expr {-[gate $tail_switched]}] vcmc [expr {-[gate $control]}] \
+        s1 4.0 avss 0.0 s2 -4.0] $tail_items]
+tie p avss $start $right [expr {$tail_row - $tail_half - 1.6}]
 set gm_right $right
 
-set right [row $left $input_row $gap [list \
-        inp [expr {$input_finger / 2.0 + 0.22}] \
-        inn [expr {-$input_finger / 2.0 - 0.22}] \
-        vtune [expr {$degenerate_finger / 2.0 + 0.22}] \
-        outn 4.5 s1 1.5 x 0.0 s2 -1.5 outp -4.5] $input_items]
-tie p avss $left $right [expr {$input_row - $input_finger / 2.0 - 1.6}]
+# the s1 side's tracks left of the resistors, the s2 side's right
+set start [expr {$axis - [llength $strip_items] * $strip_pitch / 2.0}]
+set right [strips $start $strip_row $strip_pitch [lindex $resistor 1] $strip_buses $strip_items]
+tie p avss $start $right [expr {$strip_row - $strip_tie}]
+dict set gm_tracks n1 [expr {$start - 1.0}]
+dict set gm_tracks n3 [expr {$start - 2.0}]
+dict set gm_tracks s1 [expr {$start - 3.0}]
+dict set gm_tracks n2 [expr {$right + 1.0}]
+dict set gm_tracks n4 [expr {$right + 2.0}]
+dict set gm_tracks s2 [expr {$right + 3.0}]
+
+set start [expr {$axis - [extent $gap $triode_items] / 2.0}]
+set right [row $start $triode_row $gap [list \
+        vtune [gate $triode] vtune_hi [expr {-[gate $triode_switched]}] \
+        n1 2.4 n3 1.2 x 0.0 n4 -1.2 n2 -2.4] $triode_items]
+tie p avss $start $right [expr {$triode_row - $triode_half - 1.6}]
 set gm_right [expr {max($gm_right, $right)}]
 
-set right [row $left $load_row $gap [list \
-        vbp [expr {$load_finger / 2.0 + 0.22}] \
-        vbpc [expr {-$cascode_finger / 2.0 - 0.22}] \
-        p1 4.0 outn 2.0 avdd 0.0 outp -2.0 p2 -4.0] $load_items]
-set well_tie [expr {$load_row + $load_finger / 2.0 + 1.6}]
-tie n avdd $left $right $well_tie
-rect nwell [expr {$left - 1.0}] [expr {$load_row - max($load_finger, $cascode_finger) / 2.0 - 1.0}] \
-    [expr {$right + 1.0}] [expr {$well_tie + 1.0}]
-set gm_right [expr {max($gm_right, $right) + 1.5}]
+set start [expr {$axis - [extent $gap $input_items] / 2.0}]
+set right [row $start $input_row $gap [list \
+        inp [gate $input] inn [expr {-[gate $input]}] \
+        outn 4.5 s1 1.5 s2 -1.5 outp -4.5] $input_items]
+tie p avss $start $right [expr {$input_row - $input_half - 1.6}]
+set gm_right [expr {max($gm_right, $right)}]
+
+# the pMOS rows share one well, with a tie between them and one above
+set start [expr {$axis - [extent $gap $cascode_items] / 2.0}]
+set right [row $start $cascode_row $gap [list \
+        vbpc [gate $cascode] vbpc_hi [expr {-[gate $cascode_switched]}] \
+        p1 2.4 outn 0.8 outp -0.8 p2 -2.4] $cascode_items]
+dict set gm_tracks p1 [expr {$start - 1.5}]
+dict set gm_tracks p2 [expr {$right + 1.5}]
+set well_left $start
+set well_right $right
+
+set start [expr {$axis - [extent $gap $load_items] / 2.0}]
+set right [row $start $load_row $gap [list \
+        vbp [gate $load] vbp_hi [expr {-[gate $load_switched]}] \
+        p1 3.0 avdd 0.0 p2 -3.0] $load_items]
+set well_left [expr {min($well_left, $start)}]
+set well_right [expr {max($well_right, $right)}]
+set top_tie [expr {$load_row + $load_half + 1.6}]
+tie n avdd $well_left $well_right $well_tie
+tie n avdd $well_left $well_right $top_tie
+rect nwell [expr {$well_left - 1.0}] [expr {$cascode_row - $cascode_half - 1.0}] \
+    [expr {$well_right + 1.0}] [expr {$top_tie + 1.0}]
+set gm_right [expr {max($gm_right, $well_right) + 1.5}]
 
 wire $gm_tracks $gm_ports $bus_floor $gm_top
 
 # level shifter: output and sink in one row, the two pMOS in their own wells above
-device shift_output sg13_hv_nmos [finger $shift_output] [lindex $shift_output 1] [lindex $shift_output 2]
-device shift_sink sg13_hv_nmos [finger $shift_sink] [lindex $shift_sink 1] [lindex $shift_sink 2]
-device shift_source sg13_hv_pmos [finger $shift_source] [lindex $shift_source 1] [lindex $shift_source 2]
-device shift_follower sg13_hv_pmos [finger $shift_follower] [lindex $shift_follower 1] [lindex $shift_follower 2]
+device shift_output sg13_hv_nmos $shift_output [lindex $shift_output 2]
+device shift_sink sg13_hv_nmos $shift_sink [lindex $shift_sink 2]
+device shift_source sg13_hv_pmos $shift_source [lindex $shift_source 2]
+device shift_follower sg13_hv_pmos $shift_follower [lindex $shift_follower 2]
 
 load shifter_cell
 set shift_ports {avss avdd vbn vcmc vp x}
@@ -373,8 +538,8 @@ set cells {
     XLA shifter_cell {x xq vcmc vca}
     XLB shifter_cell {x x2 vcmc vcb}
 }
-set shared {avss avdd vtune vbn vbp vbpc vp}
-set ports {inp inn bp bn vp vcmr vtune vbn vbp vbpc avdd avss}
+set shared {avss avdd vtune vtune_hi vbn vbn_hi vbp vbp_hi vbpc vbpc_hi vp}
+set ports {inp inn bp bn vp vcmr vtune vtune_hi vbn vbn_hi vbp vbp_hi vbpc vbpc_hi avdd avss}
 set wide {ap an shield bn bp avdd}
 
 # the capacitor spines come first, left of everything
@@ -561,6 +726,23 @@ foreach net $ports {
     port make
 }
 
+# Magic writes rppd without its EXTBlock (111/0), so KLayout adds it to the GDS, 0.18 um
+# around each resistor's poly.
 file mkdir [file dirname $output]
 gds write $output
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+if {[catch {exec $python -c {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cell()
+body = db.Region(top.begin_shapes_rec(layout.layer(128, 0)))
+block = body.sized(round(0.18 / layout.dbu), round(0.61 / layout.dbu))
+top.shapes(layout.layer(111, 0)).insert(block.merged())
+layout.write(sys.argv[1])
+} $output} message]} {
+    file delete $output
+    error $message
+}
 quit -noprompt
