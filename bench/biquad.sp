@@ -6,6 +6,7 @@
 * Only biquad 2 is drawn, and signoff puts in its extracted netlist. The leaves of the
 * rest of the filter come from their schematics, as in the filter's own benches.
 .include ../build/netlist/gm.spice
+.include ../build/netlist/gm_master.spice
 .include ../build/netlist/level_shifter.spice
 .include ../build/netlist/error_amp.spice
 .include ../build/netlist/tuning_amp.spice

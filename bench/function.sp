@@ -1,32 +1,37 @@
-* zarvel whole filter with an in-band and an alias tone, and the Q of each biquad
+* zarvel whole filter, gain of an in-band and an alias tone, and the Q of each biquad
 
 .include ../netlist/zarvel.sp
 .include source.inc
 
-* 1 MHz and 20 MHz tones, 0.1 V peak differential each
-vinp sp1 0 dc {vref_volts} ac 0.5 sin({vref_volts} 0.05 1meg)
-vinn sn1 0 dc {vref_volts} ac -0.5 sin({vref_volts} -0.05 1meg)
-vinp20 sp sp1 dc 0 sin(0 0.05 20meg)
-vinn20 sn sn1 dc 0 sin(0 -0.05 20meg)
+* in-band and alias tones, a quarter of the frequency at FSEL = 1
+.csparam tone_passband={fsel ? 250k : 1meg}
+.csparam tone_alias={fsel ? 5meg : 20meg}
+
+vinp sp 0 dc {vref_volts} ac 0.5
+vinn sn 0 dc {vref_volts} ac -0.5
 
 .control
 set num_threads=1
-* The operating point comes from a 20 us power-up from zero, since Newton's
+* The operating point comes from a power-up from zero, since Newton's
 * own homotopies fail on this circuit (several high-gain loops in one op).
-optran 0 0 0 10n 20u 0
+optran 0 0 0 $&power_step $&power_up 0
 save sp sn inp inn xdut.b1p xdut.b1n outp outn
 
-* Q of each biquad
+* One AC sweep serves both figures, because each analysis starts with its own power-up.
 ac dec 100 10k 100meg
+
+* Q of each biquad
 let h_biquad1 = v(xdut.b1p, xdut.b1n)/v(inp, inn)
 let h_biquad2 = v(outp, outn)/v(xdut.b1p, xdut.b1n)
 .include biquad_q.inc
 
-* tones
-tran 1n 10u
-let vin = v(sp) - v(sn)
-let vout = v(outp) - v(outn)
-linearize vin vout
-wrdata tones.txt vin vout
+* gain of each tone, input to output
+let gain_filter = mag(v(outp, outn)/v(sp, sn))
+meas ac gain_passband find gain_filter at=$&tone_passband
+meas ac gain_alias find gain_filter at=$&tone_alias
+let passband_gain_db = 20*log10(gain_passband)
+let alias_rejection_db = 20*log10(gain_passband/gain_alias)
+echo "passband_gain_db = $&passband_gain_db"
+echo "alias_rejection_db = $&alias_rejection_db"
 .endc
 .end

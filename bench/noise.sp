@@ -9,9 +9,9 @@ vinn sn 0 dc {vref_volts} ac -0.5
 * KLU stays off, since it breaks .noise
 .control
 set num_threads=1
-* The operating point comes from a 20 us power-up from zero, since Newton's
+* The operating point comes from a power-up from zero, since Newton's
 * own homotopies fail on this circuit (several high-gain loops in one op).
-optran 0 0 0 10n 20u 0
+optran 0 0 0 $&power_step $&power_up 0
 noise v(outp,outn) vinp dec 20 1k 10meg
 setplot noise2
 let noise_uvrms = onoise_total*1e6

@@ -8,7 +8,7 @@
 vinp sp 0 {vref_volts}
 vinn sn 0 {vref_volts}
 
-.tran 20n 40u
+.tran 100n 40u
 .meas tran outp_avg avg v(outp) from=30u to=40u
 .meas tran outn_avg avg v(outn) from=30u to=40u
 .meas tran iavdd avg i(vavdd) from=30u to=40u

@@ -3,6 +3,15 @@
 .param fsel=0 fsel_toggle=0 fsel_time=1
 .include trim_codes.inc
 
+* optran power-up, length and step
+* Every analysis starts from the last point of its own power-up, so the power-up must leave VTUNE
+* within about 0.01 % of its final value, because fc moves by about eight times VTUNE's relative error.
+* The slow corner at FSEL = 0 needs about 30 us for that and FSEL = 1 under 20 us. Steps of 20 ns
+* give the same figures as 10 ns to five digits at every corner.
+.param power_up={fsel ? 20u : 30u} power_step=20n
+.csparam power_up={power_up}
+.csparam power_step={power_step}
+
 * supply
 * A transient starts from supply_start times vdd. It stays at 1 except in the power-up benches,
 * because ngspice's transient fallback for a hard operating point takes the time-zero value.

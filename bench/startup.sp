@@ -14,7 +14,7 @@ save xdut.xq1.ap xdut.xq1.an xdut.b1p xdut.b1n xdut.xq2.ap xdut.xq2.an outp outn
 
 alterparam ramp=1u
 reset
-tran 20n 50u uic
+tran 100n 50u uic
 let cm_a1 = (v(xdut.xq1.ap) + v(xdut.xq1.an))/2
 let cm_b1 = (v(xdut.b1p) + v(xdut.b1n))/2
 let cm_a2 = (v(xdut.xq2.ap) + v(xdut.xq2.an))/2
@@ -27,7 +27,7 @@ wrdata startup_fast.txt cm_a1 cm_b1 cm_a2 cm_b2 cm_r cm_m vt
 
 alterparam ramp=100u
 reset
-tran 20n 150u uic
+tran 100n 150u uic
 let cm_a1 = (v(xdut.xq1.ap) + v(xdut.xq1.an))/2
 let cm_b1 = (v(xdut.b1p) + v(xdut.b1n))/2
 let cm_a2 = (v(xdut.xq2.ap) + v(xdut.xq2.an))/2

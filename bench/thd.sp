@@ -1,19 +1,24 @@
-* zarvel distortion at 1 MHz and 0.6 Vppd output
+* zarvel distortion at a fifth of fc and 0.6 Vppd output
 
 .include ../netlist/zarvel.sp
 .include source.inc
 
-* 0.306 V peak differential for 0.6 Vppd out, since the gain at 1 MHz is -0.17 dB
-vinp sp 0 dc {vref_volts} sin({vref_volts} 0.153 1meg)
-vinn sn 0 dc {vref_volts} sin({vref_volts} -0.153 1meg)
+* 1 MHz at FSEL = 0 and 250 kHz at FSEL = 1, with the step and the record in proportion
+.param tone={fsel ? 250k : 1meg}
+.csparam tone_step={fsel ? 8n : 2n}
+.csparam tone_record={fsel ? 32u : 8u}
+
+* 0.306 V peak differential for 0.6 Vppd out, since the gain at the tone is -0.17 dB
+vinp sp 0 dc {vref_volts} sin({vref_volts} 0.153 {tone})
+vinn sn 0 dc {vref_volts} sin({vref_volts} -0.153 {tone})
 
 .control
 set num_threads=1
-* The operating point comes from a 20 us power-up from zero, since Newton's
+* The operating point comes from a power-up from zero, since Newton's
 * own homotopies fail on this circuit (several high-gain loops in one op).
-optran 0 0 0 10n 20u 0
+optran 0 0 0 $&power_step $&power_up 0
 save outp outn
-tran 2n 12u 0 2n
+tran $&tone_step $&tone_record 0 $&tone_step
 let vout = v(outp) - v(outn)
 linearize vout
 wrdata thd.txt vout

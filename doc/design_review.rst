@@ -132,3 +132,93 @@ The first cut was read again, netlist by netlist, and run at the code table's co
      - none
      - Not a fault. The plan's capacitances are differential. Per side, the output node holds 1.4 pF of cap_cmim, the ADC's 2 pF, the wiring and the cells, about 3.7 pF.
      - function and biquad benches, Q and alias rejection.
+
+Review of the second corner
+---------------------------
+
+The plan's section on the second corner, a static pin FSEL that moves fc from 5.00 to 1.25 MHz with the same trim code, was reviewed before it was built, by a reviewer who had the specification, the whole plan, the landed netlists and their figures. The five faults below (M1 to M5) were fixed in the plan, and the design follows it except where the fix column says otherwise. The sign-off run named in the README gives every figure in the last column (schematic leaves, biquad 2 extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - M1
+     - FSEL = 1 with a quarter tap of the test voltage and VBN scaled by four. The tuning amplifier's offset of about 7 mV at one sigma would count four times as much in one mode, so a one-sigma part would land near 1.89 or 0.58 MHz, and the tuning loop's gain at ss, 85 C and 3.0 V would fall below 1.
+     - high
+     - Three more copies of the trim string, on the same TRIM bits, go in series with the first at FSEL = 1, so the test voltage and VBN stay put and the trim takes out the amplifier's offset in both modes. We select the copies with two switches in place of one shorting switch: S0 (160u/0.45u) closes copy 1 alone and S1 (40u/0.45u) closes all four, so each mode has one switch in series and S1's on-resistance is four times S0's. The common-mode tap moves to the chain's centre at FSEL = 1, so the sensing cell's current splits evenly in both modes.
+     - fsel_ratio_mismatch: RESULT_M1. fc_after_trim_fsel: RESULT_FC1.
+   * - M2
+     - FSEL = 1 with every VBN mirror at a quarter of its current. The loads and tails stay in strong inversion, so their gm halves while Gm falls by four, and their noise power doubles (about 375 uVrms at the fast corner).
+     - high
+     - Loads, load cascodes and tails are four units each, three of them on switched lines, so each unit keeps its overdrive and VBN, VBP and the tuning reference stay put.
+     - noise_fsel: RESULT_M2.
+   * - M3
+     - PD = 1 with VBN clamped to AVSS. The IBIAS pin is the VBN net, so the MCU's 10 uA still flows to AVSS.
+     - high
+     - Power-down is the next step and is not built yet. The plan's fix (a series switch between the pin and the internal VBN, and a pull-up on the pin) stands.
+     - Not run. The power-down rows stand in ``signoff/pending``.
+   * - M4
+     - FSEL = 1 at slow, 250 kHz, 0.6 Vppd. At a quarter of the current the input pair's 1/gm grows, so the triode unit left on runs at a lower overdrive and THD grows by about 2 dB.
+     - medium
+     - RESULT_M4FIX
+     - thd_fsel: RESULT_M4.
+   * - M5
+     - The unit left on differs from the four-unit mean, so the master's mode ratio is off by about 0.55 % a sigma with 1u/2u units.
+     - medium
+     - Each unit is a 9.1 kohm rppd (1u/35u) in series with a 7.8u/4u triode device, far more area than the plan's 2u/4u. The rppd units are separate instances, so each draws its own mismatch.
+     - fsel_ratio_mismatch, as M1.
+
+Review of the changed cell
+--------------------------
+
+The cell changed twice for this step. Each device became four units for FSEL, and each unit's degeneration became an rppd in series with a triode device, which fixed the distortion at the crossings (see the design failures). Since that moves the node X that every common-mode loop senses, a reviewer who had only the specification, the plan and the changed design reviewed it again, by hand and with short runs of one cell or the whole filter. The findings and their fixes:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - RF-1
+     - The mode ratio failed over mismatch: 4 fc1/fc0 - 1 was +4.7 % and -1.9 % in two of eight samples at tt. The master cell's input offset adds to the 0.2 V test voltage and changes with FSEL, because the split tails' and the loads' mismatch flows through the degeneration, and at FSEL = 1 one unit of four carries it (1.58 mV at one sigma at FSEL = 0, 3.63 mV at FSEL = 1).
+     - high
+     - The master has its own cell, gm_master, with the filter cell's input pair and degeneration and its loads, tails and control devices at nine times the area and the same W/L, so that offset falls by three.
+     - fsel_ratio_mismatch, as M1.
+   * - RF-2
+     - THD at FSEL = 1 at ff, -40 C and 3.6 V was -42.3 dB, 0.3 dB inside the limit. The input pair at a quarter of its current sits deeper in weak inversion, so X rises, and VTUNE was lower than at FSEL = 0, which leaves the triode device less overdrive.
+     - high
+     - RESULT_RF2FIX
+     - thd_fsel at the three corners: RESULT_M4. Crossings table for ff, -40 C, 3.6 V.
+   * - RF-3
+     - The replica loop kept 58 degrees at FSEL = 1 (55.2 to 58.6 degrees for the replica's two loops over the corners). At a quarter of the current its inner loop crosses over at half the frequency, while the error amplifier and the VP capacitor stay the same, so the outer loop crosses at half the inner one instead of a third.
+     - medium
+     - The error amplifier's tail is four 2u/4u units, three of them on VBN_HI, so its gm falls with the inner loop at FSEL = 1.
+     - replica_phase_margin_fsel and cmfb_phase_margin_fsel: RESULT_RF3.
+   * - RF-4
+     - VBPC_HI floated at FSEL = 0 at 3.0 V. Its pass switch was a lone pMOS with its body at AVDD, and VBPC (0.73 to 0.95 V there) sits under that pMOS's threshold, so three of four load cascodes ran in triode and the node drifted for over 100 us.
+     - medium
+     - An nMOS on FSELB in parallel makes the switch a transmission gate.
+     - fsel_settle and the thd and operating benches at 3.0 V (slow corner and crossings).
+   * - RF-5
+     - The cell's DC gain is about 40 dB, under the 50 dB that the plan asks for.
+     - medium
+     - As in R3-5, the Q it costs is the same at every corner and the capacitor ratio takes it up. The Q rows hold it.
+     - function bench, Q rows in both configurations: RESULT_Q.
+   * - RF-6
+     - Output noise at the fast corner is 276 uVrms at FSEL = 0 and 308 uVrms at FSEL = 1, over the budgets of 250 and 280 uVrms but under the 350 uVrms limit.
+     - low
+     - None. The limit holds with margin, and the rows hold it.
+     - noise and noise_fsel: RESULT_NOISE.
+   * - RF-7
+     - The three switched rppd units were one m = 3 instance, which draws one unit's mismatch for the group and so overstates the ratio error by about 1.7.
+     - low
+     - Three separate instances.
+     - fsel_ratio_mismatch, as M1.

@@ -6,7 +6,7 @@
 XR vref p n vbn avdd avss tune_ref
 
 * master cell into the trim string
-XD p n mp mn xd vcm vtune vtune_hi vbn vbn_hi vbp vbp_hi vbpc vbpc_hi avdd avss gm
+XD p n mp mn xd vcm vtune vtune_hi vbn vbn_hi vbp vbp_hi vbpc vbpc_hi avdd avss gm_master
 
 * R_T: copy 1 alone at FSEL = 0, four copies in series on the same TRIM bits at FSEL = 1.
 * The tuning reference stays at 0.2 V in both modes, so the trim takes out the tuning

@@ -6,5 +6,5 @@
 XD vref vref r r xd vcr vtune vtune_hi vbn vbn_hi vbp vbp_hi vbpc vbpc_hi avdd avss gm
 XS r r r r xs vcr vtune vtune_hi vbn vbn_hi vbp vbp_hi vbpc vbpc_hi avdd avss gm
 XL xs vcr vp vbn avdd avss level_shifter
-XE vref r vp vbn avdd avss error_amp
+XE vref r vp vbn vbn_hi avdd avss error_amp
 .ends replica

@@ -1,5 +1,6 @@
 import cmath
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -9,8 +10,10 @@ import pytest
 from zarvel import loops
 from zarvel.loops import (
     BREAKS,
+    POWER_UP,
     Break,
     LoopResult,
+    check_fsel,
     control_lines,
     deck_text,
     figures,
@@ -27,6 +30,7 @@ from zarvel.loops import (
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLISTS = ROOT / "netlist"
+SCHEMATICS = ROOT / "xschem"
 TOY = Path(__file__).parent / "cases" / "loop_toy"
 TOY_BREAK = Break("toy", "toy", "top.sp", "XA", "d")
 
@@ -115,6 +119,70 @@ def test_probe_names_follow_the_hierarchy():
     assert named["vp"].node == "xdut.vp"
     assert named["vtune"].vsource == "v.xdut.xm.vtian_vtune"
     assert named["vtune"].node == "xdut.vtune"
+
+
+def pin_directions(cell):
+    """Return the ports of a leaf schematic in order, each with its direction: i, o or io."""
+    pins = re.findall(r"^C \{devices/(i|o|io)pin\.sym\}.*\blab=(\w+)", (SCHEMATICS / f"{cell}.sch").read_text(), re.M)
+    return [(name, direction) for direction, name in pins]
+
+
+def drivers(cells, cell, net):
+    """Return the leaf instances, as paths, whose output pins drive a net of a cell, searching down the hierarchy."""
+    found = []
+    for name, (nodes, child) in cells[cell].instances.items():
+        for position, node in enumerate(nodes):
+            if node != net:
+                continue
+            if child in cells:
+                found += [f"{name}.{path}" for path in drivers(cells, child, cells[child].ports[position])]
+            elif pin_directions(child)[position][1] == "o":
+                found.append(name)
+    return found
+
+
+def top_net(cells, chain, net):
+    """Return the top cell's name for a net of the cell at the end of the chain of instances."""
+    names = ["zarvel"]
+    for instance in chain:
+        names.append(cells[names[-1]].instances[instance][1])
+    depth = len(chain)
+    while depth and net in cells[names[depth]].ports:
+        net = cells[names[depth - 1]].instances[chain[depth - 1]][0][cells[names[depth]].ports.index(net)]
+        depth -= 1
+    return chain[:depth], net
+
+
+def test_each_break_is_the_only_driver_of_its_net():
+    # Leaf pin directions do not depend on FSEL, and the mode switch drives only the *_hi lines, so a
+    # net with one driver here has that one driver at FSEL = 0 and 1.
+    texts = {path.name: path.read_text() for path in NETLISTS.glob("*.sp")}
+    cells = loops._cells(texts.values())
+    for brk in BREAKS:
+        cell = next(name for name, body in cells.items() if brk.instance.lower() in body.instances
+                    and name in re.findall(r"^\.subckt (\w+)", texts[brk.file], re.M))
+        nodes, leaf = cells[cell].instances[brk.instance.lower()]
+        position = nodes.index(brk.net)
+        assert pin_directions(leaf)[position][1] == "o", brk
+        assert leaf not in ("mode_switch", "string_select"), brk
+
+        chain = loops._chains(cells, "zarvel", cell)
+        assert len(chain) == 1, brk
+        path, net = top_net(cells, chain[0], brk.net)
+        owner = "zarvel"
+        for instance in path:
+            owner = cells[owner].instances[instance][1]
+        found = drivers(cells, owner, net)
+        assert len(found) == 1, (brk, found)
+        assert found[0].split(".")[-1] == brk.instance.lower(), (brk, found)
+
+
+def test_driver_search_sees_the_mode_switch():
+    # VTUNE_HI is driven by the mode switch alone, and no break sits on it
+    cells = loops._cells(path.read_text() for path in NETLISTS.glob("*.sp"))
+    assert drivers(cells, "zarvel", "vtune_hi") == ["xf"]
+    assert drivers(cells, "zarvel", "vtune") == ["xm.xa"]
+    assert all(brk.net != "vtune_hi" for brk in BREAKS)
 
 
 # probe insertion, failures and edge cases
@@ -227,8 +295,9 @@ def test_deck_runs_every_loop_from_both_sources():
     assert "vinp sp 0 dc 1.6" in lines and "vinn sn 0 dc 1.6" in lines
     assert lines[-1] == ".end"
     assert lines.count("set num_threads=1") == 1
-    assert lines.count("op") == 1
+    assert "op" not in lines
     assert sum(line == "ac dec 20 10 1g" for line in lines) == 2 * len(BREAKS)
+    assert [line for line in lines if line.startswith("optran")] == ["optran 0 0 0 10n 20u 0"]
 
     # each source is raised for its own run and lowered after it
     for probe in probes:
@@ -238,6 +307,45 @@ def test_deck_runs_every_loop_from_both_sources():
         assert lines.count(f"alter {probe.isource} acmag=0") == 1
         assert f"wrdata {probe.loop}_v.wrdata v({probe.node}) i({probe.vsource})" in lines
         assert f"wrdata {probe.loop}_i.wrdata v({probe.node}) i({probe.vsource})" in lines
+
+
+@pytest.mark.parametrize("fsel", [0, 1])
+def test_deck_sets_fsel_after_the_surroundings(fsel):
+    _, probes = probe_netlists(NETLISTS)
+    lines = deck_text("/run/header.spice", "/run/cells.spice", "/run/zarvel.sp", "/root/bench/source.inc", probes,
+                      fsel).splitlines()
+    settings = [index for index, line in enumerate(lines) if line.startswith(".param fsel=")]
+    assert [lines[index] for index in settings] == [f".param fsel={fsel}"]
+    assert settings[0] > lines.index(".include /root/bench/source.inc")
+    assert f"optran 0 0 0 10n {POWER_UP} 0" in lines
+
+    # the pin is read once, from the operating point plot of the first sweep
+    assert ".options keepopinfo" in lines
+    first = lines.index(f"wrdata {probes[0].loop}_v.wrdata v({probes[0].node}) i({probes[0].vsource})")
+    assert lines[first + 1:first + 4] == ["setplot previous", "let fsel_pin = v(fsel) / v(avdd)", "print fsel_pin"]
+    assert lines.count("print fsel_pin") == 1
+
+
+@pytest.mark.parametrize("log, fsel", [
+    ("Circuit: * zarvel loop stability\nfsel_pin = 1.000000e+00\n", 1),
+    ("fsel_pin = 0.000000e+00\n", 0),
+    ("fsel_pin = 9.99e-01\n", 1),
+])
+def test_fsel_reading_accepted(log, fsel):
+    check_fsel(log, fsel)
+
+
+@pytest.mark.parametrize("log, fsel, message", [
+    ("fsel_pin = 1.000000e+00\n", 0, "FSEL read 1"),
+    ("fsel_pin = 0.000000e+00\n", 1, "FSEL read 0"),
+    ("fsel_pin = 5.000000e-01\n", 1, "FSEL read 0.5"),
+    ("no reading here\n", 0, "0 FSEL readings"),
+    ("fsel_pin = 0.0\nfsel_pin = 0.0\n", 0, "2 FSEL readings"),
+    ("fsel_pin = zero\n", 0, "unreadable"),
+])
+def test_fsel_reading_rejected(log, fsel, message):
+    with pytest.raises(ValueError, match=message):
+        check_fsel(log, fsel)
 
 
 # return ratio
@@ -471,6 +579,16 @@ def test_main_fails_outside_signoff(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert loops.main() == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("fsel", ["2", "high", ""])
+def test_main_fails_on_garbled_fsel(tmp_path, monkeypatch, capsys, fsel):
+    for name in ("DIR", "HEADER", "NETLIST"):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(tmp_path / name.lower()))
+    monkeypatch.setenv("SIGNOFF_FSEL", fsel)
+    assert loops.main() == 1
+    assert "SIGNOFF_FSEL" in capsys.readouterr().err
+    assert not (tmp_path / "dir").exists()
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")

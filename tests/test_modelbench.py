@@ -24,8 +24,7 @@ def test_codes_hold_the_fit_the_check_and_the_shipped_code_once():
     assert modelbench.transistor_codes(17).count(17) == 1
 
 
-@pytest.mark.parametrize("deck", [modelbench.response_deck, modelbench.bias_deck, modelbench.supply_deck,
-                                  modelbench.noise_deck])
+@pytest.mark.parametrize("deck", [modelbench.response_deck, modelbench.supply_deck, modelbench.noise_deck])
 def test_every_filter_deck_holds_one_analysis(deck):
     text = deck(INCLUDES, 4)
     assert len(ANALYSES.findall(text)) == 1
@@ -38,8 +37,9 @@ def test_every_filter_deck_holds_one_analysis(deck):
 class StandIn:
     """Answers the model bench's decks from a known fc law, as ngspice would write them."""
 
-    def __init__(self, fc_mid=5e6, steps=STEPS, model_scale=1.0, c3=-0.1, temp=27.0, vdd=3.3, fail=None):
+    def __init__(self, fc_mid=5e6, steps=STEPS, model_scale=1.0, c3=-0.1, temp=27.0, vdd=3.3, fail=None, fsel=0):
         self.fc_mid = fc_mid
+        self.fsel = fsel
         self.steps = steps
         self.model_scale = model_scale
         self.c3 = c3
@@ -62,11 +62,9 @@ class StandIn:
         code = re.search(r"^\.param trim_code=(\d+)", text, re.M)
         if deck.stem.startswith("filter_code"):
             self.response(folder, f"{deck.stem}.txt", fc_of_code(int(code.group(1)), self.fc_mid, self.steps))
-        elif deck.stem == "bias":
-            log += [f"supply_{code.group(1)} = {self.vdd}", f"pins_{code.group(1)} = {code.group(1)}", "vtune_volts = 2.3",
-                    "vcmc_volts = 0.95", "supply_amps = 1.76e-3"]
         elif deck.stem == "supply":
-            log += ["supply_gain = 1.0e-4"]
+            log += ["supply_gain = 1.0e-4", f"supply_{code.group(1)} = {self.vdd}", f"pins_{code.group(1)} = {code.group(1)}",
+                    f"fsel_{code.group(1)} = {self.fsel}", "vtune_volts = 2.3", "vcmc_volts = 0.95", "supply_amps = 1.76e-3"]
         elif deck.stem == "noise":
             log += ["noise_uvrms = 243.0"]
             freq = np.logspace(3, 7, 81)
@@ -147,3 +145,29 @@ def test_a_missing_print_fails(signoff_run, monkeypatch):
 
     with pytest.raises(BenchError, match="noise_uvrms"):
         modelbench.bench(ROOT, without_noise)
+
+
+def test_supply_deck_reads_the_sweeps_operating_point():
+    lines = modelbench.supply_deck(INCLUDES, 27).splitlines()
+    assert ".options keepopinfo" in lines
+    sweep = lines.index("ac lin 1 1meg 1meg")
+    assert lines[sweep + 3] == "setplot previous"
+    assert lines.index("print supply_27 pins_27 fsel_27") > sweep + 3
+    assert lines.index("print vtune_volts vcmc_volts supply_amps") > sweep + 3
+
+
+def test_a_run_at_the_wrong_fsel_fails(signoff_run):
+    with pytest.raises(BenchError, match="FSEL read 1"):
+        modelbench.bench(ROOT, StandIn(fsel=1))
+
+
+@pytest.mark.parametrize("fsel, error, message", [
+    ("1", BenchError, "FSEL = 0 only"),
+    ("1.0", BenchError, "FSEL = 0 only"),
+    ("low", ValueError, "SIGNOFF_FSEL"),
+])
+def test_the_model_bench_runs_at_fsel_0_only(signoff_run, monkeypatch, fsel, error, message):
+    monkeypatch.setenv("SIGNOFF_FSEL", fsel)
+    with pytest.raises(error, match=message):
+        modelbench.bench(ROOT, StandIn())
+    assert not list(signoff_run.glob("*.sp"))

@@ -12,23 +12,40 @@ def write_columns(path, time, *vectors):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
-def test_function_figures(tmp_path):
-    time = np.linspace(0.0, 10e-6, 40001)
-    vin = 0.1 * np.sin(2 * np.pi * 1e6 * time) + 0.1 * np.sin(2 * np.pi * 20e6 * time)
-    vout = 0.09 * np.sin(2 * np.pi * 1e6 * time + 0.3) + 0.001 * np.sin(2 * np.pi * 20e6 * time + 1.0)
-    write_columns(tmp_path / "tones.txt", time, vin, vout)
-    figures = post.function_figures(tmp_path)
-    assert figures["passband_gain_db"] == pytest.approx(20 * math.log10(0.9), abs=0.01)
-    assert figures["alias_rejection_db"] == pytest.approx(20 * math.log10(90.0), abs=0.05)
+def write_thd(folder, tone, record):
+    time = np.linspace(0.0, record, 24001)
+    # a decaying offset over the first periods must not reach the figures
+    start = 0.1 * np.exp(-3.0 * tone * time)
+    vout = 0.3 * np.sin(2 * np.pi * tone * time) + 0.003 * np.sin(2 * np.pi * 3 * tone * time) + start
+    write_columns(folder / "thd.txt", time, vout)
 
 
-def test_thd_figures(tmp_path):
-    time = np.linspace(0.0, 12e-6, 24001)
-    vout = 0.3 * np.sin(2 * np.pi * 1e6 * time) + 0.003 * np.sin(2 * np.pi * 3e6 * time)
-    write_columns(tmp_path / "thd.txt", time, vout)
+def test_thd_figures(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_FSEL", raising=False)
+    write_thd(tmp_path, 1e6, 8e-6)
     figures = post.thd_figures(tmp_path)
     assert figures["thd_db"] == pytest.approx(-40.0, abs=0.1)
     assert figures["out_vppd"] == pytest.approx(0.6, rel=1e-3)
+
+
+def test_thd_follows_fsel(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_FSEL", "1.0")
+    write_thd(tmp_path, 250e3, 32e-6)
+    figures = post.thd_figures(tmp_path)
+    assert figures["thd_db"] == pytest.approx(-40.0, abs=0.1)
+    assert figures["out_vppd"] == pytest.approx(0.6, rel=1e-3)
+
+    # the same record read as a 1 MHz tone gives no 0.6 Vppd
+    monkeypatch.setenv("SIGNOFF_FSEL", "0")
+    assert post.thd_figures(tmp_path)["out_vppd"] < 0.1
+
+
+@pytest.mark.parametrize("setting", ["2", "high", ""])
+def test_thd_refuses_unknown_fsel(tmp_path, monkeypatch, setting):
+    write_thd(tmp_path, 1e6, 8e-6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_FSEL", setting)
+    assert post.main(["thd"]) == 1
 
 
 def startup_record(time, ramp, tau, vtune_final):
@@ -67,14 +84,17 @@ def test_startup_never_settled_fails(tmp_path, capsys, monkeypatch):
     assert post.main(["startup"]) == 1
 
 
-def write_input_cm(folder, gains, sides=post.INPUT_CM_SIDES):
-    time = np.linspace(0.0, 6e-6, 12001)
+def write_input_cm(folder, gains, record=3 * post.INPUT_CM_SEGMENT):
+    time = np.linspace(0.0, record, 18001)
     vin = 0.1 * np.sin(2 * np.pi * 1e6 * time)
-    for side in sides:
-        # a decaying offset before INPUT_CM_START must not reach the figures
-        start = 0.05 * np.exp(-time / 0.3e-6)
-        vout = gains[side] * 0.1 * np.sin(2 * np.pi * 1e6 * time - 0.4) + start
-        write_columns(folder / f"input_cm_{side}.txt", time, vin, vout)
+    vout = np.zeros_like(time)
+    for index, side in enumerate(post.INPUT_CM_SIDES):
+        start = index * post.INPUT_CM_SEGMENT
+        inside = (time > start) | (index == 0)
+        # a decaying offset after each step must not reach the figures
+        step = 0.05 * np.exp(-(time - start) / 0.1e-6)
+        vout = np.where(inside, gains[side] * 0.1 * np.sin(2 * np.pi * 1e6 * time - 0.4) + step, vout)
+    write_columns(folder / "input_cm.txt", time, vin, vout)
 
 
 @pytest.mark.parametrize("low, high", [(1.1, 0.9), (0.9, 1.1)])
@@ -94,24 +114,93 @@ def test_input_cm_shift_is_against_mid(tmp_path):
     assert figures["gain_shift_high_db"] == pytest.approx(20 * math.log10(2.0), abs=0.005)
 
 
-def test_input_cm_missing_side_fails(tmp_path, monkeypatch):
-    write_input_cm(tmp_path, {"low": 1.0, "mid": 1.0}, sides=("low", "mid"))
+def test_input_cm_short_record_fails(tmp_path, monkeypatch):
+    write_input_cm(tmp_path, {"low": 1.0, "mid": 1.0, "high": 1.0}, record=2.5 * post.INPUT_CM_SEGMENT)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["input_cm"]) == 1
 
 
 def test_input_cm_garbled_file_fails(tmp_path, monkeypatch):
     write_input_cm(tmp_path, {"low": 1.0, "mid": 1.0, "high": 1.0})
-    with open(tmp_path / "input_cm_high.txt", "a") as handle:
-        handle.write("6.1e-06 0.0 6.1e-06 nan\n")
+    with open(tmp_path / "input_cm.txt", "a") as handle:
+        handle.write("1.9e-05 0.0 1.9e-05 nan\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["input_cm"]) == 1
+
+
+def write_fsel_settle(folder, taus, vtune=(2.3, 2.5)):
+    # the common modes step 0.3 V off VREF at the edge and return, VTUNE moves between its two values
+    for edge, tau, (before, after) in zip(post.FSEL_EDGES, taus, (vtune, vtune[::-1])):
+        time = np.linspace(0.0, post.FSEL_TIME + 60e-6, 12001)
+        decay = np.where(time < post.FSEL_TIME, 0.0, np.exp(-(time - post.FSEL_TIME) / tau))
+        moved = np.where(time < post.FSEL_TIME, 0.0, 1.0 - np.exp(-(time - post.FSEL_TIME) / tau))
+        cm = 1.6 + 0.3 * decay
+        write_columns(folder / f"fsel_{edge}.txt", time,
+                      *([cm] * len(post.STARTUP_NODES)), before + (after - before) * moved)
+
+
+@pytest.mark.parametrize("taus", [(2e-6, 5e-6), (5e-6, 2e-6)])
+def test_fsel_settle_figures(tmp_path, taus):
+    write_fsel_settle(tmp_path, taus)
+    figures = post.fsel_settle_figures(tmp_path)
+
+    # VTUNE's 1 % band is the slower one here, ln(0.2 / 0.025) tau rising and ln(0.2 / 0.023) tau falling
+    rise = taus[0] * math.log(0.2 / (0.01 * 2.5)) * 1e6
+    fall = taus[1] * math.log(0.2 / (0.01 * 2.3)) * 1e6
+    assert figures["settle_rise_us"] == pytest.approx(rise, rel=0.01)
+    assert figures["settle_fall_us"] == pytest.approx(fall, rel=0.01)
+    assert figures["settle_us"] == pytest.approx(max(rise, fall), rel=0.01)
+
+
+def test_fsel_settle_takes_the_common_mode_when_slower(tmp_path):
+    write_fsel_settle(tmp_path, (3e-6, 3e-6), vtune=(2.40, 2.41))
+    figures = post.fsel_settle_figures(tmp_path)
+    assert figures["settle_us"] == pytest.approx(3.0 * math.log(0.3 / 0.04), rel=0.01)
+
+
+def test_fsel_settle_never_settled_fails(tmp_path, monkeypatch):
+    write_fsel_settle(tmp_path, (2e-6, 40e-6))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["fsel_settle"]) == 1
+
+
+def test_fsel_settle_missing_edge_fails(tmp_path, monkeypatch):
+    write_fsel_settle(tmp_path, (2e-6, 2e-6))
+    (tmp_path / "fsel_fall.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["fsel_settle"]) == 1
+
+
+def write_response(path, fc):
+    # fourth-order Butterworth with a gain of 0.98
+    freq = np.logspace(4, np.log10(20e6), 331)
+    s = 1j * freq / fc
+    response = 0.98 / ((s * s + 0.7654 * s + 1) * (s * s + 1.8478 * s + 1))
+    with open(path, "w") as handle:
+        for point, value in zip(freq, response):
+            handle.write(f"{point:.12e} {value.real:.12e} {value.imag:.12e}\n")
+
+
+@pytest.mark.parametrize("fc_fsel1, error", [(1.26e6, 0.8), (1.24e6, -0.8)])
+def test_fsel_ratio_figures(tmp_path, fc_fsel1, error):
+    write_response(tmp_path / "response_fsel0.txt", 5.0e6)
+    write_response(tmp_path / "response_fsel1.txt", fc_fsel1)
+    figures = post.fsel_ratio_figures(tmp_path)
+    assert figures["fc_fsel0_mhz"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["fc_fsel1_mhz"] == pytest.approx(fc_fsel1 / 1e6, rel=1e-3)
+    assert figures["ratio_error_pct"] == pytest.approx(error, abs=0.02)
+
+
+def test_fsel_ratio_missing_setting_fails(tmp_path, monkeypatch):
+    write_response(tmp_path / "response_fsel0.txt", 5.0e6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["fsel_ratio"]) == 1
 
 
 def test_missing_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["thd"]) == 1
-    assert post.main(["function"]) == 1
+    assert post.main(["input_cm"]) == 1
 
 
 def test_garbled_file_fails(tmp_path, monkeypatch):

@@ -3,7 +3,8 @@ import math
 import pytest
 
 from standin import StandInSimulator
-from zarvel.trim import STEP, TARGET_HZ, TRIM_TEMP, TRIM_VDD, first_code, run_trim, trial_codes, trim_then_hold
+from zarvel.trim import (STEP, TARGET_HZ, TRIM_FSEL, TRIM_TEMP, TRIM_VDD, first_code, run_trim, trial_codes,
+                         trim_then_hold)
 
 
 # first_code
@@ -107,20 +108,34 @@ def test_trim_runs_at_nominal_and_holds_at_corner(temp, vdd):
     result, held = trim_then_hold(simulator, temp, vdd, step=0.018)
 
     trim_runs, held_run = simulator.runs[:-1], simulator.runs[-1]
-    assert [code for code, _, _ in trim_runs] == [16, 26, 25, 27]
-    assert all((run_temp, run_vdd) == (TRIM_TEMP, TRIM_VDD) for _, run_temp, run_vdd in trim_runs)
-    assert held_run == (result.code, temp, vdd)
+    assert [code for code, _, _, _ in trim_runs] == [16, 26, 25, 27]
+    assert all(run[1:] == (TRIM_TEMP, TRIM_VDD, TRIM_FSEL) for run in trim_runs)
+    assert held_run == (result.code, temp, vdd, 0)
 
     assert result.code == 25
     assert held == pytest.approx(simulator.law(25, temp, vdd))
     assert held != pytest.approx(result.fc)
 
 
+@pytest.mark.parametrize("temp, vdd", [(27.0, 3.3), (-40.0, 3.6)])
+def test_trim_runs_at_fsel_0_when_held_at_fsel_1(temp, vdd):
+    simulator = StandInSimulator(fc16=4.13e6, step=0.022, tempco=-1.5e-3, mode_error=0.01)
+    result, held = trim_then_hold(simulator, temp, vdd, 1, step=0.018)
+
+    assert TRIM_FSEL == 0
+    assert simulator.runs == [(16, TRIM_TEMP, TRIM_VDD, 0), (26, TRIM_TEMP, TRIM_VDD, 0), (25, TRIM_TEMP, TRIM_VDD, 0),
+                              (27, TRIM_TEMP, TRIM_VDD, 0), (25, temp, vdd, 1)]
+    assert result.code == 25
+    assert result.fc == pytest.approx(simulator.law(25))
+    assert held == pytest.approx(simulator.law(25, temp, vdd, 1))
+    assert held == pytest.approx(result.fc * 1.01 / 4 * (1.0 - 1.5e-3 * (temp - TRIM_TEMP)))
+
+
 def test_hold_rejects_bad_measurement():
     simulator = StandInSimulator(fc16=4.13e6, step=0.018)
 
-    def simulate(code, temp, vdd):
-        return simulator(code, temp, vdd) if temp == TRIM_TEMP else math.nan
+    def simulate(code, temp, vdd, fsel):
+        return simulator(code, temp, vdd, fsel) if temp == TRIM_TEMP else math.nan
 
     with pytest.raises(ValueError):
         trim_then_hold(simulate, 85.0, 3.6)

@@ -23,8 +23,10 @@ class StandInNgspice:
     """Stand-in for run_ngspice: reads the deck as ngspice would and answers from a StandInSimulator."""
 
     def __init__(self, simulator, returncode=0, temp_offset=0.0, supply_offset=0.0, write_data=True,
-                 passband=1.0, corner_scale=1.0):
+                 passband=1.0, corner_scale=1.0, fsel_offset=0.0, fsel_reading=True):
         self.simulator = simulator
+        self.fsel_offset = fsel_offset
+        self.fsel_reading = fsel_reading
         self.returncode = returncode
         self.temp_offset = temp_offset
         self.supply_offset = supply_offset
@@ -37,10 +39,11 @@ class StandInNgspice:
         text = deck.read_text()
         self.decks.append(deck.name)
 
-        # the last .temp and .param vdd win, header first
+        # the last .temp, .param vdd and .param fsel win, header first, and FSEL is 0 where nothing sets it
         header = Path(re.search(r"^\.include (\S+)", text, re.M).group(1)).read_text()
         temp = float(re.findall(r"^\.temp (\S+)", header + text, re.M)[-1])
         vdd = float(re.findall(r"^\.param vdd=(\S+)", header + text, re.M)[-1])
+        fsel = int(float((["0"] + re.findall(r"^\.param fsel=(\S+)", header + text, re.M))[-1]))
 
         codes = [int(re.findall(r"^\.param trim_code=(\d+)", text, re.M)[-1])]
         codes += [int(code) for code in re.findall(r"^alterparam trim_code=(\d+)", text, re.M)]
@@ -49,10 +52,12 @@ class StandInNgspice:
 
         log = ["Circuit: " + text.splitlines()[0]]
         for code, name in zip(codes, files):
-            fc = self.simulator(code, temp, vdd) * self.corner_scale
+            fc = self.simulator(code, temp, vdd, fsel) * self.corner_scale
             analysis = f"Doing analysis at TEMP = {temp + self.temp_offset:f} and TNOM = 27.000000"
-            log += [analysis, f"supply_{code} = {vdd + self.supply_offset:e}", f"pins_{code} = {float(code):e}",
-                    analysis, "No. of Data Rows : 121"]
+            log += [analysis, f"supply_{code} = {vdd + self.supply_offset:e}", f"pins_{code} = {float(code):e}"]
+            if self.fsel_reading:
+                log.append(f"fsel_{code} = {fsel + self.fsel_offset:e}")
+            log += [analysis, "No. of Data Rows : 121"]
             if self.write_data:
                 freq = np.logspace(5, 8, 121)
                 gain = self.passband / np.polyval(BUTTERWORTH, 1j * freq / fc)
@@ -80,12 +85,18 @@ def project(tmp_path, monkeypatch):
 
 @pytest.fixture
 def condition(tmp_path, monkeypatch):
-    """Signoff's environment for the slow corner at -40 C and 3.0 V."""
-    def set_condition(corner="slow", temp=-40, vdd=3.0):
-        folder = tmp_path / f"run_{corner}_{temp}_{vdd}"
+    """Signoff's environment for the slow corner at -40 C and 3.0 V, with FSEL set as signoff sets it when given."""
+    monkeypatch.delenv("SIGNOFF_FSEL", raising=False)
+
+    def set_condition(corner="slow", temp=-40, vdd=3.0, fsel=None):
+        folder = tmp_path / f"run_{corner}_{temp}_{vdd}_{fsel}"
         folder.mkdir()
         header = folder / "header.spice"
-        header.write_text(f"* {corner} temp={temp} vdd={vdd}\n.temp {temp}\n.param vdd={vdd}\n")
+        text = f"* {corner} temp={temp} vdd={vdd}\n.temp {temp}\n.param vdd={vdd}\n"
+        if fsel is not None:
+            text += f".param fsel={fsel}\n"
+            monkeypatch.setenv("SIGNOFF_FSEL", str(fsel))
+        header.write_text(text)
         netlist = folder / "cells.spice"
         netlist.write_text("* cells\n")
         for name, value in [("HEADER", header), ("NETLIST", netlist), ("DIR", folder), ("CORNER", corner),
@@ -125,17 +136,44 @@ def test_held_deck_keeps_header():
     assert ".param trim_code=25" in text.splitlines()
 
 
+@pytest.mark.parametrize("pinned, fsel", [(True, 0), (False, 1), (True, 1)])
+def test_every_deck_sets_fsel_after_the_surroundings(pinned, fsel):
+    lines = deck_text("held_25", INCLUDES, [25], pinned, fsel).splitlines()
+    last_include = max(index for index, line in enumerate(lines) if line.startswith(".include"))
+    settings = [index for index, line in enumerate(lines) if line.startswith(".param fsel=")]
+    assert [lines[index] for index in settings] == [f".param fsel={fsel}"]
+    assert settings[0] > last_include
+    assert f"FSEL = {fsel}" in lines[0]
+    assert "let fsel_25 = v(fsel) / v(avdd)" in lines
+
+
 def test_deck_runs_several_codes():
     lines = deck_text("trim_26_25_27", INCLUDES, [26, 25, 27], pinned=True).splitlines()
     assert ".param trim_code=26" in lines
     assert [line for line in lines if line.startswith("alterparam")] == ["alterparam trim_code=25",
                                                                         "alterparam trim_code=27"]
     assert lines.count("reset") == 2
-    assert lines.count("op") == 3
     assert lines.count("ac dec 40 100k 100meg") == 3
     for code in (26, 25, 27):
         assert f"wrdata trim_26_25_27_code{code}.txt gain" in lines
-        assert f"print supply_{code} pins_{code}" in lines
+        assert f"print supply_{code} pins_{code} fsel_{code}" in lines
+
+
+def test_pins_are_read_from_the_sweeps_own_operating_point():
+    lines = deck_text("trim_26_25", INCLUDES, [26, 25], pinned=True).splitlines()
+    assert ".options keepopinfo" in lines
+    assert "op" not in lines
+
+    # a power-up for the first code, then after the reset gmin stepping with its fallbacks
+    assert lines.index(f"optran 0 0 0 10n {trimbench.POWER_UP} 0") < lines.index("ac dec 40 100k 100meg")
+    reset = lines.index("reset")
+    assert lines[reset - 1:reset + 2] == ["alterparam trim_code=25", "reset", f"optran 0 1 1 10n {trimbench.POWER_UP} 0"]
+
+    # each code: its sweep, then its operating point plot and the readings
+    for code in (26, 25):
+        sweep = lines.index(f"wrdata trim_26_25_code{code}.txt gain")
+        assert lines[sweep + 1] == "setplot previous"
+        assert lines[sweep + 2] == f"let supply_{code} = v(avdd)"
 
 
 @pytest.mark.parametrize("code", [-1, 32, 16.0])
@@ -220,9 +258,10 @@ def test_main_end_to_end(project, condition, capsys):
 
     # same procedure and answer as the trim's own test: first code 26, lands on 25
     assert runner.decks == ["trim_16.sp", "trim_26_25_27.sp", "held_25.sp"]
-    assert simulator.runs == [(16, TRIM_TEMP, TRIM_VDD), (26, TRIM_TEMP, TRIM_VDD), (25, TRIM_TEMP, TRIM_VDD),
-                              (27, TRIM_TEMP, TRIM_VDD), (25, -40.0, 3.0)]
+    assert simulator.runs == [(16, TRIM_TEMP, TRIM_VDD, 0), (26, TRIM_TEMP, TRIM_VDD, 0), (25, TRIM_TEMP, TRIM_VDD, 0),
+                              (27, TRIM_TEMP, TRIM_VDD, 0), (25, -40.0, 3.0, 0)]
     assert printed["code"] == 25
+    assert "fc_held_fsel_mhz" not in printed and "fc_trimmed_fsel_mhz" not in printed
     assert printed["fc_trimmed_mhz"] == pytest.approx(simulator.law(25) / 1e6, rel=RELATIVE)
     assert printed["fc_held_mhz"] == pytest.approx(simulator.law(25, -40.0, 3.0) / 1e6, rel=RELATIVE)
     assert printed["fc16_mhz"] == pytest.approx(4.13, rel=RELATIVE)
@@ -256,12 +295,67 @@ def test_main_clamps_at_bottom_code(project, condition, capsys):
     assert printed["code"] == 0
 
 
+def test_main_at_fsel_1_trims_at_fsel_0(project, condition, capsys):
+    folder = condition(corner="tt", temp=27, vdd=3.3, fsel="1.0")
+    simulator = StandInSimulator(fc16=5.16e6, step=0.018, mode_error=0.012)
+    runner = StandInNgspice(simulator)
+
+    assert main([], runner=runner) == 0
+    printed = figures(capsys.readouterr().out)
+
+    # the header's FSEL = 1 reaches the held deck only
+    assert runner.decks == ["trim_16.sp", "trim_14_13_15.sp", "held_fsel_14.sp"]
+    assert simulator.runs == [(16, TRIM_TEMP, TRIM_VDD, 0), (14, TRIM_TEMP, TRIM_VDD, 0), (13, TRIM_TEMP, TRIM_VDD, 0),
+                              (15, TRIM_TEMP, TRIM_VDD, 0), (14, TRIM_TEMP, TRIM_VDD, 1)]
+    assert printed["code"] == 14
+    assert printed["fc_trimmed_mhz"] == pytest.approx(simulator.law(14) / 1e6, rel=RELATIVE)
+    assert printed["fc_trimmed_fsel_mhz"] == pytest.approx(simulator.law(14) * 1.012 / 4e6, rel=RELATIVE)
+    assert printed["fc_held_fsel_mhz"] == printed["fc_trimmed_fsel_mhz"]
+    assert "fc_held_mhz" not in printed
+
+    for name, code in (("trim_16", 16), ("trim_14_13_15", 14)):
+        assert "FSEL = 0" in (folder / f"{name}.sp").read_text().splitlines()[0]
+        assert f"fsel_{code} = 0.0" in (folder / f"{name}.log").read_text()
+    assert ".param fsel=1" in (folder / "held_fsel_14.sp").read_text().splitlines()
+    assert "fsel_14 = 1.0" in (folder / "held_fsel_14.log").read_text()
+
+
+def test_main_at_fsel_1_holds_at_the_condition(project, condition, capsys):
+    condition(fsel="1")
+    simulator = StandInSimulator(fc16=4.13e6, step=0.022, tempco=-1.5e-3, supply_coefficient=0.02)
+    runner = StandInNgspice(simulator)
+
+    assert main([], runner=runner) == 0
+    printed = figures(capsys.readouterr().out)
+
+    assert runner.decks == ["trim_16.sp", "trim_26_25_27.sp", "held_fsel_25.sp"]
+    assert simulator.runs[-1] == (25, -40.0, 3.0, 1)
+    assert all(run[1:] == (TRIM_TEMP, TRIM_VDD, 0) for run in simulator.runs[:-1])
+    assert printed["fc_held_fsel_mhz"] == pytest.approx(simulator.law(25, -40.0, 3.0, 1) / 1e6, rel=RELATIVE)
+    assert printed["fc_trimmed_mhz"] == pytest.approx(simulator.law(25) / 1e6, rel=RELATIVE)
+    assert "fc_trimmed_fsel_mhz" not in printed and "fc_held_mhz" not in printed
+
+
+@pytest.mark.parametrize("fsel", ["2", "0.5", "one", "", "nan"])
+def test_main_fails_on_garbled_fsel(project, condition, capsys, fsel):
+    condition(fsel=fsel)
+    runner = StandInNgspice(StandInSimulator(fc16=4.13e6, step=0.022))
+
+    assert main([], runner=runner) == 1
+    captured = capsys.readouterr()
+    assert "SIGNOFF_FSEL" in captured.err
+    assert captured.out == ""
+    assert runner.decks == []
+
+
 @pytest.mark.parametrize("fault, message", [
     (dict(returncode=1), "exited with 1"),
     (dict(write_data=False), "wrote no"),
     (dict(temp_offset=10.0), "analysis ran at"),
     (dict(supply_offset=-3.3), "AVDD was"),
     (dict(passband=1e-20), "not working"),
+    (dict(fsel_offset=1.0), "FSEL read 1"),
+    (dict(fsel_reading=False), "no FSEL reading"),
 ])
 def test_main_fails_on_bad_run(project, condition, capsys, fault, message):
     condition()
@@ -336,14 +430,20 @@ def test_tester_prints_steps(project, netlists, tmp_path, capsys):
     assert main(["--tester", "--process", "ss", "--dir", str(folder)], runner=runner) == 0
     lines = capsys.readouterr().out.splitlines()
 
+    assert lines[0] == "process ss, 27 C, 3.3 V, trimmed at FSEL = 0"
     steps = [re.sub(r"\d+\.\d+ MHz", "MHz", line) for line in lines[1:]]
     assert steps == ["fc at code 16: MHz", "computed code: 26", "code 26: fc = MHz", "code 25: fc = MHz",
-                     "code 27: fc = MHz", "code = 25"]
-    for line, code in zip(lines[1:], (16, None, 26, 25, 27)):
-        if code is not None:
+                     "code 27: fc = MHz", "code = 25", "FSEL = 0: fc = MHz", "FSEL = 1: fc = MHz"]
+    expected = [(16, 0), None, (26, 0), (25, 0), (27, 0), None, (25, 0), (25, 1)]
+    for line, point in zip(lines[1:], expected):
+        if point is not None:
             value = float(re.search(r"(\d+\.\d+) MHz", line).group(1))
-            assert value == pytest.approx(simulator.law(code) / 1e6, rel=RELATIVE)
-    assert all((temp, vdd) == TRIM_POINT for _, temp, vdd in simulator.runs)
+            assert value == pytest.approx(simulator.law(point[0], fsel=point[1]) / 1e6, rel=RELATIVE)
+
+    # the trim at FSEL = 0, then the chosen code once more at FSEL = 1
+    assert simulator.runs[:-1] == [(code, *TRIM_POINT) for code in (16, 26, 25, 27)]
+    assert simulator.runs[-1] == (25, TRIM_TEMP, TRIM_VDD, 1)
+    assert runner.decks[-1] == "held_fsel_25.sp"
 
     deck = (folder / "trim_16.sp").read_text()
     assert f".include {folder / 'header.spice'}" in deck

@@ -12,8 +12,10 @@ so gm is low and the VP loop
 crosses over well below the node loops,
 large area for a low offset} -260 -30 0 0 0.22 0.22 {}
 T {matched to M1} 450 -25 0 0 0.22 0.22 {}
-T {tail, 10 uA
-same size as the bias diode} 340 75 0 0 0.22 0.22 {}
+T {tail, 10 uA in four 2u/4u units, the
+bias diode's size; three are off at FSEL = 1
+so the VP loop slows with the replica's
+inner loop} 340 75 0 0 0.22 0.22 {}
 T {CW1 to CW3: estimated wire loads} -200 220 0 0 0.22 0.22 {layer=8}
 N -200 -300 0 -300 {lab=avdd}
 N 0 -300 400 -300 {lab=avdd}
@@ -46,6 +48,12 @@ N 80 60 160 60 {lab=vbn}
 N 200 60 200 90 {lab=avss}
 N 200 90 200 160 {lab=avss}
 N 320 60 320 160 {lab=avss}
+N 400 0 580 0 {lab=t}
+N 580 0 580 30 {lab=t}
+N 580 90 580 160 {lab=avss}
+N 320 160 580 160 {lab=avss}
+N 580 60 580 90 {lab=avss}
+N 460 60 540 60 {lab=vbn_hi}
 N -200 160 200 160 {lab=avss}
 N 200 160 320 160 {lab=avss}
 C {devices/ipin.sym} -160 -60 0 0 {name=p1 lab=inp}
@@ -87,13 +95,22 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 180 60 0 0 {name=M5
-w=8u
+w=2u
 l=4u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 60 0 0 {name=M6
+w=6u
+l=4u
+ng=3
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/ipin.sym} 460 60 0 0 {name=p7 lab=vbn_hi}
 C {sg13g2_pr/cap_cpara.sym} 250 -190 0 0 {name=CW1
 model=cparasitic
 C=5f

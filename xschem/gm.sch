@@ -18,8 +18,9 @@ T {input pair, wide so 1/gm is a small
 part of the degeneration} 60 -555 0 0 0.22 0.22 {}
 T {matched to M1} 1260 -555 0 0 0.22 0.22 {}
 T {degeneration in four units of rppd and a triode device, signal current
-only; the rppd carries most of the swing, so the triode only tunes and
-X ripples less; three units are off at FSEL = 1} 200 -480 0 0 0.22 0.22 {}
+only; the rppd carries much of the swing, so the triode only tunes and
+X ripples less; three 7.8u/4u units are off at FSEL = 1, and the unit left
+on is 6u wide so its overdrive at FSEL = 1 stays near that at FSEL = 0} 160 -500 0 0 0.22 0.22 {}
 T {matched to R1, R3, M3 and M17} 740 -470 0 0 0.22 0.22 {}
 T {tail half, 55 uA in four 11u/4u units,
 W/L 11 a side against the bias diode's 2} -700 -190 0 0 0.22 0.22 {}
@@ -27,9 +28,9 @@ T {matched to M5 and M19} 1260 -190 0 0 0.22 0.22 {}
 T {common-mode control, 5 uA, low gm so
 the B loops cross over below 2 MHz} 180 -60 0 0 0.22 0.22 {}
 T {matched to M7} 900 -60 0 0 0.22 0.22 {}
-T {unit rppd, 9 kohm; R3 and R4 are
-three such strips for the three
-switched units} 500 -420 0 0 0.22 0.22 {}
+T {unit rppd, 9 kohm; R3, R5, R6 and
+R4, R7, R8 serve the three switched
+units, one strip each} 500 -420 0 0 0.22 0.22 {}
 T {CW1 to CW7: estimated wire loads} -600 40 0 0 0.22 0.22 {layer=8}
 N -600 -1000 -400 -1000 {lab=avdd}
 N -400 -1000 0 -1000 {lab=avdd}
@@ -88,9 +89,13 @@ N 1200 -500 1090 -500 {lab=avss}
 N 0 -470 0 -400 {lab=s1}
 N 0 -400 160 -400 {lab=s1}
 N 160 -400 200 -400 {lab=s1}
-N 200 -400 320 -400 {lab=s1}
+N 200 -400 240 -400 {lab=s1}
+N 240 -400 280 -400 {lab=s1}
+N 280 -400 320 -400 {lab=s1}
 N 320 -400 480 -400 {lab=s1}
 N 320 -340 320 -330 {lab=n3}
+N 240 -340 280 -340 {lab=n3}
+N 280 -340 320 -340 {lab=n3}
 N 480 -340 480 -330 {lab=n1}
 N 0 -400 0 -170 {lab=s1}
 N 0 -170 0 -130 {lab=s1}
@@ -99,11 +104,15 @@ N -400 -170 0 -170 {lab=s1}
 N 0 -170 120 -170 {lab=s1}
 N 120 -170 120 -130 {lab=s1}
 N 1200 -470 1200 -400 {lab=s2}
-N 880 -400 1000 -400 {lab=s2}
+N 880 -400 920 -400 {lab=s2}
+N 920 -400 960 -400 {lab=s2}
+N 960 -400 1000 -400 {lab=s2}
 N 1000 -400 1040 -400 {lab=s2}
 N 1040 -400 1200 -400 {lab=s2}
 N 720 -400 880 -400 {lab=s2}
 N 880 -340 880 -330 {lab=n4}
+N 880 -340 920 -340 {lab=n4}
+N 920 -340 960 -340 {lab=n4}
 N 720 -340 720 -330 {lab=n2}
 N 1200 -400 1200 -170 {lab=s2}
 N 1200 -170 1200 -130 {lab=s2}
@@ -250,7 +259,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 460 -300 0 0 {name=M3
-w=7.8u
+w=6u
 l=4u
 ng=1
 m=1
@@ -258,7 +267,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 740 -300 0 1 {name=M4
-w=7.8u
+w=6u
 l=4u
 ng=1
 m=1
@@ -345,7 +354,7 @@ model=rppd
 body=avss
 spiceprefix=X
 b=0
-m=3
+m=1
 }
 C {sg13g2_pr/rppd.sym} 720 -370 0 0 {name=R2
 w=1u
@@ -363,7 +372,43 @@ model=rppd
 body=avss
 spiceprefix=X
 b=0
-m=3
+m=1
+}
+C {sg13g2_pr/rppd.sym} 280 -370 0 0 {name=R5
+w=1u
+l=35u
+model=rppd
+body=avss
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/rppd.sym} 240 -370 0 0 {name=R6
+w=1u
+l=35u
+model=rppd
+body=avss
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/rppd.sym} 920 -370 0 0 {name=R7
+w=1u
+l=35u
+model=rppd
+body=avss
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/rppd.sym} 960 -370 0 0 {name=R8
+w=1u
+l=35u
+model=rppd
+body=avss
+spiceprefix=X
+b=0
+m=1
 }
 C {sg13g2_pr/cap_cpara.sym} 600 -230 0 0 {name=CW1
 model=cparasitic

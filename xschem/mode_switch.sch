@@ -12,6 +12,8 @@ so small devices do} 300 -420 0 0 0.22 0.22 {}
 T {VBN_HI: VBN or AVSS} 620 -340 0 0 0.22 0.22 {}
 T {VBP_HI: AVDD or VBP} 920 -340 0 0 0.22 0.22 {}
 T {VBPC_HI: AVDD or VBPC} 1220 -340 0 0 0.22 0.22 {}
+T {VBPC sits under a pMOS threshold
+at 3.0 V, so an nMOS passes it} 1440 -40 0 0 0.22 0.22 {}
 N -100 -300 100 -300 {lab=avdd}
 N 100 -300 1000 -300 {lab=avdd}
 N 1000 -300 1300 -300 {lab=avdd}
@@ -64,6 +66,12 @@ N 1220 -200 1260 -200 {lab=fselb}
 N 1300 -30 1300 0 {lab=vbpc}
 N 1300 -60 1340 -60 {lab=avdd}
 N 1220 -60 1260 -60 {lab=fsel}
+N 1380 -130 1420 -130 {lab=vbpc_hi}
+N 1420 -130 1420 -90 {lab=vbpc_hi}
+N 1420 -30 1420 0 {lab=vbpc}
+N 1300 0 1420 0 {lab=vbpc}
+N 1420 -60 1460 -60 {lab=avss}
+N 1380 -60 1380 -100 {lab=fselb}
 C {devices/ipin.sym} -40 -130 0 0 {name=p1 lab=fsel}
 C {devices/opin.sym} 200 -130 0 0 {name=p2 lab=fselb}
 C {devices/ipin.sym} 400 -260 1 0 {name=p3 lab=vtune}
@@ -168,3 +176,13 @@ C {devices/lab_pin.sym} 920 -60 0 0 {name=l9 sig_type=std_logic lab=fsel}
 C {devices/lab_pin.sym} 1220 -200 0 0 {name=l10 sig_type=std_logic lab=fselb}
 C {devices/lab_pin.sym} 1340 -60 0 1 {name=l11 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 1220 -60 0 0 {name=l12 sig_type=std_logic lab=fsel}
+C {devices/lab_pin.sym} 1460 -60 0 1 {name=l13 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 1380 -100 0 0 {name=l14 sig_type=std_logic lab=fselb}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -60 0 0 {name=MN5
+w=4u
+l=0.45u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}

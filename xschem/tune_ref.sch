@@ -18,6 +18,7 @@ N 0 -60 0 -120 {lab=avdd}
 N 300 -30 300 -120 {lab=avdd}
 N -200 -20 -80 -20 {lab=vref}
 N -30 60 -30 90 {lab=vbn}
+N 30 60 30 90 {lab=vbn}
 N 0 60 0 90 {lab=avss}
 N 80 0 180 0 {lab=g}
 N 180 0 260 0 {lab=g}
@@ -104,6 +105,7 @@ C=10f
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -30 90 0 0 {name=l1 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 30 90 0 1 {name=l20 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 0 90 0 1 {name=l2 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 400 0 0 1 {name=l3 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 180 60 0 1 {name=l4 sig_type=std_logic lab=avss}

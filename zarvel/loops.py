@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy as np
 
 from zarvel.measure import _vector, read_wrdata
-from zarvel.ngspice import environment, spiceinit
+from zarvel.ngspice import environment, signoff_fsel, spiceinit
 
 TOP_FILE = "zarvel.sp"
 TOP_CELL = "zarvel"
@@ -28,6 +28,10 @@ NETLIST_DIR = Path("netlist")
 DECK = "loops.sp"
 INPUT_VOLTS = 1.6
 SWEEP = "dec 20 10 1g"
+# The loops settle within a millivolt by 20 us after a power-up from zero at every corner, and sooner
+# at FSEL = 1 than at FSEL = 0.
+POWER_UP = "20u"
+FSEL_READING = ("let fsel_pin = v(fsel) / v(avdd)", "print fsel_pin")
 NGSPICE_TIMEOUT = 1800
 
 
@@ -261,11 +265,11 @@ def probe_netlists(folder, breaks=BREAKS, top_file=TOP_FILE, top_cell=TOP_CELL):
 
 # deck
 
-def control_lines(probes, sweep=SWEEP):
-    # Newton alone does not find this circuit's operating point, so each one comes
-    # from a 20 us power-up from zero.
-    lines = [".control", "set num_threads=1", "optran 0 0 0 10n 20u 0", "op"]
-    for probe in probes:
+def control_lines(probes, sweep=SWEEP, power_up=POWER_UP, readings=()):
+    # Newton alone does not find this circuit's operating point, so each sweep's own comes from a
+    # power-up from zero. The readings are taken from the first sweep's operating point plot.
+    lines = [".control", "set num_threads=1", f"optran 0 0 0 10n {power_up} 0"]
+    for index, probe in enumerate(probes):
         vectors = f"v({probe.node}) i({probe.vsource})"
         lines += [
             "",
@@ -273,6 +277,10 @@ def control_lines(probes, sweep=SWEEP):
             f"alter {probe.vsource} acmag=1",
             f"ac {sweep}",
             f"wrdata {probe.loop}_v.wrdata {vectors}",
+        ]
+        if index == 0 and readings:
+            lines += ["setplot previous", *readings]
+        lines += [
             f"alter {probe.vsource} acmag=0",
             f"alter {probe.isource} acmag=1",
             f"ac {sweep}",
@@ -283,21 +291,38 @@ def control_lines(probes, sweep=SWEEP):
     return lines
 
 
-def deck_text(header, netlist, top, source, probes):
+def deck_text(header, netlist, top, source, probes, fsel=0):
     lines = [
-        "* zarvel loop stability",
+        f"* zarvel loop stability, FSEL = {fsel}",
         f".include {header}",
         f".include {netlist}",
         f".include {top}",
         f".include {source}",
         "",
+        # after the surroundings, whose own FSEL would otherwise win over the header's
+        f".param fsel={fsel}",
+        # each sweep keeps its operating point as a plot of its own, where the pin is read
+        ".options keepopinfo",
         f"vinp sp 0 dc {INPUT_VOLTS}",
         f"vinn sn 0 dc {INPUT_VOLTS}",
         "",
-        *control_lines(probes),
+        *control_lines(probes, readings=FSEL_READING),
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def check_fsel(log, fsel):
+    """Raise ValueError unless the log's FSEL pin reading is the setting asked for."""
+    found = re.findall(r"^\s*fsel_pin\s*=\s*(\S+)", log, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"the ngspice log holds {len(found)} FSEL readings, expected one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise ValueError(f"unreadable FSEL reading {found[0]!r}") from None
+    if not abs(value - fsel) <= 0.01:
+        raise ValueError(f"FSEL read {value:g}, expected {fsel}")
 
 
 # return ratio and margin
@@ -445,6 +470,7 @@ def main():
         folder = Path(_environment("SIGNOFF_DIR"))
         header = _environment("SIGNOFF_HEADER")
         netlist = _environment("SIGNOFF_NETLIST")
+        fsel = signoff_fsel()
         root = Path.cwd()
 
         # probed copies beside the deck, so their relative includes resolve there
@@ -452,11 +478,12 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         for name, text in texts.items():
             (folder / name).write_text(text)
-        deck = deck_text(header, netlist, folder / TOP_FILE, root / SOURCE, probes)
+        deck = deck_text(header, netlist, folder / TOP_FILE, root / SOURCE, probes, fsel)
         (folder / DECK).write_text(deck)
         shutil.copy(spiceinit(), folder / ".spiceinit")
 
-        run_ngspice(folder, DECK)
+        log = run_ngspice(folder, DECK)
+        check_fsel(log, fsel)
         results = {probe.loop: (probe.group, measure_loop(folder, probe.loop)) for probe in probes}
         lines = figures(results)
     except (OSError, RuntimeError, ValueError) as error:

@@ -33,7 +33,7 @@ def transistor_codes(shipped):
 
 # decks
 
-def _filter_head(title, includes, code):
+def _filter_head(title, includes, code, options=()):
     lines = [title]
     lines += [f".include {path}" for path in includes]
     lines += [
@@ -42,6 +42,7 @@ def _filter_head(title, includes, code):
         "",
         "vinp sp 0 dc {vref_volts} ac 0.5",
         "vinn sn 0 dc {vref_volts} ac -0.5",
+        *options,
         "",
         ".control",
         "set num_threads=1",
@@ -67,23 +68,12 @@ def response_deck(includes, code):
     return "\n".join(lines + _TAIL)
 
 
-def bias_deck(includes, code):
-    """The operating point at the shipped code: pins, VTUNE and VCMC for the transconductor sweep, supply current."""
-    lines = _filter_head(f"* zarvel model fit, operating point at code {code}", includes, code)
-    lines += [
-        "op",
-        *reading_lines(code),
-        "let vtune_volts = v(xdut.vtune)",
-        "let vcmc_volts = v(xdut.xq1.vca)",
-        "let supply_amps = -i(vavdd)",
-        "print vtune_volts vcmc_volts supply_amps",
-    ]
-    return "\n".join(lines + _TAIL)
-
-
 def supply_deck(includes, code):
-    """Differential output at 1 MHz per volt on AVDD."""
-    lines = _filter_head(f"* zarvel model fit, supply gain at code {code}", includes, code)
+    """Differential output at 1 MHz per volt on AVDD, and the operating point under it."""
+    # The sweep keeps its operating point as a plot of its own, so the pins, VTUNE and VCMC for the
+    # transconductor sweep and the supply current are read there.
+    lines = _filter_head(f"* zarvel model fit, supply gain and operating point at code {code}", includes, code,
+                         [".options keepopinfo"])
     lines += [
         "alter vinp acmag=0",
         "alter vinn acmag=0",
@@ -91,6 +81,12 @@ def supply_deck(includes, code):
         "ac lin 1 1meg 1meg",
         "let supply_gain = mag(v(outp) - v(outn))",
         "print supply_gain",
+        "setplot previous",
+        *reading_lines(code),
+        "let vtune_volts = v(xdut.vtune)",
+        "let vcmc_volts = v(xdut.xq1.vca)",
+        "let supply_amps = -i(vavdd)",
+        "print vtune_volts vcmc_volts supply_amps",
     ]
     return "\n".join(lines + _TAIL)
 
@@ -125,7 +121,8 @@ def sweep_deck(includes, vtune, vcmc):
         f"binn inn 0 v={VREF} - v(d)/2",
         f"voutp outp 0 {VREF}",
         f"voutn outn 0 {VREF}",
-        "XG inp inn outp outn x vcmc vtune vbn vbp vbpc avdd 0 gm",
+        # every unit on, as at FSEL = 0
+        "XG inp inn outp outn x vcmc vtune vtune vbn vbn vbp vbp vbpc vbpc avdd 0 gm",
         "",
         ".control",
         "set num_threads=1",
@@ -218,6 +215,8 @@ def compile_model(root, folder):
 def bench(root, runner=run_ngspice):
     signoff = signoff_run()
     header, netlist, folder, temp = signoff.header, signoff.netlist, signoff.folder, signoff.temp
+    if signoff.fsel != 0:
+        raise BenchError("the model is fitted at FSEL = 0 only")
 
     shipped = table_code(read_code_table(root / "bench" / "trim_codes.inc"), signoff.corner)
     codes = transistor_codes(shipped)
@@ -228,9 +227,9 @@ def bench(root, runner=run_ngspice):
     for code in codes:
         run(folder, f"filter_code{code}", response_deck(includes, code), temp, runner)
     outputs = {stem: run(folder, stem, deck(includes, shipped), temp, runner)
-               for stem, deck in (("bias", bias_deck), ("supply", supply_deck), ("noise", noise_deck))}
-    log = folder / "bias.log"
-    check_readings(readings(outputs["bias"]), [shipped], signoff.vdd, log)
+               for stem, deck in (("supply", supply_deck), ("noise", noise_deck))}
+    log = folder / "supply.log"
+    check_readings(readings(outputs["supply"]), [shipped], signoff.vdd, log, fsel=0)
     printed = {}
     for stem, output in outputs.items():
         try:
@@ -242,7 +241,7 @@ def bench(root, runner=run_ngspice):
     vtune = figure(printed, "vtune_volts", log)
     vcmc = figure(printed, "vcmc_volts", log)
     supply_amps = figure(printed, "supply_amps", log)
-    supply_gain = figure(printed, "supply_gain", folder / "supply.log")
+    supply_gain = figure(printed, "supply_gain", log)
     noise_uvrms = figure(printed, "noise_uvrms", folder / "noise.log")
 
     try:

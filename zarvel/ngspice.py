@@ -21,3 +21,17 @@ def environment():
     """Return the environment for an ngspice child: this kit, one thread."""
     # The shell may carry another kit's PDK, and .spiceinit loads the OSDI models from $PDK.
     return dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+
+
+def signoff_fsel():
+    """Return the FSEL that signoff asks for, 0 when the run sets none."""
+    text = os.environ.get("SIGNOFF_FSEL")
+    if text is None:
+        return 0
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"SIGNOFF_FSEL is not a number: {text!r}") from None
+    if value not in (0.0, 1.0):
+        raise ValueError(f"SIGNOFF_FSEL must be 0 or 1, got {text!r}")
+    return int(value)

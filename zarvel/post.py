@@ -1,8 +1,9 @@
-"""Figures from the transients that the function, thd, startup, input_cm and two_tone testbenches write.
+"""Figures from the records that the testbenches write, one command a bench.
 
-signoff runs this after each deck, with SIGNOFF_DIR pointing at the run folder. Each command reads the
-deck's wrdata file there and prints its figures as "name = value" lines. A missing or garbled file, or
-a record that gives no trustworthy figure, ends the command with a non-zero exit.
+signoff runs this after each deck, with SIGNOFF_DIR pointing at the run folder and SIGNOFF_FSEL, where the
+row sets it, giving the FSEL setting that the deck ran at. Each command reads the deck's wrdata files there
+and prints its figures as "name = value" lines. A missing or garbled file, or a record that gives no
+trustworthy figure, ends the command with a non-zero exit.
 """
 
 import math
@@ -10,7 +11,9 @@ import os
 import sys
 from pathlib import Path
 
-from zarvel.measure import read_wrdata, settle_time, thd_db, tone_amplitude
+import numpy as np
+
+from zarvel.measure import f3db, read_wrdata, settle_time, thd_db, tone_amplitude
 from zarvel.records import two_tone_figures
 
 VREF = 1.6
@@ -18,51 +21,98 @@ CM_TOLERANCE = 0.040
 TUNE_TOLERANCE = 0.01
 RAMPS = {"fast": 1e-6, "slow": 100e-6}
 STARTUP_NODES = ["cm_a1", "cm_b1", "cm_a2", "cm_b2", "cm_r", "cm_m"]
-INPUT_CM_SIDES = ("low", "mid", "high")
-INPUT_CM_START = 2e-6
+
+# input common mode at VREF, below it and above it, one segment each in this order
+INPUT_CM_SIDES = ("mid", "low", "high")
+INPUT_CM_SEGMENT = 5e-6
+INPUT_CM_SETTLE = 1e-6
+
+# THD tone at a fifth of fc, after four periods of settling
+THD_TONES = {0: 1e6, 1: 250e3}
+THD_SETTLE_PERIODS = 4
+
+# FSEL flips at FSEL_TIME in the fsel_settle deck, rising in one record and falling in the other
+FSEL_TIME = 1e-6
+FSEL_EDGES = ("rise", "fall")
 
 
-def function_figures(folder):
-    time, vin, _, vout = read_wrdata(folder / "tones.txt", 4)
-    gain = {}
-    for frequency in (1e6, 20e6):
-        gain[frequency] = tone_amplitude(time, vout, frequency, 6e-6) / tone_amplitude(time, vin, frequency, 6e-6)
-    return {
-        "passband_gain_db": 20.0 * math.log10(gain[1e6]),
-        "alias_rejection_db": 20.0 * math.log10(gain[1e6] / gain[20e6]),
-    }
+def fsel_setting():
+    """Return the FSEL setting of the run, 0 where signoff sets none."""
+    text = os.environ.get("SIGNOFF_FSEL", "0")
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"SIGNOFF_FSEL = {text!r} is not a number") from None
+    if value not in (0.0, 1.0):
+        raise ValueError(f"SIGNOFF_FSEL = {text!r}, expected 0 or 1")
+    return int(value)
 
 
 def thd_figures(folder):
     time, vout = read_wrdata(folder / "thd.txt", 2)
+    tone = THD_TONES[fsel_setting()]
+    settle = THD_SETTLE_PERIODS / tone
     return {
-        "thd_db": thd_db(time, vout, 1e6, t_start=8e-6),
-        "out_vppd": 2.0 * tone_amplitude(time, vout, 1e6, 8e-6),
+        "thd_db": thd_db(time, vout, tone, t_start=settle),
+        "out_vppd": 2.0 * tone_amplitude(time, vout, tone, settle),
     }
+
+
+def worst_settle(columns, t_start):
+    """Return the latest settling after t_start of the common modes and VTUNE in one settling record."""
+    time = columns[0]
+    worst = 0.0
+    for index in range(len(STARTUP_NODES)):
+        worst = max(worst, settle_time(time, columns[2 * index + 1], VREF, CM_TOLERANCE, t_start))
+
+    # tuning loop against its own final value
+    vtune = columns[-1]
+    return max(worst, settle_time(time, vtune, vtune[-1], TUNE_TOLERANCE * abs(vtune[-1]), t_start))
 
 
 def startup_figures(folder):
     figures = {}
     for name, ramp in RAMPS.items():
         columns = read_wrdata(folder / f"startup_{name}.txt", 2 * (len(STARTUP_NODES) + 1))
-        time = columns[0]
-        worst = 0.0
-        for index in range(len(STARTUP_NODES)):
-            worst = max(worst, settle_time(time, columns[2 * index + 1], VREF, CM_TOLERANCE, ramp))
-
-        # tuning loop against its own final value
-        vtune = columns[-1]
-        worst = max(worst, settle_time(time, vtune, vtune[-1], TUNE_TOLERANCE * abs(vtune[-1]), ramp))
-        figures[f"settle_{name}_us"] = worst * 1e6
+        figures[f"settle_{name}_us"] = worst_settle(columns, ramp) * 1e6
     figures["settle_us"] = max(figures.values())
     return figures
 
 
+def fsel_settle_figures(folder):
+    figures = {}
+    for edge in FSEL_EDGES:
+        columns = read_wrdata(folder / f"fsel_{edge}.txt", 2 * (len(STARTUP_NODES) + 1))
+        figures[f"settle_{edge}_us"] = worst_settle(columns, FSEL_TIME) * 1e6
+    figures["settle_us"] = max(figures.values())
+    return figures
+
+
+def fsel_ratio_figures(folder):
+    fc = {}
+    for setting in (0, 1):
+        freq, real, imag = read_wrdata(folder / f"response_fsel{setting}.txt", 3)
+        fc[setting] = f3db(freq, np.hypot(real, imag))
+    return {
+        "fc_fsel0_mhz": fc[0] / 1e6,
+        "fc_fsel1_mhz": fc[1] / 1e6,
+        "ratio_error_pct": (4.0 * fc[1] / fc[0] - 1.0) * 100.0,
+    }
+
+
 def input_cm_figures(folder):
+    time, vin, _, vout = read_wrdata(folder / "input_cm.txt", 4)
+    record = len(INPUT_CM_SIDES) * INPUT_CM_SEGMENT
+    if time[-1] < record * (1.0 - 1e-9):
+        raise ValueError(f"the record ends at {time[-1]:.3g} s, before the last side ends at {record:.3g} s")
+
     gain_db = {}
-    for side in INPUT_CM_SIDES:
-        time, vin, _, vout = read_wrdata(folder / f"input_cm_{side}.txt", 4)
-        gain = tone_amplitude(time, vout, 1e6, INPUT_CM_START) / tone_amplitude(time, vin, 1e6, INPUT_CM_START)
+    for index, side in enumerate(INPUT_CM_SIDES):
+        start = index * INPUT_CM_SEGMENT
+        inside = time <= start + INPUT_CM_SEGMENT * (1.0 + 1e-9)
+        settled = start + INPUT_CM_SETTLE
+        gain = (tone_amplitude(time[inside], vout[inside], 1e6, settled)
+                / tone_amplitude(time[inside], vin[inside], 1e6, settled))
         gain_db[side] = 20.0 * math.log10(gain)
     return {
         "gain_mid_db": gain_db["mid"],
@@ -76,10 +126,11 @@ def two_tone_run_figures(folder):
 
 
 COMMANDS = {
-    "function": function_figures,
     "thd": thd_figures,
     "startup": startup_figures,
     "input_cm": input_cm_figures,
+    "fsel_settle": fsel_settle_figures,
+    "fsel_ratio": fsel_ratio_figures,
     "two_tone": two_tone_run_figures,
 }
 

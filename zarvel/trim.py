@@ -3,7 +3,8 @@
 The 5-bit code sets the trim resistor R_T, so 1/fc is linear in the code and
 fc(code) = fc16 / (1 - STEP (code - 16)). The tester measures the corner at mid code,
 predicts the code that lands on TARGET_HZ, then measures that code and its two neighbours
-and keeps the nearest, which absorbs a real step that differs from STEP.
+and keeps the nearest, which absorbs a real step that differs from STEP. The trim runs in
+the 5 MHz mode (FSEL = 0), and the same code serves the 1.25 MHz mode.
 """
 
 import math
@@ -15,6 +16,7 @@ MID_CODE = 16
 MAX_CODE = 31
 TRIM_TEMP = 27.0
 TRIM_VDD = 3.3
+TRIM_FSEL = 0
 
 
 @dataclass(frozen=True)
@@ -74,10 +76,10 @@ def run_trim(measure, step=STEP, target=TARGET_HZ):
     return TrimResult(fc16=fc16, first_code=start, measured=tuple(measured), code=code, fc=fc)
 
 
-def trim_then_hold(simulate, temp, vdd, step=STEP, target=TARGET_HZ):
-    """Trim with simulate(code, temp, vdd) at TRIM_TEMP and TRIM_VDD, then return (result, fc of the chosen code at temp and vdd)."""
-    result = run_trim(lambda code: simulate(code, TRIM_TEMP, TRIM_VDD), step, target)
-    held = _frequency(f"held fc at code {result.code}", simulate(result.code, temp, vdd))
+def trim_then_hold(simulate, temp, vdd, fsel=TRIM_FSEL, step=STEP, target=TARGET_HZ):
+    """Trim with simulate(code, temp, vdd, fsel) at the trim point, then return (result, fc of the chosen code at temp, vdd and fsel)."""
+    result = run_trim(lambda code: simulate(code, TRIM_TEMP, TRIM_VDD, TRIM_FSEL), step, target)
+    held = _frequency(f"held fc at code {result.code}", simulate(result.code, temp, vdd, fsel))
     return result, held
 
 

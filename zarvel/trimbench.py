@@ -1,9 +1,10 @@
 """Production trim bench, run by signoff once per corner and condition, or standalone as the tester sees it.
 
 Each fc comes from an ngspice AC sweep of the whole filter over the corner's models. Under signoff the trim
-runs at 27 C and 3.3 V whatever the condition, the chosen code is then held at the condition's own temperature
-and supply, and the figures are printed with the distance from the shipped code table. With --tester the bench
-writes its own header for a process corner and prints the steps of the trim as the tester logs them.
+runs at 27 C, 3.3 V and FSEL = 0 whatever the condition, the chosen code is then held at the condition's own
+temperature, supply and FSEL, and the figures are printed with the distance from the shipped code table. With
+--tester the bench writes its own header for a process corner and prints the steps of the trim as the tester
+logs them.
 """
 
 import argparse
@@ -19,22 +20,23 @@ from pathlib import Path
 import numpy as np
 
 from zarvel.measure import f3db, read_wrdata
-from zarvel.ngspice import KIT, environment, spiceinit
-from zarvel.trim import MAX_CODE, MID_CODE, TRIM_TEMP, TRIM_VDD, run_trim, trial_codes, trim_then_hold
+from zarvel.ngspice import KIT, environment, signoff_fsel, spiceinit
+from zarvel.trim import MAX_CODE, MID_CODE, TRIM_FSEL, TRIM_TEMP, TRIM_VDD, run_trim, trial_codes, trim_then_hold
 
-CELLS = ("gm", "level_shifter", "error_amp", "tuning_amp", "trim_string", "string_select", "mode_switch", "tune_ref", "bias",
+CELLS = ("gm", "gm_master", "level_shifter", "error_amp", "tuning_amp", "trim_string", "string_select", "mode_switch", "tune_ref", "bias",
          "caps_biquad1", "caps_biquad2", "caps_loop")
 TABLE_CORNERS = ("tt", "slow", "fast")
 TESTER_CORNERS = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
-TRIM_POINT = (TRIM_TEMP, TRIM_VDD)
+TRIM_POINT = (TRIM_TEMP, TRIM_VDD, TRIM_FSEL)
 SUPPLY_TOLERANCE = 1e-3
 TEMP_TOLERANCE = 1e-3
 MIN_PASSBAND_GAIN = 0.5
+POWER_UP = "40u"
 
 _TEMP_LINE = re.compile(r"Doing analysis at TEMP = (\S+)")
 _ERROR_LINE = re.compile(r"^\s*error\b", re.IGNORECASE | re.MULTILINE)
 _ABORTED = re.compile(r"simulation\(s\) aborted", re.IGNORECASE)
-_READING = re.compile(r"^\s*(supply|pins)_(\d+)\s*=\s*(\S+)", re.MULTILINE)
+_READING = re.compile(r"^\s*(supply|pins|fsel)_(\d+)\s*=\s*(\S+)", re.MULTILINE)
 _TABLE_ENTRY = re.compile(r"\bcode_(\w+)\s*=\s*(\S*)")
 
 
@@ -44,21 +46,25 @@ class BenchError(Exception):
 
 # decks
 
-def deck_text(stem, includes, codes, pinned):
+def deck_text(stem, includes, codes, pinned, fsel=TRIM_FSEL):
     """Return a deck that sweeps each code in turn; pinned decks run at TRIM_TEMP and TRIM_VDD over the header."""
     listed = ("codes " if len(codes) > 1 else "code ") + " ".join(map(str, codes))
     if pinned:
-        title = f"* zarvel trim, {listed} at {TRIM_TEMP:g} C and {TRIM_VDD:g} V"
+        title = f"* zarvel trim, {listed} at {TRIM_TEMP:g} C, {TRIM_VDD:g} V and FSEL = {fsel}"
     else:
-        title = f"* zarvel trim, {listed} held at the header's temperature and supply"
+        title = f"* zarvel trim, {listed} held at the header's temperature and supply, FSEL = {fsel}"
     lines = [title]
     lines += [f".include {path}" for path in includes]
     lines.append("")
 
-    # The supply and the trim pins both follow vdd, so one .param moves them together.
+    # The supply and the trim pins both follow vdd, so one .param moves them together. FSEL is set
+    # after the surroundings in every deck, because source.inc would otherwise undo the header's.
     if pinned:
         lines += [f".temp {TRIM_TEMP:g}", f".param vdd={TRIM_VDD:g}"]
-    lines += [f".param trim_code={codes[0]}", ""]
+    lines += [f".param fsel={fsel}", f".param trim_code={codes[0]}", ""]
+
+    # Each AC sweep keeps its operating point as a plot of its own, and the pins are read there.
+    lines += [".options keepopinfo", ""]
 
     lines += [
         "vinp sp 0 dc {vref_volts} ac 0.5",
@@ -66,31 +72,35 @@ def deck_text(stem, includes, codes, pinned):
         "",
         ".control",
         "set num_threads=1",
-        # Newton, gmin and source stepping all fail on this circuit, so go straight to the transient op.
-        # Its step stays at 10 ns because 100 ns fails with a timestep too small at -40 C and 3.6 V.
-        "optran 0 0 0 10n 40u 0",
+        # Newton alone does not find this circuit's operating point, so the first code's comes from a
+        # power-up from zero. Its step stays at 10 ns because 100 ns fails with a timestep too small at
+        # -40 C and 3.6 V.
+        f"optran 0 0 0 10n {POWER_UP} 0",
     ]
     for index, code in enumerate(codes):
         lines.append("")
         if index:
-            lines += [f"alterparam trim_code={code}", "reset"]
+            # A reset brings back ngspice's own search, so it is set again. Gmin stepping finds most later
+            # codes' operating points in seconds, with source stepping and the power-up behind it.
+            lines += [f"alterparam trim_code={code}", "reset", f"optran 0 1 1 10n {POWER_UP} 0"]
         lines += [
-            "op",
-            *reading_lines(code),
             "ac dec 40 100k 100meg",
             "let gain = v(outp) - v(outn)",
             f"wrdata {data_name(stem, code)} gain",
+            "setplot previous",
+            *reading_lines(code),
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def reading_lines(code):
-    """Control lines that print AVDD and the code on the trim pins, for check_readings."""
+    """Control lines that print AVDD, the code on the trim pins and FSEL, for check_readings."""
     return [
         f"let supply_{code} = v(avdd)",
         f"let pins_{code} = (v(t0) + 2*v(t1) + 4*v(t2) + 8*v(t3) + 16*v(t4)) / v(avdd)",
-        f"print supply_{code} pins_{code}",
+        f"let fsel_{code} = v(fsel) / v(avdd)",
+        f"print supply_{code} pins_{code} fsel_{code}",
     ]
 
 
@@ -153,8 +163,8 @@ def readings(text):
     return values
 
 
-def check_readings(values, codes, vdd, log):
-    """Raise BenchError unless AVDD and the trim pins read as programmed at every code."""
+def check_readings(values, codes, vdd, log, fsel=None):
+    """Raise BenchError unless AVDD and the trim pins read as programmed at every code, and FSEL too when given."""
     for code in codes:
         supply = values.get(("supply", code))
         pins = values.get(("pins", code))
@@ -164,6 +174,13 @@ def check_readings(values, codes, vdd, log):
             raise BenchError(f"{log}: AVDD was {supply:g} V at code {code}, expected {vdd:g} V")
         if not abs(pins - code) <= 0.01:
             raise BenchError(f"{log}: the trim pins read code {pins:g}, expected {code}")
+        if fsel is None:
+            continue
+        mode = values.get(("fsel", code))
+        if mode is None:
+            raise BenchError(f"{log}: no FSEL reading for code {code}")
+        if not abs(mode - fsel) <= 0.01:
+            raise BenchError(f"{log}: FSEL read {mode:g} at code {code}, expected {fsel}")
 
 
 def corner_frequency(path):
@@ -185,11 +202,11 @@ def corner_frequency(path):
 # simulation
 
 class Bench:
-    """simulate(code, temp, vdd) -> fc in Hz for trim_then_hold, backed by ngspice.
+    """simulate(code, temp, vdd, fsel) -> fc in Hz for trim_then_hold, backed by ngspice.
 
-    A point other than the trim point must be the header's own, and its deck then changes nothing in the
-    header. Once fc at mid code is known, asking for the first code also runs its two neighbours in the same
-    ngspice process, since run_trim asks for them next.
+    A point away from 27 C and 3.3 V must have the header's own temperature and supply, and its deck then
+    changes neither. Every deck sets FSEL. Once fc at mid code is known, asking for the first code also runs
+    its two neighbours in the same ngspice process, since run_trim asks for them next.
     """
 
     def __init__(self, folder, includes, header_point, runner=run_ngspice):
@@ -200,10 +217,12 @@ class Bench:
         self.results = {}
         self.decks = []
 
-    def __call__(self, code, temp, vdd):
+    def __call__(self, code, temp, vdd, fsel=TRIM_FSEL):
         if not (isinstance(code, int) and 0 <= code <= MAX_CODE):
             raise BenchError(f"code {code!r} cannot be programmed")
-        point = (float(temp), float(vdd))
+        if fsel not in (0, 1):
+            raise BenchError(f"FSEL {fsel!r} is not 0 or 1")
+        point = (float(temp), float(vdd), int(fsel))
         if (code, *point) not in self.results:
             self._run(self._batch(code, point), point)
         return self.results[(code, *point)]
@@ -218,13 +237,18 @@ class Bench:
         return [code] + [other for other in planned if other != code and (other, *point) not in self.results]
 
     def _run(self, codes, point):
-        pinned = point == TRIM_POINT
-        if not pinned and point != self.header_point:
-            raise BenchError(f"no header for {point[0]:g} C and {point[1]:g} V")
+        temp, vdd, fsel = point
+        pinned = (temp, vdd) == TRIM_POINT[:2]
+        if not pinned and (temp, vdd) != self.header_point:
+            raise BenchError(f"no header for {temp:g} C and {vdd:g} V")
 
-        stem = ("trim_" if pinned else "held_") + "_".join(map(str, codes))
+        if point == TRIM_POINT:
+            prefix = "trim_"
+        else:
+            prefix = "held_fsel_" if fsel else "held_"
+        stem = prefix + "_".join(map(str, codes))
         deck = self.folder / f"{stem}.sp"
-        deck.write_text(deck_text(stem, self.includes, codes, pinned))
+        deck.write_text(deck_text(stem, self.includes, codes, pinned, fsel))
         for code in codes:
             (self.folder / data_name(stem, code)).unlink(missing_ok=True)
         self.decks.append(deck)
@@ -234,9 +258,9 @@ class Bench:
         log.write_text(output)
         if returncode != 0:
             raise BenchError(f"ngspice exited with {returncode}, see {log}")
-        check_log(output, point[0], str(log))
+        check_log(output, temp, str(log))
 
-        check_readings(readings(output), codes, point[1], log)
+        check_readings(readings(output), codes, vdd, log, fsel)
         for code in codes:
             self.results[(code, *point)] = corner_frequency(self.folder / data_name(stem, code))
 
@@ -301,6 +325,7 @@ class SignoffRun:
     folder: Path
     temp: float
     vdd: float
+    fsel: int
 
 
 def signoff_run():
@@ -312,6 +337,7 @@ def signoff_run():
         folder=Path(_environment("SIGNOFF_DIR")),
         temp=_number("SIGNOFF_TEMP", _environment("SIGNOFF_TEMP")),
         vdd=_number("SIGNOFF_VDD", _environment("SIGNOFF_VDD")),
+        fsel=signoff_fsel(),
     )
 
 
@@ -321,10 +347,16 @@ def signoff_bench(root, runner):
 
     includes = [run.header, run.netlist, root / "netlist" / "zarvel.sp", root / "bench" / "source.inc"]
     bench = Bench(run.folder, includes, (run.temp, run.vdd), runner)
-    result, held = trim_then_hold(bench, run.temp, run.vdd)
+    result, held = trim_then_hold(bench, run.temp, run.vdd, run.fsel)
 
+    # The trim's own figures hold in either mode, since it always runs at FSEL = 0.
     print(f"fc_trimmed_mhz = {result.fc / 1e6:.4f}")
-    print(f"fc_held_mhz = {held / 1e6:.4f}")
+    if run.fsel:
+        if (run.temp, run.vdd) == TRIM_POINT[:2]:
+            print(f"fc_trimmed_fsel_mhz = {held / 1e6:.4f}")
+        print(f"fc_held_fsel_mhz = {held / 1e6:.4f}")
+    else:
+        print(f"fc_held_mhz = {held / 1e6:.4f}")
     print(f"code = {result.code}")
     print(f"fc16_mhz = {result.fc16 / 1e6:.4f}")
     print(f"code_table_error = {abs(result.code - shipped)}")
@@ -359,16 +391,19 @@ def tester_bench(root, process, folder, runner):
     header.write_text(standalone_header(process, pdk_root))
 
     includes = [header, *cells, root / "netlist" / "zarvel.sp", root / "bench" / "source.inc"]
-    bench = Bench(folder, includes, TRIM_POINT, runner)
-    result = run_trim(lambda code: bench(code, TRIM_TEMP, TRIM_VDD))
+    bench = Bench(folder, includes, TRIM_POINT[:2], runner)
+    result = run_trim(lambda code: bench(code, *TRIM_POINT))
+    quarter = bench(result.code, TRIM_TEMP, TRIM_VDD, 1)
 
     (_, fc16), *rest = result.measured
-    print(f"process {process}, {TRIM_TEMP:g} C, {TRIM_VDD:g} V")
+    print(f"process {process}, {TRIM_TEMP:g} C, {TRIM_VDD:g} V, trimmed at FSEL = {TRIM_FSEL}")
     print(f"fc at code {MID_CODE}: {fc16 / 1e6:.4f} MHz")
     print(f"computed code: {result.first_code}")
     for code, fc in rest:
         print(f"code {code}: fc = {fc / 1e6:.4f} MHz")
     print(f"code = {result.code}")
+    print(f"FSEL = 0: fc = {result.fc / 1e6:.4f} MHz")
+    print(f"FSEL = 1: fc = {quarter / 1e6:.4f} MHz")
 
 
 def main(argv=None, runner=run_ngspice):
