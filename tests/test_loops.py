@@ -14,16 +14,25 @@ from zarvel.loops import (
     Break,
     LoopResult,
     check_fsel,
+    check_no_fallback,
+    check_operating_points,
+    checked_nodes,
     control_lines,
     deck_text,
     figures,
     insert_probe,
     measure_loop,
+    node_voltages,
+    nodeset_lines,
+    operating_points,
     phase_margin,
+    power_up_deck,
+    power_up_lines,
     probe_netlists,
     read_loop,
     return_ratio,
     run_ngspice,
+    sweep_names,
     unity_crossing,
     worst_loop,
 )
@@ -278,26 +287,42 @@ def test_probe_netlists_fails_on_break_at_top_pin(tmp_path):
         probe_netlists(tmp_path, (Break("x", "x", "top.sp", "XA", "b"),), "top.sp")
 
 
-# deck
+# decks
+
+HEADER_FILES = ("/run/header.spice", "/run/cells.spice", "/run/zarvel.sp", "/work/main/bench/source.inc")
+
+
+def test_power_up_deck_prints_its_operating_point():
+    lines = power_up_deck(*HEADER_FILES).splitlines()
+    assert lines[0].startswith("*")
+    assert lines[1:5] == [f".include {name}" for name in HEADER_FILES]
+    assert "vinp sp 0 dc 1.6" in lines and "vinn sn 0 dc 1.6" in lines
+    assert lines[-1] == ".end"
+    assert lines.count("set num_threads=1") == 1
+    assert [line for line in lines if line.startswith("optran")] == [f"optran 0 0 0 10n {POWER_UP} 0"]
+    assert "ac" not in " ".join(lines).split()
+
+    # the whole point is printed once after the power-up, then the pin is read
+    at = lines.index("op")
+    assert lines[at + 1:at + 6] == ["echo op_begin power_up", "print all", "echo op_end power_up",
+                                    "let fsel_pin = v(fsel) / v(avdd)", "print fsel_pin"]
+
 
 def test_deck_runs_every_loop_from_both_sources():
     _, probes = probe_netlists(NETLISTS)
-    deck = deck_text("/run/header.spice", "/run/cells.spice", "/run/zarvel.sp", "/work/main/bench/source.inc", probes)
-    lines = deck.splitlines()
+    lines = deck_text(*HEADER_FILES, probes, "/run/nodeset.inc").splitlines()
 
     assert lines[0].startswith("*")
-    assert lines[1:5] == [
-        ".include /run/header.spice",
-        ".include /run/cells.spice",
-        ".include /run/zarvel.sp",
-        ".include /work/main/bench/source.inc",
-    ]
+    assert lines[1:5] == [f".include {name}" for name in HEADER_FILES]
+    assert ".include /run/nodeset.inc" in lines
     assert "vinp sp 0 dc 1.6" in lines and "vinn sn 0 dc 1.6" in lines
     assert lines[-1] == ".end"
     assert lines.count("set num_threads=1") == 1
     assert "op" not in lines
     assert sum(line == "ac dec 20 10 1g" for line in lines) == 2 * len(BREAKS)
-    assert [line for line in lines if line.startswith("optran")] == ["optran 0 0 0 10n 20u 0"]
+
+    # Newton alone: no gmin or source stepping and no transient
+    assert [line for line in lines if line.startswith("optran")] == ["optran 1 0 0 0 0 0"]
 
     # each source is raised for its own run and lowered after it
     for probe in probes:
@@ -309,21 +334,40 @@ def test_deck_runs_every_loop_from_both_sources():
         assert f"wrdata {probe.loop}_i.wrdata v({probe.node}) i({probe.vsource})" in lines
 
 
-@pytest.mark.parametrize("fsel", [0, 1])
-def test_deck_sets_fsel_after_the_surroundings(fsel):
+def test_deck_prints_each_sweeps_operating_point():
     _, probes = probe_netlists(NETLISTS)
-    lines = deck_text("/run/header.spice", "/run/cells.spice", "/run/zarvel.sp", "/root/bench/source.inc", probes,
-                      fsel).splitlines()
-    settings = [index for index, line in enumerate(lines) if line.startswith(".param fsel=")]
-    assert [lines[index] for index in settings] == [f".param fsel={fsel}"]
-    assert settings[0] > lines.index(".include /root/bench/source.inc")
-    assert f"optran 0 0 0 10n {POWER_UP} 0" in lines
-
-    # the pin is read once, from the operating point plot of the first sweep
+    lines = deck_text(*HEADER_FILES, probes, "/run/nodeset.inc").splitlines()
     assert ".options keepopinfo" in lines
-    first = lines.index(f"wrdata {probes[0].loop}_v.wrdata v({probes[0].node}) i({probes[0].vsource})")
-    assert lines[first + 1:first + 4] == ["setplot previous", "let fsel_pin = v(fsel) / v(avdd)", "print fsel_pin"]
-    assert lines.count("print fsel_pin") == 1
+
+    nodes = checked_nodes(probes)
+    printed = "print " + " ".join(f"v({node})" for node in nodes)
+    assert lines.count(printed) == 2 * len(BREAKS)
+    assert sweep_names(probes)[:3] == ["a1_v", "a1_i", "b1_v"]
+    for name in sweep_names(probes):
+        at = lines.index(f"echo op_begin {name}")
+        assert lines[at - 2].startswith(f"wrdata {name}.wrdata")
+        assert lines[at - 1:at + 3] == ["setplot previous", f"echo op_begin {name}", printed, f"echo op_end {name}"]
+        assert lines[at + 3].endswith("acmag=0")
+
+
+def test_checked_nodes_hold_every_loop_once():
+    _, probes = probe_netlists(NETLISTS)
+    nodes = checked_nodes(probes)
+    assert len(nodes) == len(set(nodes))
+    assert all(probe.node in nodes for probe in probes)
+    assert {"xdut.vtune", "xdut.vp", "xdut.vcmr", "fsel", "outp", "outn"} <= set(nodes)
+    assert checked_nodes(probes[:1], ("XDUT.VP", "xdut.xq1.vca")) == ["xdut.xq1.vca", "xdut.vp"]
+
+
+@pytest.mark.parametrize("fsel", [0, 1])
+def test_decks_set_fsel_after_the_surroundings(fsel):
+    _, probes = probe_netlists(NETLISTS)
+    for text in (power_up_deck(*HEADER_FILES, fsel), deck_text(*HEADER_FILES, probes, "/run/nodeset.inc", fsel)):
+        lines = text.splitlines()
+        settings = [index for index, line in enumerate(lines) if line.startswith(".param fsel=")]
+        assert [lines[index] for index in settings] == [f".param fsel={fsel}"]
+        assert settings[0] > lines.index(".include /work/main/bench/source.inc")
+        assert f"FSEL = {fsel}" in lines[0]
 
 
 @pytest.mark.parametrize("log, fsel", [
@@ -346,6 +390,137 @@ def test_fsel_reading_accepted(log, fsel):
 def test_fsel_reading_rejected(log, fsel, message):
     with pytest.raises(ValueError, match=message):
         check_fsel(log, fsel)
+
+
+# operating points
+
+POWER_UP_LOG = Path(__file__).parent / "cases" / "loops_power_up.log"
+SWEEPS_LOG = Path(__file__).parent / "cases" / "loops_sweeps.log"
+
+
+def test_power_up_point_read_from_recorded_log():
+    points = operating_points(POWER_UP_LOG.read_text())
+    assert list(points) == ["power_up"]
+    point = points["power_up"]
+    assert point["xdut.vtune"] == 2.104563
+    assert point["xdut.xq1.vca"] == pytest.approx(1.187254)
+    assert point["v.xdut.xq1.vtian_vca#branch"] == pytest.approx(-1.52e-14)
+    assert point["fsel"] == 0.0
+
+    voltages = node_voltages(point)
+    assert voltages["avdd"] == 3.3
+    assert not any("#" in name for name in voltages)
+    assert len(voltages) == len(point) - sum("#" in name for name in point)
+
+
+def test_sweep_points_read_from_recorded_log():
+    points = operating_points(SWEEPS_LOG.read_text())
+    assert list(points) == ["a1_v", "a1_i"]
+    assert points["a1_v"] == {"xdut.xq1.vca": 1.187254, "xdut.vtune": 2.104564, "fsel": 0.0}
+    assert points["a1_i"]["xdut.vtune"] == 2.104561
+
+
+@pytest.mark.parametrize("log, message", [
+    ("op_begin a\nx = 1.0\n", "not closed"),
+    ("op_begin a\nx = 1.0\nop_begin b\ny = 1\nop_end b\nop_end a\n", "opens inside a"),
+    ("op_begin a\nx = 1.0\nop_end b\n", "does not close a"),
+    ("op_end a\n", "does not close None"),
+    ("op_begin a\nop_end a\n", "holds no values"),
+    ("op_begin a\nx = 1.0\nop_end a\nop_begin a\nx = 1.0\nop_end a\n", "printed twice"),
+    ("op_begin a\nx = 1.0\nx = 2.0\nop_end a\n", "x printed twice"),
+    ("op_begin a\nv(x) = 1.0\nX = 2.0\nop_end a\n", "x printed twice"),
+    ("op_begin a\nx = 1.0e+0#\nop_end a\n", "unreadable value"),
+    ("op_begin a\nx = nan\nop_end a\n", "x is nan"),
+    ("op_begin a\nx = 1.0\nWarning: singular matrix\nop_end a\n", "unreadable line"),
+    ("op_begin a\nx 1.0\nop_end a\n", "unreadable line"),
+])
+def test_garbled_operating_point_raises(log, message):
+    with pytest.raises(ValueError, match=message):
+        operating_points(log)
+
+
+def test_operating_point_outside_markers_ignored():
+    log = "x = 5.0\nop_begin a\nv(X) = 1.5\n\nop_end a\nfsel_pin = 0.0\n"
+    assert operating_points(log) == {"a": {"x": 1.5}}
+    assert operating_points("no points\n") == {}
+
+
+def test_nodeset_lines_repeat_each_voltage_exactly():
+    voltages = {"avdd": 3.3, "xdut.vtune": 2.104563, "xdut.xq1.vca": 1.187254e-3, "fsel": -0.0}
+    lines = nodeset_lines(voltages)
+    assert lines == [
+        ".nodeset v(avdd)=3.3",
+        ".nodeset v(xdut.vtune)=2.104563",
+        ".nodeset v(xdut.xq1.vca)=0.001187254",
+        ".nodeset v(fsel)=-0.0",
+    ]
+    read = {re.match(r"\.nodeset v\((\S+)\)=(\S+)$", line).group(1): float(line.split("=")[1]) for line in lines}
+    assert read == voltages
+
+
+def test_nodeset_needs_voltages():
+    with pytest.raises(ValueError):
+        nodeset_lines({})
+    with pytest.raises(ValueError, match="no node voltages"):
+        node_voltages({"v.xdut.vtian_vp#branch": 1e-9})
+
+
+# operating point check
+
+REFERENCE = {"xdut.vtune": 2.104563, "xdut.vp": 1.352001, "outp": 1.600042, "avdd": 3.3}
+CHECKED = ["xdut.vtune", "xdut.vp", "outp"]
+
+
+def sweep_points(shifts=()):
+    points = {sweep: {node: REFERENCE[node] for node in CHECKED} for sweep in ("a1_v", "a1_i")}
+    for sweep, node, shift in shifts:
+        points[sweep][node] += shift
+    return points
+
+
+def test_operating_points_within_a_millivolt_accepted():
+    check_operating_points(sweep_points(), REFERENCE, ["a1_v", "a1_i"], CHECKED)
+    check_operating_points(sweep_points([("a1_i", "xdut.vtune", 0.9e-3), ("a1_v", "outp", -0.9e-3)]), REFERENCE,
+                           ["a1_v", "a1_i"], CHECKED)
+
+
+@pytest.mark.parametrize("shift", [2e-3, -2e-3, 0.35])
+@pytest.mark.parametrize("sweep, node", [("a1_v", "xdut.vtune"), ("a1_i", "outp"), ("a1_i", "xdut.vp")])
+def test_operating_point_that_moved_fails(sweep, node, shift):
+    with pytest.raises(ValueError, match=f"sweep {sweep} has {node}"):
+        check_operating_points(sweep_points([(sweep, node, shift)]), REFERENCE, ["a1_v", "a1_i"], CHECKED)
+
+
+def test_operating_point_check_fails_on_missing_or_extra_prints():
+    points = sweep_points()
+    with pytest.raises(ValueError, match=r"missing \['b1_v'\]"):
+        check_operating_points(points, REFERENCE, ["a1_v", "a1_i", "b1_v"], CHECKED)
+    with pytest.raises(ValueError, match=r"unexpected \['a1_i'\]"):
+        check_operating_points(points, REFERENCE, ["a1_v"], CHECKED)
+    with pytest.raises(ValueError, match="missing"):
+        check_operating_points({}, REFERENCE, ["a1_v"], CHECKED)
+
+    del points["a1_i"]["outp"]
+    with pytest.raises(ValueError, match="sweep a1_i printed"):
+        check_operating_points(points, REFERENCE, ["a1_v", "a1_i"], CHECKED)
+
+    with pytest.raises(ValueError, match="power-up holds no voltage of outn"):
+        check_operating_points(sweep_points(), REFERENCE, ["a1_v", "a1_i"], CHECKED + ["outn"])
+
+
+@pytest.mark.parametrize("line", [
+    "Note: Starting dynamic gmin stepping",
+    "Warning: Dynamic gmin stepping failed",
+    "Note: Starting true gmin stepping",
+    "Note: Starting source stepping",
+    "Note: Transient op started",
+    "Note: Transient op finished successfully",
+])
+def test_fallback_from_newton_fails(line):
+    log = SWEEPS_LOG.read_text()
+    check_no_fallback(log)
+    with pytest.raises(ValueError, match="Newton alone"):
+        check_no_fallback(log + line + "\n")
 
 
 # return ratio
@@ -452,6 +627,22 @@ def test_margin_independent_of_starting_side_of_180(sign):
     freq = sweep()
     ratio = -100.0 / (1.0 - 1j * freq / 1e3) * cmath.exp(sign * 1e-3j)
     assert phase_margin(freq, ratio) == pytest.approx(math.degrees(math.atan(math.sqrt(100.0 ** 2 - 1.0))), abs=0.2)
+
+
+def test_margin_read_from_wrapped_phase_past_a_resonance():
+    # Two points near 5 kHz turn the phase by -190 deg each and the next by +20 deg, a full turn
+    # that unwrapping reads as +360 deg. Past them T is the single pole again.
+    freq = sweep()
+    gain, pole = 1e4, 100.0
+    ratio = poles(freq, gain, pole)
+    near = int(np.searchsorted(freq, 5e3))
+    ratio[near] *= cmath.exp(-1j * math.radians(190.0))
+    ratio[near + 1] *= cmath.exp(-1j * math.radians(380.0))
+    assert np.degrees(np.unwrap(np.angle(ratio)))[near + 2] > 180.0
+
+    margin = 180.0 - math.degrees(math.atan(math.sqrt(gain ** 2 - 1.0)))
+    assert phase_margin(freq, ratio) == pytest.approx(margin, abs=0.05)
+    assert unity_crossing(freq, ratio)[0] == pytest.approx(pole * math.sqrt(gain ** 2 - 1.0), rel=1e-3)
 
 
 @pytest.mark.parametrize("gain, pole_hz", [
@@ -575,6 +766,89 @@ def test_run_ngspice_sets_kit(tmp_path, monkeypatch):
     assert (tmp_path / "ngspice.log").read_text() == "kit ihp-sg13g2\n"
 
 
+def test_run_ngspice_writes_named_log(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'op_begin power_up'\n")
+    run_ngspice(tmp_path, "deck.sp", "power_up.log")
+    assert (tmp_path / "power_up.log").read_text() == "op_begin power_up\n"
+    assert not (tmp_path / "ngspice.log").exists()
+
+
+def fake_signoff_run(tmp_path, monkeypatch, moved=None, fallback=""):
+    """Set up a loops run whose ngspice prints a made-up power-up and sweeps, with the toy loop's data for every loop."""
+    for name in ("HEADER", "NETLIST"):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(tmp_path / f"{name.lower()}.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_FSEL", "1")
+    kit = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    kit.mkdir(parents=True)
+    (kit / ".spiceinit").write_text("* kit\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    monkeypatch.chdir(ROOT)
+
+    _, probes = probe_netlists(NETLISTS)
+    nodes = checked_nodes(probes)
+    volts = {node: 1.0 + 0.01 * index for index, node in enumerate(nodes)}
+    volts.update({"fsel": 3.3, "avdd": 3.3})
+    power_up = ["Note: Transient op started", "op_begin power_up"]
+    power_up += [f"{node} = {value:e}" for node, value in volts.items()]
+    power_up += ["v.xdut.xm.vtian_vtune#branch = 1.000000e-12", "op_end power_up", "fsel_pin = 1.000000e+00"]
+    sweeps = [fallback]
+    for name in sweep_names(probes):
+        sweeps.append(f"op_begin {name}")
+        for node in nodes:
+            shift = 5e-3 if (name, node) == moved else 0.0
+            sweeps.append(f"v({node}) = {volts[node] + shift:e}")
+        sweeps.append(f"op_end {name}")
+    (tmp_path / "power_up.txt").write_text("\n".join(power_up) + "\n")
+    (tmp_path / "sweeps.txt").write_text("\n".join(sweeps) + "\n")
+
+    copies = " ".join(f"cp {TOY}/toy_v.wrdata {probe.loop}_v.wrdata; cp {TOY}/toy_i.wrdata {probe.loop}_i.wrdata;"
+                      for probe in probes)
+    fake_ngspice(tmp_path, monkeypatch, f'case "$2" in\n'
+                 f'power_up.sp) cat {tmp_path}/power_up.txt ;;\n'
+                 f'loops.sp) cat {tmp_path}/sweeps.txt; {copies} ;;\n'
+                 f'*) exit 1 ;;\nesac\n')
+    return tmp_path / "run"
+
+
+def test_main_runs_one_power_up_and_the_sweeps(tmp_path, monkeypatch, capsys):
+    folder = fake_signoff_run(tmp_path, monkeypatch)
+    assert loops.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    margin, _ = two_pole_exact(TOY_GM * TOY_R, 1.0 / (TOY_R * TOY_C), 1.0 / TOY_TAU2)
+    assert float(printed["cmfb_pm_deg"]) == pytest.approx(margin, abs=0.1)
+    assert float(printed["pm_vtune_deg"]) == pytest.approx(margin, abs=0.1)
+
+    # the sweeps start from every node voltage of the power-up, and from nothing else
+    nodeset = (folder / "nodeset.inc").read_text().splitlines()
+    nodes = checked_nodes(probe_netlists(NETLISTS)[1])
+    assert sorted(line.split("(")[1].split(")")[0] for line in nodeset) == sorted(nodes + ["avdd"])
+    assert ".nodeset v(fsel)=3.3" in nodeset
+    assert not any("#" in line for line in nodeset)
+    assert f".include {folder / 'nodeset.inc'}" in (folder / "loops.sp").read_text().splitlines()
+    assert (folder / "power_up.log").is_file() and (folder / "ngspice.log").is_file()
+
+
+def test_main_fails_when_a_sweep_moves(tmp_path, monkeypatch, capsys):
+    fake_signoff_run(tmp_path, monkeypatch, moved=("b2_i", "xdut.vp"))
+    assert loops.main() == 1
+    assert "sweep b2_i has xdut.vp" in capsys.readouterr().err
+
+
+def test_main_fails_when_a_sweep_leaves_newton(tmp_path, monkeypatch, capsys):
+    fake_signoff_run(tmp_path, monkeypatch, fallback="Note: Starting dynamic gmin stepping")
+    assert loops.main() == 1
+    assert "Newton alone" in capsys.readouterr().err
+
+
+def test_main_fails_when_the_power_up_prints_no_point(tmp_path, monkeypatch, capsys):
+    fake_signoff_run(tmp_path, monkeypatch)
+    (tmp_path / "power_up.txt").write_text("fsel_pin = 1.000000e+00\n")
+    assert loops.main() == 1
+    assert "power-up printed operating points []" in capsys.readouterr().err
+    assert not (tmp_path / "run" / "loops.sp").exists()
+
+
 def test_main_fails_outside_signoff(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert loops.main() == 1
@@ -602,5 +876,32 @@ def test_toy_loop_in_ngspice(tmp_path):
     run_ngspice(tmp_path, "toy.sp")
     freq, v1, i1, v2, i2 = read_loop(tmp_path, "toy")
     assert return_ratio(v1, i1, v2, i2) == pytest.approx(toy_ratio(freq), rel=1e-5)
+    margin, _ = two_pole_exact(TOY_GM * TOY_R, 1.0 / (TOY_R * TOY_C), 1.0 / TOY_TAU2)
+    assert measure_loop(tmp_path, "toy").margin_deg == pytest.approx(margin, abs=0.1)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_toy_sweeps_start_from_the_power_up_in_ngspice(tmp_path):
+    texts, probes = probe_netlists(TOY, (TOY_BREAK,), "top.sp", "toy")
+    for name, text in texts.items():
+        (tmp_path / name).write_text(text)
+    # a divider beside the loop gives one node away from zero, at 1.5 V * 2k / 3k
+    surroundings = ["* toy loop", ".include top.sp", "XDUT toy", "vb b 0 dc 1.5", "rb b c 1k", "rc c 0 2k"]
+
+    deck = [*surroundings, *power_up_lines("1u", readings=()), ".end"]
+    (tmp_path / "power_up.sp").write_text("\n".join(deck) + "\n")
+    log = run_ngspice(tmp_path, "power_up.sp", "power_up.log")
+    assert "Transient op" in log
+    voltages = node_voltages(operating_points(log)["power_up"])
+    assert voltages["c"] == pytest.approx(1.0, abs=1e-6)
+    assert {"b", "c", "xdut.d", "xdut.d_drive", "xdut.y"} <= set(voltages)
+
+    (tmp_path / "nodeset.inc").write_text("\n".join(nodeset_lines(voltages)) + "\n")
+    nodes = ["c", "xdut.d"]
+    deck = [*surroundings, ".include nodeset.inc", ".options keepopinfo", *control_lines(probes, nodes=nodes), ".end"]
+    (tmp_path / "toy.sp").write_text("\n".join(deck) + "\n")
+    log = run_ngspice(tmp_path, "toy.sp")
+    check_no_fallback(log)
+    check_operating_points(operating_points(log), voltages, sweep_names(probes), nodes)
     margin, _ = two_pole_exact(TOY_GM * TOY_R, 1.0 / (TOY_R * TOY_C), 1.0 / TOY_TAU2)
     assert measure_loop(tmp_path, "toy").margin_deg == pytest.approx(margin, abs=0.1)
