@@ -98,3 +98,18 @@ Tuning loop settling
 With the rppd and the wider triode devices, start-up took 20.8 us at tt and 29.2 us at slow (startup bench, schematic), against about 4 us before. Every common mode settled in about 4 us, and VTUNE crept to its final value with a time constant near 7 us. Two causes add up. The triode gates now put several pF on VTUNE, against 2.4 pF of loop capacitor before, and the triode takes only part of the degeneration, so VTUNE moves Gm about three times less than it did.
 
 The tuning amplifier's tails now carry 10 uA each, and the VTUNE capacitor is 0.6 pF, because the gates already hold the node. Start-up takes 8.2, 13.0 and 9.0 us at tt, slow and fast. Four times the tail current settles faster still, but the pair's tails then leave saturation, and VTUNE at slow_hot_low rose to 2.77 V, so it was not kept.
+
+Mode ratio over mismatch
+------------------------
+
+The row fsel_ratio_mismatch holds 4 fc(FSEL = 1)/fc(FSEL = 0) - 1 within 1.5 % in every one of 30 mismatch samples at tt (fsel_ratio bench, both modes in one run a sample, so each sample keeps its mismatch). Without mismatch the ratio is off by -0.36 % (tt, commit of this entry). It has missed in every attempt so far, and it stands in ``signoff/pending`` with its best figure.
+
+The master sets fc in both modes. Its input offset adds to the 0.2 V test voltage, and because the split tails and the loads carry their mismatch through the degeneration, that offset changes with FSEL, where one unit of four carries it. The trim takes out only the part that both modes share. The unit left on also differs from the mean of the four in the master and in every filter cell.
+
+Attempts, each a run of the fsel_ratio bench over the 30 samples at tt:
+
+1. The master built from the filter cell, and the three switched rppd units drawn as one m = 3 instance (which draws one unit's mismatch for all three): -2.36 to +3.43 %, 10 samples outside. A reviewer traced it to the master's offset, 1.58 mV at one sigma at FSEL = 0 and 3.63 mV at FSEL = 1.
+2. The master in its own cell (gm_master), with the filter cell's input pair and degeneration and its loads, tails and control devices at nine times the area and the same W/L, and every rppd unit its own instance: -2.39 to +1.26 %, sigma 0.92 %, 2 samples outside.
+3. The master's loads, tails and control devices at 25 times the area: RESULT_ATTEMPT3.
+
+What is left is about half the master's offset and half the mismatch of the units left on, in the master and, averaged, in the filter cells. Larger units in the master alone would break its tracking of the filter cells' triode devices, whose length sets their threshold, so the next step is larger units in every cell or a larger test voltage, each with its own cost in area or in the tuning amplifier's range.

@@ -291,3 +291,15 @@ def test_main_writes_the_standin_datasheet(tmp_path, monkeypatch):
     assert status == 0
     assert sorted(path.name for path in doc.iterdir()) == ["datasheet.rst", "fc_code.png", "noise.png",
                                                            "response.png", "thd_amplitude.png"]
+
+
+def test_where_with_conditions_and_sample():
+    assert datasheet.parse_where("tt fsel=1 sample 12", "test") == ("tt", (("fsel", 1.0),), 12)
+    assert datasheet.parse_where("tt sample 3", "test") == ("tt", (), 3)
+    assert datasheet.parse_where("slow fsel=1 temp=-40", "test") == ("slow", (("fsel", 1.0), ("temp", -40.0)), None)
+
+
+def test_where_garbled_sample_fails():
+    for where in ("tt fsel=1 sample x", "tt sample", "tt fsel sample 2"):
+        with pytest.raises(datasheet.DatasheetError):
+            datasheet.parse_where(where, "test")

@@ -216,15 +216,18 @@ def parse_where(where, origin):
     if not fields:
         raise DatasheetError(f"{origin}: empty condition")
     corner, rest = fields[0], fields[1:]
-    if len(rest) == 2 and rest[0] == "sample" and rest[1].isdigit():
-        return corner, (), int(rest[1])
+    sample = None
+    if len(rest) >= 2 and rest[-2] == "sample":
+        if not rest[-1].isdigit():
+            raise DatasheetError(f"{origin}: cannot read condition {where!r}")
+        sample, rest = int(rest[-1]), rest[:-2]
     conditions = []
     for field in rest:
         key, sign, value = field.partition("=")
         if not sign or not key or not value:
             raise DatasheetError(f"{origin}: cannot read condition {where!r}")
         conditions.append((key, number(value, origin)))
-    return corner, tuple(conditions), None
+    return corner, tuple(conditions), sample
 
 
 def read_values(path):

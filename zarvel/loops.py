@@ -3,7 +3,8 @@
 Each loop is broken at one single-ended node in copies of the hand-written netlists: the driver's output
 net is renamed <net>_drive on its instance line, and a 0 V source and a 0 A current source join it back
 to the loads. One AC run from each source, with every other loop closed, gives the loop's return ratio,
-and from it the phase margin at the first unity crossing.
+and from it the phase margin at the first unity crossing. A first ngspice run powers the circuit up once
+and prints its operating point, and the AC runs start Newton from that point through .nodeset.
 """
 
 import math
@@ -25,6 +26,9 @@ TOP_CELL = "zarvel"
 DUT = "xdut"
 SOURCE = Path("bench/source.inc")
 NETLIST_DIR = Path("netlist")
+POWER_UP_DECK = "power_up.sp"
+POWER_UP_LOG = "power_up.log"
+NODESET = "nodeset.inc"
 DECK = "loops.sp"
 INPUT_VOLTS = 1.6
 SWEEP = "dec 20 10 1g"
@@ -33,6 +37,17 @@ SWEEP = "dec 20 10 1g"
 POWER_UP = "20u"
 FSEL_READING = ("let fsel_pin = v(fsel) / v(avdd)", "print fsel_pin")
 NGSPICE_TIMEOUT = 1800
+
+# operating point check
+POWER_UP_POINT = "power_up"
+# Each loop's own node is checked too. These add the signal nodes, the replica and master nodes,
+# the bias lines and the mode pins.
+CHECKED_NODES = (
+    "fsel", "xdut.fselb", "ibias", "xdut.vbp", "xdut.vbpc",
+    "xdut.xq1.ap", "xdut.xq1.an", "xdut.b1p", "xdut.b1n", "xdut.xq2.ap", "xdut.xq2.an", "outp", "outn",
+    "xdut.r", "xdut.mp", "xdut.mn",
+)
+OP_TOLERANCE = 1e-3
 
 
 @dataclass(frozen=True)
@@ -69,6 +84,10 @@ GROUPS = ("cmfb", "replica", "tuning")
 _TOKEN = re.compile(r"\S+")
 _COMMENT = re.compile(r";|\s\$")
 _FAILURE = re.compile(r"\berror\b|\baborted\b|timestep too small|singular matrix", re.IGNORECASE)
+_FALLBACK = re.compile(r"gmin stepping|source stepping|transient op", re.IGNORECASE)
+_OP_BEGIN = re.compile(r"^op_begin (\S+)$")
+_OP_END = re.compile(r"^op_end (\S+)$")
+_OP_VALUE = re.compile(r"^(?:v\((\S+)\)|(\S+)) = (\S+)$")
 
 
 # netlist statements
@@ -263,37 +282,59 @@ def probe_netlists(folder, breaks=BREAKS, top_file=TOP_FILE, top_cell=TOP_CELL):
     return texts, probes
 
 
-# deck
+# decks
 
-def control_lines(probes, sweep=SWEEP, power_up=POWER_UP, readings=()):
-    # Newton alone does not find this circuit's operating point, so each sweep's own comes from a
-    # power-up from zero. The readings are taken from the first sweep's operating point plot.
-    lines = [".control", "set num_threads=1", f"optran 0 0 0 10n {power_up} 0"]
-    for index, probe in enumerate(probes):
+def power_up_lines(power_up=POWER_UP, readings=FSEL_READING):
+    # Newton, gmin and source stepping all fail on this circuit, so its operating point comes from
+    # a power-up from zero, printed whole for the sweeps' .nodeset.
+    return [
+        ".control",
+        "set num_threads=1",
+        f"optran 0 0 0 10n {power_up} 0",
+        "op",
+        f"echo op_begin {POWER_UP_POINT}",
+        "print all",
+        f"echo op_end {POWER_UP_POINT}",
+        *readings,
+        ".endc",
+    ]
+
+
+def sweep_names(probes):
+    return [f"{probe.loop}_{run}" for probe in probes for run in ("v", "i")]
+
+
+def checked_nodes(probes, extra=CHECKED_NODES):
+    nodes = [probe.node for probe in probes] + list(extra)
+    return list(dict.fromkeys(node.lower() for node in nodes))
+
+
+def control_lines(probes, sweep=SWEEP, nodes=()):
+    # Newton alone, from the nodeset. Were it to fail, ngspice would otherwise fall back to gmin
+    # stepping, source stepping and a 10 us transient, any of which may find another point.
+    lines = [".control", "set num_threads=1", "optran 1 0 0 0 0 0"]
+    printed = " ".join(f"v({node})" for node in nodes)
+    for probe in probes:
         vectors = f"v({probe.node}) i({probe.vsource})"
-        lines += [
-            "",
-            f"* {probe.loop}",
-            f"alter {probe.vsource} acmag=1",
-            f"ac {sweep}",
-            f"wrdata {probe.loop}_v.wrdata {vectors}",
-        ]
-        if index == 0 and readings:
-            lines += ["setplot previous", *readings]
-        lines += [
-            f"alter {probe.vsource} acmag=0",
-            f"alter {probe.isource} acmag=1",
-            f"ac {sweep}",
-            f"wrdata {probe.loop}_i.wrdata {vectors}",
-            f"alter {probe.isource} acmag=0",
-        ]
+        lines += ["", f"* {probe.loop}"]
+        for run, source in (("v", probe.vsource), ("i", probe.isource)):
+            name = f"{probe.loop}_{run}"
+            lines += [
+                f"alter {source} acmag=1",
+                f"ac {sweep}",
+                f"wrdata {name}.wrdata {vectors}",
+            ]
+            # each sweep keeps its operating point as a plot of its own
+            if printed:
+                lines += ["setplot previous", f"echo op_begin {name}", f"print {printed}", f"echo op_end {name}"]
+            lines.append(f"alter {source} acmag=0")
     lines.append(".endc")
     return lines
 
 
-def deck_text(header, netlist, top, source, probes, fsel=0):
-    lines = [
-        f"* zarvel loop stability, FSEL = {fsel}",
+def _preamble(header, netlist, top, source, fsel, title):
+    return [
+        f"* zarvel loop stability, {title}, FSEL = {fsel}",
         f".include {header}",
         f".include {netlist}",
         f".include {top}",
@@ -301,12 +342,23 @@ def deck_text(header, netlist, top, source, probes, fsel=0):
         "",
         # after the surroundings, whose own FSEL would otherwise win over the header's
         f".param fsel={fsel}",
-        # each sweep keeps its operating point as a plot of its own, where the pin is read
-        ".options keepopinfo",
         f"vinp sp 0 dc {INPUT_VOLTS}",
         f"vinn sn 0 dc {INPUT_VOLTS}",
+    ]
+
+
+def power_up_deck(header, netlist, top, source, fsel=0):
+    lines = [*_preamble(header, netlist, top, source, fsel, "power-up"), "", *power_up_lines(), ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def deck_text(header, netlist, top, source, probes, nodeset, fsel=0):
+    lines = [
+        *_preamble(header, netlist, top, source, fsel, "sweeps"),
+        f".include {nodeset}",
+        ".options keepopinfo",
         "",
-        *control_lines(probes, readings=FSEL_READING),
+        *control_lines(probes, nodes=checked_nodes(probes)),
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -323,6 +375,87 @@ def check_fsel(log, fsel):
         raise ValueError(f"unreadable FSEL reading {found[0]!r}") from None
     if not abs(value - fsel) <= 0.01:
         raise ValueError(f"FSEL read {value:g}, expected {fsel}")
+
+
+# operating points
+
+def operating_points(log):
+    """Return the operating points printed between op_begin and op_end lines, by name, each a dict of values."""
+    points = {}
+    name = None
+    for number, line in enumerate(log.splitlines(), start=1):
+        text = line.strip()
+        begin, end = _OP_BEGIN.match(text), _OP_END.match(text)
+        if begin:
+            if name is not None:
+                raise ValueError(f"log line {number}: operating point {begin.group(1)} opens inside {name}")
+            name = begin.group(1)
+            if name in points:
+                raise ValueError(f"log line {number}: operating point {name} printed twice")
+            points[name] = {}
+        elif end:
+            if end.group(1) != name:
+                raise ValueError(f"log line {number}: op_end {end.group(1)} does not close {name}")
+            if not points[name]:
+                raise ValueError(f"operating point {name} holds no values")
+            name = None
+        elif name is not None and text:
+            match = _OP_VALUE.match(text)
+            if match is None:
+                raise ValueError(f"log line {number}: unreadable line {text!r} in operating point {name}")
+            vector = (match.group(1) or match.group(2)).lower()
+            try:
+                value = float(match.group(3))
+            except ValueError:
+                raise ValueError(f"log line {number}: unreadable value {match.group(3)!r} of {vector}") from None
+            if not math.isfinite(value):
+                raise ValueError(f"log line {number}: {vector} is {value}")
+            if vector in points[name]:
+                raise ValueError(f"log line {number}: {vector} printed twice in operating point {name}")
+            points[name][vector] = value
+    if name is not None:
+        raise ValueError(f"operating point {name} is not closed")
+    return points
+
+
+def node_voltages(point):
+    """Return the node voltages of an operating point, leaving out branch currents and device nodes (name#...)."""
+    voltages = {name: value for name, value in point.items() if "#" not in name}
+    if not voltages:
+        raise ValueError("the operating point holds no node voltages")
+    return voltages
+
+
+def nodeset_lines(voltages):
+    if not voltages:
+        raise ValueError("no node voltages to set")
+    return [f".nodeset v({name})={value!r}" for name, value in voltages.items()]
+
+
+def check_no_fallback(log):
+    """Raise ValueError if ngspice left Newton for gmin or source stepping or a transient in any sweep."""
+    found = [line.strip() for line in log.splitlines() if _FALLBACK.search(line)]
+    if found:
+        raise ValueError(f"a sweep's operating point did not come from Newton alone: {found[0]}")
+
+
+def check_operating_points(points, reference, sweeps, nodes, tolerance=OP_TOLERANCE):
+    """Raise ValueError unless every sweep printed exactly the nodes, each within the tolerance of the reference."""
+    if sorted(points) != sorted(sweeps):
+        missing = sorted(set(sweeps) - set(points))
+        extra = sorted(set(points) - set(sweeps))
+        raise ValueError(f"operating points printed for the wrong sweeps: missing {missing}, unexpected {extra}")
+    for node in nodes:
+        if node not in reference:
+            raise ValueError(f"the power-up holds no voltage of {node}")
+    for sweep in sweeps:
+        point = points[sweep]
+        if sorted(point) != sorted(nodes):
+            raise ValueError(f"sweep {sweep} printed {sorted(point)}, expected {sorted(nodes)}")
+        for node in nodes:
+            if not abs(point[node] - reference[node]) <= tolerance:
+                raise ValueError(f"sweep {sweep} has {node} at {point[node]:.6g} V against {reference[node]:.6g} V"
+                                 " after the power-up")
 
 
 # return ratio and margin
@@ -344,7 +477,7 @@ def return_ratio(v1, i1, v2, i2):
 
 
 def unity_crossing(freq, ratio):
-    """Return the frequency and unwrapped phase in degrees where |T| first falls through 1."""
+    """Return the frequency where |T| first falls through 1, and the phase of T there in degrees, in (-360, 0]."""
     freq = np.asarray(freq, dtype=float)
     ratio = _complex("T", ratio)
     if freq.ndim != 1 or freq.size != ratio.size:
@@ -362,20 +495,19 @@ def unity_crossing(freq, ratio):
         raise ValueError("|T| stays above 1 over the whole sweep")
     k = below[0]
 
-    # A loop whose open loop has a right-half-plane pole, as the B-node loops have, starts near -180 deg.
-    # Its phase is taken from -180, not +180, so that 180 + phase is still the distance from -1, and a
-    # positive feedback loop that falls from there gets a negative margin.
-    phase = np.unwrap(np.angle(ratio))
-    if phase[0] > math.pi / 2:
-        phase -= 2.0 * math.pi
-    phase = np.degrees(phase)
-
     # interpolate in log frequency and log |T|
     level = np.log(magnitude[k - 1:k + 1])
     fraction = level[0] / (level[0] - level[1])
     log_freq = np.log(freq[k - 1:k + 1])
     crossing = math.exp(log_freq[0] + fraction * (log_freq[1] - log_freq[0]))
-    return crossing, float(phase[k - 1] + fraction * (phase[k] - phase[k - 1]))
+
+    # The phase is read from the two points either side of the crossing alone. Unwrapping the whole
+    # sweep can slip a full turn where a sharp resonance turns the phase by more than 180 deg between
+    # two points. Wrapping into (-360, 0] keeps the margin, 180 + phase, within (-180, 180], so a loop
+    # that crosses past -180 deg, or a positive feedback loop, gets a negative margin.
+    step = np.angle(ratio[k] / ratio[k - 1])
+    phase = math.degrees(np.angle(ratio[k - 1]) + fraction * step)
+    return crossing, phase - 360.0 * math.ceil(phase / 360.0)
 
 
 def phase_margin(freq, ratio):
@@ -423,7 +555,7 @@ def measure_loop(folder, loop):
 
 # ngspice
 
-def run_ngspice(folder, deck):
+def run_ngspice(folder, deck, log_name="ngspice.log"):
     """Run ngspice in batch mode in the folder and raise RuntimeError on any error it reports."""
     folder = Path(folder)
     try:
@@ -434,12 +566,12 @@ def run_ngspice(folder, deck):
     except subprocess.TimeoutExpired:
         raise RuntimeError(f"ngspice ran longer than {NGSPICE_TIMEOUT} s on {folder / deck}") from None
     log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
+    (folder / log_name).write_text(log)
 
     errors = [line.strip() for line in log.splitlines() if _FAILURE.search(line)]
     if result.returncode != 0 or errors:
         shown = "; ".join(errors[:5]) or f"exit status {result.returncode}"
-        raise RuntimeError(f"ngspice failed on {folder / deck}: {shown} (see {folder / 'ngspice.log'})")
+        raise RuntimeError(f"ngspice failed on {folder / deck}: {shown} (see {folder / log_name})")
     return log
 
 
@@ -478,12 +610,25 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         for name, text in texts.items():
             (folder / name).write_text(text)
-        deck = deck_text(header, netlist, folder / TOP_FILE, root / SOURCE, probes, fsel)
-        (folder / DECK).write_text(deck)
         shutil.copy(spiceinit(), folder / ".spiceinit")
 
-        log = run_ngspice(folder, DECK)
+        # one power-up
+        deck = power_up_deck(header, netlist, folder / TOP_FILE, root / SOURCE, fsel)
+        (folder / POWER_UP_DECK).write_text(deck)
+        log = run_ngspice(folder, POWER_UP_DECK, POWER_UP_LOG)
         check_fsel(log, fsel)
+        points = operating_points(log)
+        if list(points) != [POWER_UP_POINT]:
+            raise ValueError(f"the power-up printed operating points {list(points)}, expected [{POWER_UP_POINT!r}]")
+        voltages = node_voltages(points[POWER_UP_POINT])
+        (folder / NODESET).write_text("\n".join(nodeset_lines(voltages)) + "\n")
+
+        # every sweep from that point
+        deck = deck_text(header, netlist, folder / TOP_FILE, root / SOURCE, probes, folder / NODESET, fsel)
+        (folder / DECK).write_text(deck)
+        log = run_ngspice(folder, DECK)
+        check_no_fallback(log)
+        check_operating_points(operating_points(log), voltages, sweep_names(probes), checked_nodes(probes))
         results = {probe.loop: (probe.group, measure_loop(folder, probe.loop)) for probe in probes}
         lines = figures(results)
     except (OSError, RuntimeError, ValueError) as error:

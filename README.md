@@ -1,6 +1,6 @@
 # zarvel
 
-zarvel is a hard-macro anti-alias filter for the SAR ADC of a mixed-signal microcontroller. It is a fully differential fourth-order Butterworth gm-C low-pass on IHP SG13G2 (sg13_hv MOS, rppd resistors, cap_cmim capacitors), whose 5.00 MHz corner is set by a 5-bit production trim on static pins. It runs from AVDD of 3.0 to 3.6 V over -40 to 85 C.
+zarvel is a hard-macro anti-alias filter for the SAR ADC of a mixed-signal microcontroller. It is a fully differential fourth-order Butterworth gm-C low-pass on IHP SG13G2 (sg13_hv MOS, rppd resistors, cap_cmim capacitors), whose 5.00 MHz corner is set by a 5-bit production trim on static pins. A static pin FSEL moves the corner to 1.25 MHz for an ADC at a quarter of the rate, with the same trim code. It runs from AVDD of 3.0 to 3.6 V over -40 to 85 C.
 
 Its common-mode feedback has no high-gain amplifier in the node loops. Each node's common mode is sensed at the common-source node X of a transconductor that is already part of the filter, and a pMOS-then-nMOS source-follower level shifter carries V(X) up to the gate of that node's tail control transistors. A replica loop moves the shift of every level shifter through VP, so the output common mode holds at VREF = 1.6 V over process and temperature.
 
@@ -13,6 +13,8 @@ Its common-mode feedback has no high-gain amplifier in the node loops. Each node
    VREF ---> replica CM loop (5T error amplifier) --- VP, VCMR --> every level shifter, every gm2 tail
    IBIAS --> bias --- VBN, VBP, VBPC ---------------------> every transconductor, shifter, amplifier (VCASN: tuning amplifier)
    TRIM[4:0] -> trim string -> master transconductor and tuning amplifier --- VTUNE ---> every transconductor
+   FSEL -----> mode switches --- VTUNE_HI, VBN_HI, VBP_HI, VBPC_HI --> three of four units in every transconductor
+               and trim string copies 2 to 4 in series at FSEL = 1
 ```
 
 ## Results
