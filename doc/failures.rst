@@ -109,7 +109,7 @@ The master sets fc in both modes. Its input offset adds to the 0.2 V test voltag
 Attempts, each a run of the fsel_ratio bench over the 30 samples at tt:
 
 1. The master built from the filter cell, and the three switched rppd units drawn as one m = 3 instance (which draws one unit's mismatch for all three): -2.36 to +3.43 %, 10 samples outside. A reviewer traced it to the master's offset, 1.58 mV at one sigma at FSEL = 0 and 3.63 mV at FSEL = 1.
-2. The master in its own cell (gm_master), with the filter cell's input pair and degeneration and its loads, tails and control devices at nine times the area and the same W/L, and every rppd unit its own instance: -2.39 to +1.26 %, sigma 0.92 %, 2 samples outside.
-3. The master's loads, tails and control devices at 25 times the area: RESULT_ATTEMPT3.
+2. The master in its own cell (gm_master), with the filter cell's input pair and degeneration and its loads, tails and control devices at nine times the area and the same W/L, and every rppd unit its own instance: -2.39 to +1.26 %, sigma 0.92 %, 2 samples outside. This is the design now, and the best figure.
+3. The master's loads, tails and control devices at 25 times the area (L 20u): -2.79 to +0.17 %, sigma 0.79 %, 11 samples outside. The spread fell little, and the longer devices moved the ratio by about -0.7 % without mismatch, so the master went back to nine times the area.
 
-What is left is about half the master's offset and half the mismatch of the units left on, in the master and, averaged, in the filter cells. Larger units in the master alone would break its tracking of the filter cells' triode devices, whose length sets their threshold, so the next step is larger units in every cell or a larger test voltage, each with its own cost in area or in the tuning amplifier's range.
+Since five times less offset hardly narrowed the spread, most of what is left is the mismatch of the units left on, in the master and, averaged, in the filter cells. Larger units in the master alone would break its tracking of the filter cells' triode devices, whose length sets their threshold, so the next step is larger units in every cell or a larger test voltage, each with its own cost in area or in the tuning amplifier's range.

@@ -292,14 +292,16 @@ def test_probe_netlists_fails_on_break_at_top_pin(tmp_path):
 HEADER_FILES = ("/run/header.spice", "/run/cells.spice", "/run/zarvel.sp", "/work/main/bench/source.inc")
 
 
-def test_power_up_deck_prints_its_operating_point():
-    lines = power_up_deck(*HEADER_FILES).splitlines()
+@pytest.mark.parametrize("fsel, length", [(0, "80u"), (1, "40u")])
+def test_power_up_deck_prints_its_operating_point(fsel, length):
+    lines = power_up_deck(*HEADER_FILES, fsel).splitlines()
     assert lines[0].startswith("*")
     assert lines[1:5] == [f".include {name}" for name in HEADER_FILES]
     assert "vinp sp 0 dc 1.6" in lines and "vinn sn 0 dc 1.6" in lines
     assert lines[-1] == ".end"
     assert lines.count("set num_threads=1") == 1
-    assert [line for line in lines if line.startswith("optran")] == [f"optran 0 0 0 10n {POWER_UP} 0"]
+    assert [line for line in lines if line.startswith("optran")] == [f"optran 0 0 0 10n {length} 0"]
+    assert POWER_UP[fsel] == length
     assert "ac" not in " ".join(lines).split()
 
     # the whole point is printed once after the power-up, then the pin is read
@@ -399,25 +401,40 @@ SWEEPS_LOG = Path(__file__).parent / "cases" / "loops_sweeps.log"
 
 
 def test_power_up_point_read_from_recorded_log():
+    # slow corner, FSEL = 1, a few lines of each kind kept
     points = operating_points(POWER_UP_LOG.read_text())
     assert list(points) == ["power_up"]
     point = points["power_up"]
-    assert point["xdut.vtune"] == 2.104563
-    assert point["xdut.xq1.vca"] == pytest.approx(1.187254)
-    assert point["v.xdut.xq1.vtian_vca#branch"] == pytest.approx(-1.52e-14)
-    assert point["fsel"] == 0.0
+    assert len(point) == 21
+    assert point["xdut.vtune"] == 2.201593
+    assert point["xdut.xq1.vca"] == 0.8362361
+    assert point["v.xdut.xq1.vtian_vca#branch"] == 3.831679e-14
+    assert point["vavdd#branch"] == -5.74792e-04
+    assert point["fsel"] == point["avdd"] == 3.0
 
     voltages = node_voltages(point)
-    assert voltages["avdd"] == 3.3
+    assert len(voltages) == 16
+    assert voltages["xrsn.dt"] == 0.0
     assert not any("#" in name for name in voltages)
-    assert len(voltages) == len(point) - sum("#" in name for name in point)
+    assert check_fsel(POWER_UP_LOG.read_text(), 1) is None
 
 
 def test_sweep_points_read_from_recorded_log():
     points = operating_points(SWEEPS_LOG.read_text())
     assert list(points) == ["a1_v", "a1_i"]
-    assert points["a1_v"] == {"xdut.xq1.vca": 1.187254, "xdut.vtune": 2.104564, "fsel": 0.0}
-    assert points["a1_i"]["xdut.vtune"] == 2.104561
+    _, probes = probe_netlists(NETLISTS)
+    assert list(points["a1_v"]) == checked_nodes(probes)
+    assert points["a1_v"]["xdut.vtune"] == 2.201585
+    assert points["a1_i"]["xdut.xm.vcm"] == 0.770087
+    assert points["a1_i"]["xdut.fselb"] == 1.942574e-12
+
+
+def test_recorded_sweeps_match_their_power_up():
+    reference = node_voltages(operating_points(POWER_UP_LOG.read_text())["power_up"])
+    nodes = ["xdut.vtune", "xdut.vp", "xdut.vcmr", "xdut.xq1.vca", "outp", "fsel"]
+    points = {sweep: {node: point[node] for node in nodes}
+              for sweep, point in operating_points(SWEEPS_LOG.read_text()).items()}
+    check_operating_points(points, reference, ["a1_v", "a1_i"], nodes)
 
 
 @pytest.mark.parametrize("log, message", [
@@ -489,6 +506,12 @@ def test_operating_points_within_a_millivolt_accepted():
 def test_operating_point_that_moved_fails(sweep, node, shift):
     with pytest.raises(ValueError, match=f"sweep {sweep} has {node}"):
         check_operating_points(sweep_points([(sweep, node, shift)]), REFERENCE, ["a1_v", "a1_i"], CHECKED)
+
+
+def test_operating_point_after_a_short_power_up_fails():
+    # tt, FSEL = 0: VTUNE after a 20 us power-up, and where Newton took it from there
+    with pytest.raises(ValueError, match="xdut.vtune at 2.06469 V against 2.15917 V"):
+        check_operating_points({"a1_v": {"xdut.vtune": 2.064687}}, {"xdut.vtune": 2.159166}, ["a1_v"], ["xdut.vtune"])
 
 
 def test_operating_point_check_fails_on_missing_or_extra_prints():

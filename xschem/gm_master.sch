@@ -6,9 +6,9 @@ S {}
 E {}
 T {master transconductor: the filter cell with larger loads, tails and control devices,
 because its input offset adds to the 0.2 V test voltage and changes with FSEL} -600 -1120 0 0 0.3 0.3 {}
-T {load, 60 uA a side in four 60u/20u units, 25 times
+T {load, 60 uA a side in four 36u/12u units, nine times
 the filter cell's area at its W/L, so the load mismatch
-that reaches the master's offset falls by five} 60 -955 0 0 0.22 0.22 {}
+that reaches the master's offset falls by three} 60 -955 0 0 0.22 0.22 {}
 T {three load units, off at FSEL = 1
 so each unit keeps its overdrive} -700 -960 0 0 0.22 0.22 {}
 T {matched to M9 and M13} 1260 -955 0 0 0.22 0.22 {}
@@ -25,10 +25,10 @@ only; the rppd carries much of the swing, so the triode only tunes and
 X ripples less; three 7.8u/4u units are off at FSEL = 1, and the unit left
 on is 6u wide so its overdrive at FSEL = 1 stays near that at FSEL = 0} 160 -500 0 0 0.22 0.22 {}
 T {matched to R1, R3, M3 and M17} 740 -470 0 0 0.22 0.22 {}
-T {tail half, 55 uA in four 55u/20u units,
-the filter cell's W/L at 25 times its area} -700 -190 0 0 0.22 0.22 {}
+T {tail half, 55 uA in four 33u/12u units,
+the filter cell's W/L at nine times its area} -700 -190 0 0 0.22 0.22 {}
 T {matched to M5 and M19} 1260 -190 0 0 0.22 0.22 {}
-T {common-mode control, 5 uA, 20u/20u
+T {common-mode control, 5 uA, 12u/12u
 at the filter cell's W/L} 180 -60 0 0 0.22 0.22 {}
 T {matched to M7} 900 -60 0 0 0.22 0.22 {}
 T {unit rppd, 9 kohm; R3, R5, R6 and
@@ -182,32 +182,32 @@ C {devices/ipin.sym} -560 -700 0 0 {name=p14 lab=vbpc_hi}
 C {devices/iopin.sym} -600 -1000 0 1 {name=p15 lab=avdd}
 C {devices/iopin.sym} -600 -20 0 1 {name=p16 lab=avss}
 C {sg13g2_pr/sg13_hv_pmos.sym} -20 -900 0 0 {name=M9
-w=60u
-l=20u
+w=36u
+l=12u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 1220 -900 0 1 {name=M10
-w=60u
-l=20u
+w=36u
+l=12u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} -420 -900 0 0 {name=M13
-w=180u
-l=20u
+w=108u
+l=12u
 ng=3
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 1620 -900 0 1 {name=M14
-w=180u
-l=20u
+w=108u
+l=12u
 ng=3
 m=1
 model=sg13_hv_pmos
@@ -294,48 +294,48 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} -20 -100 0 0 {name=M5
-w=55u
-l=20u
+w=33u
+l=12u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1220 -100 0 1 {name=M6
-w=55u
-l=20u
+w=33u
+l=12u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} -420 -100 0 0 {name=M19
-w=165u
-l=20u
+w=99u
+l=12u
 ng=3
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1620 -100 0 1 {name=M20
-w=165u
-l=20u
+w=99u
+l=12u
 ng=3
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 140 -100 0 1 {name=M7
-w=20u
-l=20u
+w=12u
+l=12u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1060 -100 0 0 {name=M8
-w=20u
-l=20u
+w=12u
+l=12u
 ng=1
 m=1
 model=sg13_hv_nmos

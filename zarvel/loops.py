@@ -32,9 +32,10 @@ NODESET = "nodeset.inc"
 DECK = "loops.sp"
 INPUT_VOLTS = 1.6
 SWEEP = "dec 20 10 1g"
-# The loops settle within a millivolt by 20 us after a power-up from zero at every corner, and sooner
-# at FSEL = 1 than at FSEL = 0.
-POWER_UP = "20u"
+# Power-up length by FSEL. The tuning loop is the slowest, and slower at FSEL = 0: at tt, VTUNE is
+# still 95 mV from its operating point after 20 us, 0.4 mV after 40 us and 2 uV after 80 us. At
+# FSEL = 1 every node is within 30 uV after 20 us at slow. The sweeps' check fails a run cut short.
+POWER_UP = {0: "80u", 1: "40u"}
 FSEL_READING = ("let fsel_pin = v(fsel) / v(avdd)", "print fsel_pin")
 NGSPICE_TIMEOUT = 1800
 
@@ -47,6 +48,8 @@ CHECKED_NODES = (
     "xdut.xq1.ap", "xdut.xq1.an", "xdut.b1p", "xdut.b1n", "xdut.xq2.ap", "xdut.xq2.an", "outp", "outn",
     "xdut.r", "xdut.mp", "xdut.mn",
 )
+# A settled power-up and Newton agree within 30 uV at every node. A power-up cut short, or Newton
+# gone to another point, moves VTUNE or a loop node by tens of millivolts.
 OP_TOLERANCE = 1e-3
 
 
@@ -284,7 +287,7 @@ def probe_netlists(folder, breaks=BREAKS, top_file=TOP_FILE, top_cell=TOP_CELL):
 
 # decks
 
-def power_up_lines(power_up=POWER_UP, readings=FSEL_READING):
+def power_up_lines(power_up, readings=FSEL_READING):
     # Newton, gmin and source stepping all fail on this circuit, so its operating point comes from
     # a power-up from zero, printed whole for the sweeps' .nodeset.
     return [
@@ -348,7 +351,7 @@ def _preamble(header, netlist, top, source, fsel, title):
 
 
 def power_up_deck(header, netlist, top, source, fsel=0):
-    lines = [*_preamble(header, netlist, top, source, fsel, "power-up"), "", *power_up_lines(), ".end"]
+    lines = [*_preamble(header, netlist, top, source, fsel, "power-up"), "", *power_up_lines(POWER_UP[fsel]), ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -17,6 +17,8 @@ Its common-mode feedback has no high-gain amplifier in the node loops. Each node
                and trim string copies 2 to 4 in series at FSEL = 1
 ```
 
+At FSEL = 1 every transconductor runs at a quarter of its Gm and current. Each of its degeneration, load, load-cascode and tail devices is four units, and the mode switches turn three of them off (their gates to AVSS or AVDD), so each remaining unit keeps its overdrive and the noise stays near that of the 5 MHz mode. The master's R_T grows by four through three more copies of the trim string in series on the same TRIM bits, so the tuning reference keeps its 0.2 V and the code that gives 5.00 MHz also gives 1.25 MHz. Each degeneration unit is a 9.1 kohm rppd in series with a triode device on VTUNE, so the resistor carries much of the signal and the triode device only tunes, which keeps the distortion low at the cold, fast corner where the triode devices have the least overdrive.
+
 ## Results
 
 Every figure in the first table comes from transistors: the xschem leaf cells with estimated wire loads and the hand-written SPICE above them, except biquad 2, which is simulated from its extracted layout in every row. The model's row compares the Verilog-A model, fitted at each corner, with those transistors. The full datasheet, with the plots, is `doc/datasheet.rst`, written by `make datasheet` from the same runs. Nothing stands in `signoff/pending`.
@@ -67,12 +69,13 @@ Some of the design's own margins are thinner than we aimed for, although every l
 | VREF | input | 1.6 V common-mode reference, high impedance |
 | IBIAS | input | 10 uA sunk by the macro, from the MCU's bias |
 | TRIM[4:0] | input | static trim code at AVDD levels, 1 = AVDD; a set bit raises fc |
+| FSEL | input | static mode pin at AVDD levels: 0 gives fc = 5.00 MHz, 1 gives fc = 1.25 MHz with the same TRIM code; it may change while the filter runs |
 
 Each output must see a constant 2 pF to AVSS, also while the ADC converts. That capacitance is part of the last integrator (node B2 has about 1.7 pF inside the macro, cap_cmim and wiring), so the ADC must not switch its sampling capacitor directly onto OUTP and OUTN. Without it, biquad 2 moves to about 7.2 MHz with a Q of about 1.9, and a reconnected capacitor that still holds the old sample disturbs the output for about 0.6 us.
 
 ## Layout
 
-Biquad 2 is drawn in Magic by `layout/biquad2.tcl` from the kit's device generators: its four transconductors in a row with the two level shifters, and above them one array of unit cap_cmim for its four node capacitors. Each input pair is mirrored about its row's centre with end dummies, and the capacitor array places the P and N units of each node about one centre, inside a ring of dummies. The signoff configuration `signoff/zarvel_biquad.toml` holds it to zero DRC errors in the kit's KLayout deck, an LVS match, and its Q row on the extracted netlist, and every row of `signoff/zarvel.toml` runs with that extracted netlist in the filter. The estimated wire loads of the leaf schematics were taken from an earlier extraction of this layout, before its loads and tails grew (about 0.49 pF on each A2 node and 0.19 pF on each B2 node, the P-to-N coupling counted twice).
+Biquad 2 is drawn in Magic by `layout/biquad2.tcl` from the kit's device generators: its four transconductors in a row with the two level shifters, and above them one array of unit cap_cmim for its four node capacitors. Each transconductor is six rows, each centred on the cell's axis (tails with the control devices, degeneration resistors, triode devices, the input pair, cascodes, loads). Every unit is a single-finger device or one rppd strip, and on each side the unit left on at FSEL = 1 sits among its three switched units so that they share a centroid, with a dummy at the centre and dummies at the ends. The P and N sides mirror each other about the axis. The input pairs are common-centroid with end dummies, and the capacitor array places the P and N units of each node about one centre, inside a ring of dummies. The signoff configuration `signoff/zarvel_biquad.toml` holds it to zero DRC errors in the kit's KLayout deck, an LVS match, and its Q row on the extracted netlist, and every row of `signoff/zarvel.toml` runs with that extracted netlist in the filter. The drawn block is 125,800 um2 with 3.1 pF of extracted wiring. Its extraction puts about 0.65 pF on each A2 node and 0.22 pF on each B2 node (the P-to-N coupling counted twice) and 35 fF on each cell's S nodes, somewhat more than the leaf schematics' estimates for biquad 1 and the loops, which came from an earlier extraction. Together the estimates give a Q 0.6 % lower and an f0 about 1 % higher than the extracted layout.
 
 ![biquad 2](doc/biquad2_layout.png)
 
@@ -83,7 +86,7 @@ make sim        # every bench at the typical corner
 make check      # the unit tests, then signoff run on signoff/zarvel_biquad.toml and signoff/zarvel.toml
 ```
 
-`make corners` runs the benches at the slow and fast corners, `make mismatch` the PSRR and output common-mode benches over 30 fixed-seed samples, and `make trim CORNER=ss` the production trim as a tester runs it (tt, ss or ff). `make crossings` runs the shortest bench of each block at the crossings of the ranges, outside CI (results in `doc/crossings.rst`). `make model-check CORNER=slow` fits the Verilog-A model at one corner and compares its fc with the transistors' (see `doc/model.rst`), `make model-records` runs the records that are too long for CI on the model fitted at every corner, with one transistor two-tone run at tt (results in `doc/model_records.rst`), and `make datasheet` writes `doc/datasheet.rst` and its plots from the last `make check` and those records. `make netlist` writes the leaf netlists from the xschem schematics into `build/netlist/`. `make layout` draws biquad 2 into `build/layout/biquad2.gds` and its picture `doc/biquad2_layout.png`, and `make extract` extracts it.
+`make corners` runs the benches at the slow and fast corners, `make mismatch` the PSRR, output common-mode and mode-ratio benches over 30 fixed-seed samples, and `make trim CORNER=ss` the production trim as a tester runs it (tt, ss or ff), which prints the code and fc in both modes. `make crossings` runs the shortest bench of each block and the distortion bench at the crossings of the ranges, in both modes, outside CI (results in `doc/crossings.rst`). `make model-check CORNER=slow` fits the Verilog-A model at one corner and compares its fc with the transistors' (see `doc/model.rst`), `make model-records` runs the records that are too long for CI on the model fitted at every corner, with one transistor two-tone run at tt (results in `doc/model_records.rst`), and `make datasheet` writes `doc/datasheet.rst` and its plots from the last `make check` and those records. `make netlist` writes the leaf netlists from the xschem schematics into `build/netlist/`. `make layout` draws biquad 2 into `build/layout/biquad2.gds` and its picture `doc/biquad2_layout.png`, and `make extract` extracts it.
 
 The project needs these tools, which come with the machine image: `signoff` (the sign-off command), ngspice 45 with the OSDI models of the kit, OpenVAF for the Verilog-A model, xschem, Magic, netgen and KLayout (with the klayout Python module in `$PYTHON_EXE` for the layout picture), and the IHP SG13G2 0.3.0 kit under `$PDK_ROOT`. Python 3 with numpy, pytest and matplotlib runs the measurement code, the datasheet and the tests. `signoff` prints its verdict on its last line, and only SIGNOFF PASS is signed off. Were rows to stand in `signoff/pending`, the verdict would be SIGNOFF OPEN.
 
@@ -91,7 +94,7 @@ The project needs these tools, which come with the machine image: `signoff` (the
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf schematics: gm, level_shifter, error_amp, tuning_amp, trim_string, tune_ref, bias, and the capacitors of each biquad and of the loops |
+| `xschem/` | leaf schematics: gm (the filter's transconductor), gm_master, level_shifter, error_amp, tuning_amp, trim_string, string_select, mode_switch, tune_ref, bias, and the capacitors of each biquad and of the loops |
 | `netlist/` | hand-written SPICE above the leaves: biquad1, biquad2, replica, master, and the top cell zarvel |
 | `bench/` | ngspice testbenches, their common surroundings (`source.inc`), the table of trim codes per corner, and the crossings configuration |
 | `layout/` | the Magic script that draws biquad 2 from the kit's device generators, and the script of its picture |
