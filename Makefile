@@ -66,8 +66,13 @@ mismatch: netlist build/layout/biquad2.gds
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := slow,fast_hot_low,slow_hot_low,fast_cold_high,slow_mos_fast_passives,fast_mos_slow_passives,sf_cold_low,fs_hot_high
 
+CROSSING_BENCHES := operating loops startup fsel_settle function thd
+CROSSING_RUN := build/signoff/crossings.sim.$(subst $(eval) ,+,$(CROSSING_BENCHES))
+
 crossings: netlist build/layout/biquad2.gds
-	signoff sim bench/crossings.toml operating loops startup function thd --corner $(CROSSINGS) --samples 0 -j $(JOBS)
+	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS)
+	python3 -m zarvel.crossings doc/crossings.rst $(CONFIG) \
+	  "The run was make crossings on commit $$(git rev-parse --short HEAD)." $(CROSSING_RUN)/spec/values.csv
 
 # Verilog-A model; the model bench compiles its own copy in each run folder
 model: build/model/zarvel.osdi

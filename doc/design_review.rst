@@ -161,7 +161,7 @@ The plan's section on the second corner, a static pin FSEL that moves fc from 5.
      - PD = 1 with VBN clamped to AVSS. The IBIAS pin is the VBN net, so the MCU's 10 uA still flows to AVSS.
      - high
      - Power-down is the next step and is not built yet. The plan's fix (a series switch between the pin and the internal VBN, and a pull-up on the pin) stands.
-     - Not run. The power-down rows stand in ``signoff/pending``.
+     - Not run, since power-down is not built yet.
    * - M4
      - FSEL = 1 at slow, 250 kHz, 0.6 Vppd. At a quarter of the current the input pair's 1/gm grows, so the triode unit left on runs at a lower overdrive and THD grows by about 2 dB.
      - medium
