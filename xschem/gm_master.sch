@@ -6,9 +6,10 @@ S {}
 E {}
 T {master transconductor: the filter cell with larger loads, tails and control devices,
 because its input offset adds to the 0.2 V test voltage and changes with FSEL} -600 -1120 0 0 0.3 0.3 {}
-T {load, 60 uA a side in four 36u/12u units, nine times
-the filter cell's area at its W/L, so the load mismatch
-that reaches the master's offset falls by three} 60 -955 0 0 0.22 0.22 {}
+T {load, 60 uA a side in four 37.3u/12u units, about nine
+times the filter cell's area, so the load mismatch that
+reaches the master's offset falls by three; W set so a unit
+carries the filter cell's current at L 12u (3.5 % more)} 60 -955 0 0 0.22 0.22 {}
 T {three load units, off at FSEL = 1
 so each unit keeps its overdrive} -700 -960 0 0 0.22 0.22 {}
 T {matched to M9 and M13} 1260 -955 0 0 0.22 0.22 {}
@@ -25,11 +26,12 @@ only; the rppd carries much of the swing, so the triode only tunes and
 X ripples less; three 7.8u/4u units are off at FSEL = 1, and the unit left
 on is 6u wide so its overdrive at FSEL = 1 stays near that at FSEL = 0} 160 -500 0 0 0.22 0.22 {}
 T {matched to R1, R3, M3 and M17} 740 -470 0 0 0.22 0.22 {}
-T {tail half, 55 uA in four 33u/12u units,
-the filter cell's W/L at nine times its area} -700 -190 0 0 0.22 0.22 {}
+T {tail half, 55 uA in four 31.34u/12u units, about nine times
+the filter cell's area, W 5 % under its W/L so a unit carries
+the same current from VBN at L 12u as the filter cell's at 4u} -700 -190 0 0 0.22 0.22 {}
 T {matched to M5 and M19} 1260 -190 0 0 0.22 0.22 {}
-T {common-mode control, 5 uA, 12u/12u
-at the filter cell's W/L} 180 -60 0 0 0.22 0.22 {}
+T {common-mode control, 5 uA, 11.34u/12u,
+the filter cell's current at L 12u} 180 -60 0 0 0.22 0.22 {}
 T {matched to M7} 900 -60 0 0 0.22 0.22 {}
 T {unit rppd, 9 kohm; R3, R5, R6 and
 R4, R7, R8 serve the three switched
@@ -182,7 +184,7 @@ C {devices/ipin.sym} -560 -700 0 0 {name=p14 lab=vbpc_hi}
 C {devices/iopin.sym} -600 -1000 0 1 {name=p15 lab=avdd}
 C {devices/iopin.sym} -600 -20 0 1 {name=p16 lab=avss}
 C {sg13g2_pr/sg13_hv_pmos.sym} -20 -900 0 0 {name=M9
-w=36u
+w=37.3u
 l=12u
 ng=1
 m=1
@@ -190,7 +192,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 1220 -900 0 1 {name=M10
-w=36u
+w=37.3u
 l=12u
 ng=1
 m=1
@@ -198,7 +200,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} -420 -900 0 0 {name=M13
-w=108u
+w=111.9u
 l=12u
 ng=3
 m=1
@@ -206,7 +208,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 1620 -900 0 1 {name=M14
-w=108u
+w=111.9u
 l=12u
 ng=3
 m=1
@@ -294,7 +296,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} -20 -100 0 0 {name=M5
-w=33u
+w=31.34u
 l=12u
 ng=1
 m=1
@@ -302,7 +304,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1220 -100 0 1 {name=M6
-w=33u
+w=31.34u
 l=12u
 ng=1
 m=1
@@ -310,7 +312,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} -420 -100 0 0 {name=M19
-w=99u
+w=94.02u
 l=12u
 ng=3
 m=1
@@ -318,7 +320,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1620 -100 0 1 {name=M20
-w=99u
+w=94.02u
 l=12u
 ng=3
 m=1
@@ -326,7 +328,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 140 -100 0 1 {name=M7
-w=12u
+w=11.34u
 l=12u
 ng=1
 m=1
@@ -334,7 +336,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1060 -100 0 0 {name=M8
-w=12u
+w=11.34u
 l=12u
 ng=1
 m=1
