@@ -25,7 +25,7 @@ vinn sn 0 dc {vref_volts} ac -0.5
 .control
 set num_threads=1
 * Newton's homotopies fail on the whole filter, so the operating point comes from a power-up.
-optran 0 0 0 10n 20u 0
+optran 0 0 0 $&power_step $&power_up 0
 save inp inn xdut.b1p xdut.b1n outp outn
 
 * Q of biquad 2 from its own output over its input

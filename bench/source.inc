@@ -5,10 +5,10 @@
 
 * optran power-up, length and step
 * Every analysis starts from the last point of its own power-up, so the power-up must leave VTUNE
-* within about 0.01 % of its final value, because fc moves by about eight times VTUNE's relative error.
-* The slow corner at FSEL = 0 needs about 30 us for that and FSEL = 1 under 20 us. Steps of 20 ns
-* give the same figures as 10 ns to five digits at every corner.
-.param power_up={fsel ? 20u : 30u} power_step=20n
+* within about 0.05 % of its final value, because fc moves by about eight times VTUNE's relative error.
+* FSEL = 0 needs about 40 us for that (0.44 mV left at tt, against 6.8 mV after 30 us) and FSEL = 1
+* under 20 us. Steps of 20 ns give the same figures as 10 ns to five digits at every corner.
+.param power_up={fsel ? 20u : 40u} power_step=20n
 .csparam power_up={power_up}
 .csparam power_step={power_step}
 

@@ -109,7 +109,15 @@ The master sets fc in both modes. Its input offset adds to the 0.2 V test voltag
 Attempts, each a run of the fsel_ratio bench over the 30 samples at tt:
 
 1. The master built from the filter cell, and the three switched rppd units drawn as one m = 3 instance (which draws one unit's mismatch for all three): -2.36 to +3.43 %, 10 samples outside. A reviewer traced it to the master's offset, 1.58 mV at one sigma at FSEL = 0 and 3.63 mV at FSEL = 1.
-2. The master in its own cell (gm_master), with the filter cell's input pair and degeneration and its loads, tails and control devices at nine times the area and the same W/L, and every rppd unit its own instance: -2.39 to +1.26 %, sigma 0.92 %, 2 samples outside. This is the design now, and the best figure.
-3. The master's loads, tails and control devices at 25 times the area (L 20u): -2.79 to +0.17 %, sigma 0.79 %, 11 samples outside. The spread fell little, and the longer devices moved the ratio by about -0.7 % without mismatch, so the master went back to nine times the area.
+2. The master in its own cell (gm_master), with the filter cell's input pair and degeneration and its loads, tails and control devices at nine times the area and the same W/L, and every rppd unit its own instance: -2.39 to +1.26 %, sigma 0.92 %, 2 samples outside.
+3. The master's loads, tails and control devices at 25 times the area (L 20u): -2.79 to +0.17 %, sigma 0.79 %, 11 samples outside. The spread fell little, and the longer devices moved the ratio by about -0.7 % without mismatch.
+4. The crossings then showed that the long devices of attempts 2 and 3 do not carry the filter cell's current at the same W/L (next entry), which had put the master's outputs 130 mV under VREF. With their widths set for the filter cell's currents, at nine times the area: -2.22 to +0.95 %, sigma 0.83 %, 2 samples outside (30 us power-up). This is the design now and the best figure. The sign-off run named in the README gives the figure with the 40 us power-up.
 
 Since five times less offset hardly narrowed the spread, most of what is left is the mismatch of the units left on, in the master and, averaged, in the filter cells. Larger units in the master alone would break its tracking of the filter cells' triode devices, whose length sets their threshold, so the next step is larger units in every cell or a larger test voltage, each with its own cost in area or in the tuning amplifier's range.
+
+Master common mode with long devices
+------------------------------------
+
+The start-up bench at every crossing ended with the master's outputs at 1.47 V, 130 mV under VREF, where its rule asks for 40 mV. The master's cell had its loads, tails and control devices at three times the filter cell's W and L. At L 12u they do not carry the current of the L 4u devices at the same bias (a DC run at tt gave 3.5 % less in the load, 5.3 % more in the tail and 6 % more in the control device), so the master's control devices ran out of range and its common-mode loop settled off VREF.
+
+The master's widths are now set for the filter cell's currents at L 12u (37.3u loads, 31.34u tails, 11.34u control devices). The start-up bench gives 5.9, 13.6 and 11.4 us at tt, slow and fast, with every common mode, the master's too, within 40 mV of VREF.
