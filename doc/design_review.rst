@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan. They worked concrete cases through it and reported the faults they could show. A second review of the plan added two cases (R2-1 and R2-2). The table keeps each finding, its fix, and the run that covers it, with what that run gave in the sign-off run named in the README (schematic leaves, biquad 2 extracted).
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan. They worked concrete cases through it and reported the faults they could show. A second review of the plan added two cases (R2-1 and R2-2). The table keeps each finding, its fix, and the run that covers it, with what that run gave in the sign-off run on a clean clone of commit cb0f728, before the second corner (schematic leaves, biquad 2 extracted). The tables of the second corner and of the changed cell, further down, give the figures of the sign-off run named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -165,7 +165,7 @@ The plan's section on the second corner, a static pin FSEL that moves fc from 5.
    * - M4
      - FSEL = 1 at slow, 250 kHz, 0.6 Vppd. At a quarter of the current the input pair's 1/gm grows, so the triode unit left on runs at a lower overdrive and THD grows by about 2 dB.
      - medium
-     - RESULT_M4FIX
+     - The unit left on is 6u wide against the switched units' 7.8u, so that VTUNE, and with it the triode device's overdrive, at FSEL = 1 stays near its value at FSEL = 0. With an rppd in each unit the plan's 6 % became 23 %, found with the thd bench at ff, -40 C and 3.6 V at FSEL = 1: -42.3 dB with equal units, -44.9 dB with the 6u unit, with VTUNE at ss, 85 C and 3.0 V rising from 2.66 to 2.74 V.
      - thd_fsel: RESULT_M4.
    * - M5
      - The unit left on differs from the four-unit mean, so the master's mode ratio is off by about 0.55 % a sigma with 1u/2u units.
@@ -195,7 +195,7 @@ The cell changed twice for this step. Each device became four units for FSEL, an
    * - RF-2
      - THD at FSEL = 1 at ff, -40 C and 3.6 V was -42.3 dB, 0.3 dB inside the limit. The input pair at a quarter of its current sits deeper in weak inversion, so X rises, and VTUNE was lower than at FSEL = 0, which leaves the triode device less overdrive.
      - high
-     - RESULT_RF2FIX
+     - The unit left on is narrower, as in M4. A larger rppd share in every unit was tried as well, and it pushed VTUNE past the tuning amplifier's ceiling at ss, 85 C and 3.0 V (design failures, distortion at the crossings).
      - thd_fsel at the three corners: RESULT_M4. Crossings table for ff, -40 C, 3.6 V.
    * - RF-3
      - The replica loop kept 58 degrees at FSEL = 1 (55.2 to 58.6 degrees for the replica's two loops over the corners). At a quarter of the current its inner loop crosses over at half the frequency, while the error amplifier and the VP capacitor stay the same, so the outer loop crosses at half the inner one instead of a third.

@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from zarvel.measure import f3db, read_wrdata, settle_time, thd_db, tone_amplitude
+from zarvel.ngspice import signoff_fsel
 from zarvel.records import two_tone_figures
 
 VREF = 1.6
@@ -36,21 +37,9 @@ FSEL_TIME = 1e-6
 FSEL_EDGES = ("rise", "fall")
 
 
-def fsel_setting():
-    """Return the FSEL setting of the run, 0 where signoff sets none."""
-    text = os.environ.get("SIGNOFF_FSEL", "0")
-    try:
-        value = float(text)
-    except ValueError:
-        raise ValueError(f"SIGNOFF_FSEL = {text!r} is not a number") from None
-    if value not in (0.0, 1.0):
-        raise ValueError(f"SIGNOFF_FSEL = {text!r}, expected 0 or 1")
-    return int(value)
-
-
 def thd_figures(folder):
     time, vout = read_wrdata(folder / "thd.txt", 2)
-    tone = THD_TONES[fsel_setting()]
+    tone = THD_TONES[signoff_fsel()]
     settle = THD_SETTLE_PERIODS / tone
     return {
         "thd_db": thd_db(time, vout, tone, t_start=settle),
