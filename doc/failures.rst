@@ -121,3 +121,8 @@ Master common mode with long devices
 The start-up bench at every crossing ended with the master's outputs at 1.47 V, 130 mV under VREF, where its rule asks for 40 mV. The master's cell had its loads, tails and control devices at three times the filter cell's W and L. At L 12u they do not carry the current of the L 4u devices at the same bias (a DC run at tt gave 3.5 % less in the load, 5.3 % more in the tail and 6 % more in the control device), so the master's control devices ran out of range and its common-mode loop settled off VREF.
 
 The master's widths are now set for the filter cell's currents at L 12u (37.3u loads, 31.34u tails, 11.34u control devices). The start-up bench gives 5.9, 13.6 and 11.4 us at tt, slow and fast, with every common mode, the master's too, within 40 mV of VREF.
+
+Model fit on an unsettled power-up
+----------------------------------
+
+A clean-clone run of CI on commit a6933af gave 4.55 % between the model's fc and the transistors' at tt, against the row's 2 %. The model bench powers the filter up for each code, and its 20 us power-up, which settled the old cell, leaves the tuning loop of the rppd cell short of its final VTUNE (95 mV at tt after 20 us, found while the loops bench was shortened), so each code's fc was measured off by a different amount. The model bench now powers up for 40 us, as the plain decks do at FSEL = 0. The same run found the fast corner's code to be 5, where the table held 9 from a trim run made while the master's common mode was off, and the table now holds 5.
