@@ -125,4 +125,4 @@ The master's widths are now set for the filter cell's currents at L 12u (37.3u l
 Model fit on an unsettled power-up
 ----------------------------------
 
-A clean-clone run of CI on commit a6933af gave 4.55 % between the model's fc and the transistors' at tt, against the row's 2 %. The model bench powers the filter up for each code, and its 20 us power-up, which settled the old cell, leaves the tuning loop of the rppd cell short of its final VTUNE (95 mV at tt after 20 us, found while the loops bench was shortened), so each code's fc was measured off by a different amount. The model bench now powers up for 40 us, as the plain decks do at FSEL = 0. The same run found the fast corner's code to be 5, where the table held 9 from a trim run made while the master's common mode was off, and the table now holds 5.
+A clean-clone run of CI on commit a6933af gave 4.55 % between the model's fc and the transistors' at tt, against the row's 2 %. The model bench powers the filter up for each code, and its 20 us power-up, which settled the old cell, leaves the tuning loop of the rppd cell short of its final VTUNE (95 mV at tt after 20 us, found while the loops bench was shortened), so each code's fc was measured off by a different amount. With 40 us the error fell to 2.34 % (make model-check at tt), all of it at code 31, where the transistors gave 6.413 MHz against the model's 6.563 MHz. That deck alone with a 100 us power-up gave 6.501 MHz, 0.96 % from the model, because the highest codes drive VTUNE furthest. The model bench now powers up for 100 us, and no whole model-check ran with it in this step. The same run found the fast corner's code to be 5, where the table held 9 from a trim run made while the master's common mode was off, and the table now holds 5.

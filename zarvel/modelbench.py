@@ -46,10 +46,10 @@ def _filter_head(title, includes, code, options=()):
         "",
         ".control",
         "set num_threads=1",
-        # Newton, gmin and source stepping all fail on this circuit, so the operating point is a 40 us
-        # power-up from zero, which the tuning loop needs to settle. A second one in the same ngspice
-        # process runs several times slower, so each deck holds one analysis.
-        "optran 0 0 0 10n 40u 0",
+        # Newton, gmin and source stepping all fail on this circuit, so the operating point is a power-up
+        # from zero. At code 31 the tuning loop needs about 100 us of it (fc was 1.3 % low after 40 us).
+        # A second one in the same ngspice process runs several times slower, so each deck holds one analysis.
+        "optran 0 0 0 10n 100u 0",
     ]
     return lines
 

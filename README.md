@@ -21,7 +21,7 @@ At FSEL = 1 every transconductor runs at a quarter of its Gm and current. Each o
 
 ## Results
 
-Every figure in the first two tables comes from transistors: the xschem leaf cells with estimated wire loads and the hand-written SPICE above them, except biquad 2, which is simulated from its extracted layout in every row. The model's row compares the Verilog-A model, fitted at each corner, with those transistors. These figures come from a clean-clone run of `.ci/run` (with a read-only copy of the shared lock beside it) on commit a6933af, which we stopped after 26 minutes of `signoff run signoff/zarvel.toml -j 8`, when two rows had failed. The trim had found code 5 at the fast corner where that commit's table held 9, and the model's fc missed the transistors' by 4.55 % at tt, because the model bench's 20 us power-ups leave the slower tuning loop of this cell unsettled. The commit after it holds code 5 and gives the model bench a 40 us power-up, and no whole run of `.ci/run` on it finished in this step. Every other row of the run had been met, and `signoff run signoff/zarvel_biquad.toml -j 8` ended SIGNOFF PASS (zero DRC errors, LVS match, the Q row and the planted layout fault). The fast column holds the code-9 runs except for the trim rows, which use the code that the trim finds. The earlier run of the same design on commit 3c1cc88 took 40 minutes to reach the same point, so the whole of `.ci/run` with both modes takes about an hour on 8 cores, well over the 30 minutes that we aim at. The held fc lists the least and greatest of the four points at each corner.
+Every figure in the first two tables comes from transistors: the xschem leaf cells with estimated wire loads and the hand-written SPICE above them, except biquad 2, which is simulated from its extracted layout in every row. The model's row compares the Verilog-A model, fitted at each corner, with those transistors. These figures come from a clean-clone run of `.ci/run` (with a read-only copy of the shared lock beside it) on commit a6933af, which we stopped after 26 minutes of `signoff run signoff/zarvel.toml -j 8`, when two rows had failed. The trim had found code 5 at the fast corner where that commit's table held 9, and the model's fc missed the transistors' by 4.55 % at tt, because the model bench's 20 us power-ups leave the slower tuning loop of this cell unsettled. The later commits hold code 5 and give the model bench a 100 us power-up (a 40 us one still gave 2.34 % at tt, all at code 31, and that code's deck alone gave 0.96 % with 100 us), and no whole run of `.ci/run` on them finished in this step. Every other row of the run had been met, and `signoff run signoff/zarvel_biquad.toml -j 8` ended SIGNOFF PASS (zero DRC errors, LVS match, the Q row and the planted layout fault). The fast column holds the code-9 runs except for the trim rows, which use the code that the trim finds. The earlier run of the same design on commit 3c1cc88 took 40 minutes to reach the same point, so the whole of `.ci/run` with both modes takes about an hour on 8 cores, well over the 30 minutes that we aim at. The held fc lists the least and greatest of the four points at each corner.
 
 5 MHz mode (FSEL = 0), the rows of the specification:
 
