@@ -10,7 +10,7 @@ CONFIG := signoff/zarvel.toml
 CORNER ?= tt
 
 .PHONY: all netlist sim corners mismatch trim test check clean layout extract crossings model model-check \
-        model-records datasheet
+        model-records datasheet nodeset
 
 all: netlist
 
@@ -62,6 +62,14 @@ corners: netlist build/layout/biquad2.gds
 
 mismatch: netlist build/layout/biquad2.gds
 	signoff sim $(CONFIG) psrr operating_mismatch fsel_ratio --corner tt --samples 30 -j $(JOBS)
+
+# Newton's starting points for the benches, from a power-up at each shipped corner in both modes.
+# Run again after a change to the circuit or the layout, when Newton no longer converges.
+NODESET_RUN := build/signoff/nodeset.sim.nodeset
+
+nodeset: netlist build/layout/biquad2.gds
+	signoff sim bench/nodeset.toml nodeset --corner tt,slow,fast --at fsel=0,1 --samples 0 -j $(JOBS)
+	python3 -m zarvel.nodeset bench/nodeset.inc $(NODESET_RUN)/spec/nodeset/*/run.log
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := slow,fast_hot_low,slow_hot_low,fast_cold_high,slow_mos_fast_passives,fast_mos_slow_passives,sf_cold_low,fs_hot_high

@@ -2,6 +2,7 @@
 
 .include ../netlist/zarvel.sp
 .include source.inc
+.include nodeset.inc
 
 * Only biquad 2 is drawn, and signoff puts in its extracted netlist. The leaves of the
 * rest of the filter come from their schematics, as in the filter's own benches.
@@ -24,8 +25,9 @@ vinn sn 0 dc {vref_volts} ac -0.5
 
 .control
 set num_threads=1
-* Newton's homotopies fail on the whole filter, so the operating point comes from a power-up.
-optran 0 0 0 $&power_step $&power_up 0
+* Newton alone, from the corner's point in nodeset.inc. A failure here means that
+* the file is older than the circuit, and make nodeset writes it again.
+optran 1 0 0 0 0 0
 save inp inn xdut.b1p xdut.b1n outp outn
 
 * Q of biquad 2 from its own output over its input

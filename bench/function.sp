@@ -2,6 +2,7 @@
 
 .include ../netlist/zarvel.sp
 .include source.inc
+.include nodeset.inc
 
 * in-band and alias tones, a quarter of the frequency at FSEL = 1
 .csparam tone_passband={fsel ? 250k : 1meg}
@@ -12,9 +13,9 @@ vinn sn 0 dc {vref_volts} ac -0.5
 
 .control
 set num_threads=1
-* The operating point comes from a power-up from zero, since Newton's
-* own homotopies fail on this circuit (several high-gain loops in one op).
-optran 0 0 0 $&power_step $&power_up 0
+* Newton alone, from the corner's point in nodeset.inc. A failure here means that
+* the file is older than the circuit, and make nodeset writes it again.
+optran 1 0 0 0 0 0
 save sp sn inp inn xdut.b1p xdut.b1n outp outn
 
 * One AC sweep serves both figures, because each analysis starts with its own power-up.

@@ -2,6 +2,7 @@
 
 .include ../netlist/zarvel.sp
 .include source.inc
+.include nodeset.inc
 
 .param input_cm_delta=0.008 input_cm_segment=5u
 
@@ -16,9 +17,9 @@ vinn sn cm sin(0 -0.05 1meg)
 
 .control
 set num_threads=1
-* The operating point comes from a power-up from zero, since Newton's
-* own homotopies fail on this circuit (several high-gain loops in one op).
-optran 0 0 0 $&power_step $&power_up 0
+* Newton alone, from the corner's point in nodeset.inc. A failure here means that
+* the file is older than the circuit, and make nodeset writes it again.
+optran 1 0 0 0 0 0
 save sp sn outp outn
 tran 2n 15u
 let vin = v(sp) - v(sn)

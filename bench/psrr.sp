@@ -2,6 +2,7 @@
 
 .include ../netlist/zarvel.sp
 .include source.inc
+.include nodeset.inc
 
 .param ac_supply=1
 
@@ -13,9 +14,9 @@ vinn sn 0 dc {vref_volts}
 
 .control
 set num_threads=1
-* The operating point comes from a power-up from zero, since Newton's
-* own homotopies fail on this circuit (several high-gain loops in one op).
-optran 0 0 0 $&power_step $&power_up 0
+* Newton alone, from the corner's point in nodeset.inc. A failure here means that
+* the file is older than the circuit, and make nodeset writes it again.
+optran 1 0 0 0 0 0
 ac lin 1 $&ripple_tone $&ripple_tone
 let out_ripple = mag(v(outp) - v(outn))
 let psrr_db = -20*log10(out_ripple)

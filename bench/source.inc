@@ -3,11 +3,9 @@
 .param fsel=0 fsel_toggle=0 fsel_time=1
 .include trim_codes.inc
 
-* optran power-up, length and step
-* Every analysis starts from the last point of its own power-up, so the power-up must leave VTUNE
-* within about 0.05 % of its final value, because fc moves by about eight times VTUNE's relative error.
-* FSEL = 0 needs about 40 us for that (0.44 mV left at tt, against 6.8 mV after 30 us) and FSEL = 1
-* under 20 us. Steps of 20 ns give the same figures as 10 ns to five digits at every corner.
+* power-up of nodeset.sp, length and step
+* Newton only has to converge from its end, but the closer the better: FSEL = 0 leaves VTUNE 0.44 mV
+* from its operating point after 40 us at tt (6.8 mV after 30 us), and FSEL = 1 settles within 20 us.
 .param power_up={fsel ? 20u : 40u} power_step=20n
 .csparam power_up={power_up}
 .csparam power_step={power_step}

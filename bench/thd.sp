@@ -2,6 +2,7 @@
 
 .include ../netlist/zarvel.sp
 .include source.inc
+.include nodeset.inc
 
 * 1 MHz at FSEL = 0 and 250 kHz at FSEL = 1, with the step and the record in proportion
 .param tone={fsel ? 250k : 1meg}
@@ -14,9 +15,9 @@ vinn sn 0 dc {vref_volts} sin({vref_volts} -0.153 {tone})
 
 .control
 set num_threads=1
-* The operating point comes from a power-up from zero, since Newton's
-* own homotopies fail on this circuit (several high-gain loops in one op).
-optran 0 0 0 $&power_step $&power_up 0
+* Newton alone, from the corner's point in nodeset.inc. A failure here means that
+* the file is older than the circuit, and make nodeset writes it again.
+optran 1 0 0 0 0 0
 save outp outn
 tran $&tone_step $&tone_record 0 $&tone_step
 let vout = v(outp) - v(outn)

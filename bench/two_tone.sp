@@ -2,6 +2,7 @@
 
 .include ../netlist/zarvel.sp
 .include source.inc
+.include nodeset.inc
 
 * Each tone is 0.153 V peak differential, half the thd bench's input, so each comes
 * out at 0.3 Vppd and the two together reach the thd bench's 0.6 Vppd peak to peak.
@@ -13,8 +14,8 @@ vinn2 mn 0 dc {vref_volts} sin({vref_volts} -0.0765 1.1meg)
 
 .control
 set num_threads=1
-* operating point from a 20 us power-up from zero, as in the thd bench
-optran 0 0 0 10n 20u 0
+* operating point by Newton alone from nodeset.inc, as in the thd bench
+optran 1 0 0 0 0 0
 save outp outn
 tran 2n 18u 0 2n
 let vout = v(outp) - v(outn)

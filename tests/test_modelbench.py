@@ -6,6 +6,7 @@ import pytest
 
 from zarvel import modelbench
 from zarvel.model import FIT_CODES, fc_of_code
+from zarvel.ngspice import POWER_UP_MARK
 from zarvel.trimbench import BenchError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,9 +28,15 @@ def test_codes_hold_the_fit_the_check_and_the_shipped_code_once():
 @pytest.mark.parametrize("deck", [modelbench.response_deck, modelbench.supply_deck, modelbench.noise_deck])
 def test_every_filter_deck_holds_one_analysis(deck):
     text = deck(INCLUDES, 4)
-    assert len(ANALYSES.findall(text)) == 1
+
+    # Newton's op, then the deck's own analysis, with a reset only where a power-up takes over
+    assert [match.group(1) for match in ANALYSES.finditer(text)][0] == "op"
+    assert len(ANALYSES.findall(text)) == 2
+    lines = [line.strip() for line in text.splitlines()]
+    assert lines.count("reset") == 1
+    assert lines[lines.index("reset") - 1] == f"echo {POWER_UP_MARK}"
     assert ".param trim_code=4" in text
-    assert "alterparam" not in text and "reset" not in text
+    assert "alterparam" not in text
     for path in INCLUDES:
         assert f".include {path}" in text
 

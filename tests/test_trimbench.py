@@ -7,6 +7,7 @@ import pytest
 
 from standin import StandInSimulator
 from zarvel import trimbench
+from zarvel.ngspice import OP_ABORTED, OP_FAILED, POWER_UP_MARK, operating_point_lines
 from zarvel.trim import TRIM_TEMP, TRIM_VDD
 from zarvel.trimbench import (BenchError, TRIM_POINT, check_log, deck_text, main, read_code_table, table_code,
                               standalone_header)
@@ -162,12 +163,15 @@ def test_deck_runs_several_codes():
 def test_pins_are_read_from_the_sweeps_own_operating_point():
     lines = deck_text("trim_26_25", INCLUDES, [26, 25], pinned=True).splitlines()
     assert ".options keepopinfo" in lines
-    assert "op" not in lines
 
-    # a power-up for the first code, then after the reset gmin stepping with its fallbacks
-    assert lines.index(f"optran 0 0 0 10n {trimbench.POWER_UP} 0") < lines.index("ac dec 40 100k 100meg")
-    reset = lines.index("reset")
-    assert lines[reset - 1:reset + 2] == ["alterparam trim_code=25", "reset", f"optran 0 1 1 10n {trimbench.POWER_UP} 0"]
+    # Newton with its power-up behind it for the first code, and again after the code's reset
+    search = operating_point_lines("10n", trimbench.POWER_UP)
+    first = lines.index(search[0])
+    assert lines[first:first + len(search)] == search
+    assert first < lines.index("ac dec 40 100k 100meg")
+    change = lines.index("alterparam trim_code=25")
+    assert lines[change:change + 2 + len(search)] == ["alterparam trim_code=25", "reset", *search]
+    assert lines.count("op") == 2
 
     # each code: its sweep, then its operating point plot and the readings
     for code in (26, 25):
@@ -212,6 +216,34 @@ def test_log_without_temperature_rejected():
 def test_log_with_error_rejected():
     with pytest.raises(BenchError, match="divide"):
         check_log((CASES / "trim_log_error.log").read_bytes().decode(), 27.0)
+
+
+def test_failed_newton_with_its_power_up_accepted():
+    text = ("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+            f"{OP_FAILED}\n{OP_ABORTED}\n{POWER_UP_MARK}\nNote: Transient op started\n"
+            "Note: Transient op finished successfully\n")
+    check_log(text, 27.0)
+
+
+def test_two_failed_newtons_with_one_power_up_rejected():
+    text = ("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+            f"{OP_FAILED}\n{OP_ABORTED}\n{POWER_UP_MARK}\n{OP_FAILED}\n{OP_ABORTED}\n")
+    with pytest.raises(BenchError):
+        check_log(text, 27.0)
+
+
+def test_failed_newton_without_power_up_rejected():
+    text = f"Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n{OP_FAILED}\n"
+    with pytest.raises(BenchError, match="operating point"):
+        check_log(text, 27.0)
+
+
+def test_failed_power_up_after_newton_rejected():
+    # the power-up fails as well, so its analysis prints a second failure for one mark
+    text = ("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+            f"{OP_FAILED}\n{POWER_UP_MARK}\nError: Transient op failed, timestep too small\n{OP_FAILED}\n")
+    with pytest.raises(BenchError, match="ngspice reports"):
+        check_log(text, 27.0)
 
 
 def test_error_after_carriage_return_rejected():

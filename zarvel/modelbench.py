@@ -12,6 +12,7 @@ from pathlib import Path
 
 from zarvel.measure import integrated_noise, read_figures, read_wrdata
 from zarvel.model import FIT_CODES, WRAPPER, Fit, fit_c3, fit_noise, fit_steps, trim_dnl
+from zarvel.ngspice import operating_point_lines
 from zarvel.trim import MID_CODE
 from zarvel.trimbench import (BenchError, check_log, check_readings, corner_frequency, read_code_table,
                               readings, reading_lines, run_ngspice, signoff_run, table_code)
@@ -46,10 +47,10 @@ def _filter_head(title, includes, code, options=()):
         "",
         ".control",
         "set num_threads=1",
-        # Newton, gmin and source stepping all fail on this circuit, so the operating point is a power-up
-        # from zero. At code 31 the tuning loop needs about 100 us of it (fc was 1.3 % low after 40 us).
-        # A second one in the same ngspice process runs several times slower, so each deck holds one analysis.
-        "optran 0 0 0 10n 100u 0",
+        # Newton from the corner's point in nodeset.inc, with a power-up behind it. At code 31 the tuning
+        # loop needs about 100 us of power-up (fc was 1.3 % low after 40 us). A second power-up in the same
+        # ngspice process runs several times slower, so each deck holds one analysis.
+        *operating_point_lines("10n", "100u"),
     ]
     return lines
 
@@ -220,7 +221,7 @@ def bench(root, runner=run_ngspice):
 
     shipped = table_code(read_code_table(root / "bench" / "trim_codes.inc"), signoff.corner)
     codes = transistor_codes(shipped)
-    surroundings = [root / "netlist" / "zarvel.sp", root / "bench" / "source.inc"]
+    surroundings = [root / "netlist" / "zarvel.sp", root / "bench" / "source.inc", root / "bench" / "nodeset.inc"]
 
     # whole filter on transistors
     includes = [header, netlist, *surroundings]
@@ -272,7 +273,7 @@ def bench(root, runner=run_ngspice):
 
     # the model at the same codes
     osdi = compile_model(root, folder)
-    run(folder, "model", model_deck([header, *surroundings[1:]], osdi, fit, codes, shipped), temp, runner)
+    run(folder, "model", model_deck([header, surroundings[1]], osdi, fit, codes, shipped), temp, runner)
     errors = []
     for code in codes:
         model_fc = corner_frequency(folder / f"model_code{code}.txt")

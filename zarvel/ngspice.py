@@ -35,3 +35,38 @@ def signoff_fsel():
     if value not in (0.0, 1.0):
         raise ValueError(f"SIGNOFF_FSEL must be 0 or 1, got {text!r}")
     return int(value)
+
+
+# A Newton that fails leaves its last iterate behind, and ngspice's own transient fallback fails from
+# there, so the power-up follows a reset. The log then holds one OP_FAILED and one OP_ABORTED line for
+# each POWER_UP_MARK.
+POWER_UP_MARK = "newton_failed_power_up"
+OP_FAILED = "Error: The operating point could not be simulated successfully."
+OP_ABORTED = "op simulation(s) aborted"
+
+
+def operating_point_lines(step, length):
+    """Control lines: Newton alone from the deck's nodesets, and a power-up from zero where it fails."""
+    return [
+        "set newton_failed",
+        "optran 1 0 0 0 0 0",
+        "op",
+        "if length(v(avdd)) > 0",
+        "  unset newton_failed",
+        "end",
+        "if $?newton_failed",
+        f"  echo {POWER_UP_MARK}",
+        "  reset",
+        f"  optran 0 0 0 {step} {length} 0",
+        "end",
+    ]
+
+
+def without_fallbacks(text):
+    """The log without the failed Newton's lines of each power-up that took over; unpaired lines stay."""
+    lines = text.splitlines()
+    marks = sum(line.strip() == POWER_UP_MARK for line in lines)
+    for message in (OP_FAILED, OP_ABORTED):
+        if sum(line.strip() == message for line in lines) <= marks:
+            lines = [line for line in lines if line.strip() != message]
+    return "\n".join(lines) + "\n"

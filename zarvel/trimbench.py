@@ -20,7 +20,7 @@ from pathlib import Path
 import numpy as np
 
 from zarvel.measure import f3db, read_wrdata
-from zarvel.ngspice import KIT, environment, signoff_fsel, spiceinit
+from zarvel.ngspice import KIT, environment, operating_point_lines, signoff_fsel, spiceinit, without_fallbacks
 from zarvel.trim import MAX_CODE, MID_CODE, TRIM_FSEL, TRIM_TEMP, TRIM_VDD, run_trim, trial_codes, trim_then_hold
 
 CELLS = ("gm", "gm_master", "level_shifter", "error_amp", "tuning_amp", "trim_string", "string_select", "mode_switch", "tune_ref", "bias",
@@ -72,17 +72,14 @@ def deck_text(stem, includes, codes, pinned, fsel=TRIM_FSEL):
         "",
         ".control",
         "set num_threads=1",
-        # Newton alone does not find this circuit's operating point, so the first code's comes from a
-        # power-up from zero. Its step stays at 10 ns because 100 ns fails with a timestep too small at
-        # -40 C and 3.6 V.
-        f"optran 0 0 0 10n {POWER_UP} 0",
+        # Newton from the corner's point in nodeset.inc, with a power-up behind it. The power-up's step
+        # stays at 10 ns because 100 ns fails with a timestep too small at -40 C and 3.6 V.
+        *operating_point_lines("10n", POWER_UP),
     ]
     for index, code in enumerate(codes):
         lines.append("")
         if index:
-            # A reset brings back ngspice's own search, so it is set again. Gmin stepping finds most later
-            # codes' operating points in seconds, with source stepping and the power-up behind it.
-            lines += [f"alterparam trim_code={code}", "reset", f"optran 0 1 1 10n {POWER_UP} 0"]
+            lines += [f"alterparam trim_code={code}", "reset", *operating_point_lines("10n", POWER_UP)]
         lines += [
             "ac dec 40 100k 100meg",
             "let gain = v(outp) - v(outn)",
@@ -132,7 +129,7 @@ def _lines(text):
 
 def check_log(text, temp, name="ngspice log"):
     """Raise BenchError unless the log is free of errors and every analysis ran at temp."""
-    text = _lines(text)
+    text = without_fallbacks(_lines(text))
     error = _ERROR_LINE.search(text)
     if error:
         line = text[error.start():].splitlines()[0].strip()
@@ -345,7 +342,8 @@ def signoff_bench(root, runner):
     run = signoff_run()
     shipped = table_code(read_code_table(root / "bench" / "trim_codes.inc"), run.corner)
 
-    includes = [run.header, run.netlist, root / "netlist" / "zarvel.sp", root / "bench" / "source.inc"]
+    includes = [run.header, run.netlist, root / "netlist" / "zarvel.sp", root / "bench" / "source.inc",
+                root / "bench" / "nodeset.inc"]
     bench = Bench(run.folder, includes, (run.temp, run.vdd), runner)
     result, held = trim_then_hold(bench, run.temp, run.vdd, run.fsel)
 
@@ -390,7 +388,8 @@ def tester_bench(root, process, folder, runner):
     header = folder / "header.spice"
     header.write_text(standalone_header(process, pdk_root))
 
-    includes = [header, *cells, root / "netlist" / "zarvel.sp", root / "bench" / "source.inc"]
+    includes = [header, *cells, root / "netlist" / "zarvel.sp", root / "bench" / "source.inc",
+                root / "bench" / "nodeset.inc"]
     bench = Bench(folder, includes, TRIM_POINT[:2], runner)
     result = run_trim(lambda code: bench(code, *TRIM_POINT))
     quarter = bench(result.code, TRIM_TEMP, TRIM_VDD, 1)

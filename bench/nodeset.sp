@@ -1,0 +1,23 @@
+* zarvel operating point from a power-up, for bench/nodeset.inc
+
+.include ../netlist/zarvel.sp
+.include source.inc
+
+.csparam fsel_value={fsel}
+.csparam cap_carea_value={cap_carea}
+
+vinp sp 0 {vref_volts}
+vinn sn 0 {vref_volts}
+
+.control
+set num_threads=1
+* a power-up from zero alone, so that the point never leans on an older nodeset
+optran 0 0 0 $&power_step $&power_up 0
+op
+echo "nodeset_fsel = $&fsel_value"
+echo "nodeset_cap_carea = $&cap_carea_value"
+echo op_begin
+print all
+echo op_end
+.endc
+.end
