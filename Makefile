@@ -63,14 +63,6 @@ corners: netlist build/layout/biquad2.gds
 mismatch: netlist build/layout/biquad2.gds
 	signoff sim $(CONFIG) psrr operating_mismatch fsel_ratio --corner tt --samples 30 -j $(JOBS)
 
-# Newton's starting points for the benches, from a power-up at each shipped corner in both modes.
-# Run again after a change to the circuit or the layout, when Newton no longer converges.
-NODESET_RUN := build/signoff/nodeset.sim.nodeset
-
-nodeset: netlist build/layout/biquad2.gds
-	signoff sim bench/nodeset.toml nodeset --corner tt,slow,fast --at fsel=0,1 --samples 0 -j $(JOBS)
-	python3 -m zarvel.nodeset bench/nodeset.inc $(NODESET_RUN)/spec/nodeset/*/run.log
-
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := slow,fast_hot_low,slow_hot_low,fast_cold_high,slow_mos_fast_passives,fast_mos_slow_passives,sf_cold_low,fs_hot_high
 
@@ -81,6 +73,17 @@ crossings: netlist build/layout/biquad2.gds
 	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS)
 	python3 -m zarvel.crossings doc/crossings.rst $(CONFIG) \
 	  "The run was make crossings on commit $$(git rev-parse --short HEAD)." $(CROSSING_RUN)/spec/values.csv
+
+# Newton's starting points for the benches, from a power-up at each corner and crossing in both
+# modes. Run again after a change to the circuit or the layout, when Newton no longer converges.
+NODESET_RUN := build/signoff/nodeset.sim.nodeset
+TRIM_POINTS := tt_-40C_3.0V,tt_-40C_3.6V,tt_85C_3.0V,tt_85C_3.6V,slow_27C_3.3V,slow_-40C_3.6V,slow_85C_3.0V,slow_85C_3.6V,\
+               fast_27C_3.3V,fast_-40C_3.0V,fast_-40C_3.6V,fast_85C_3.0V
+
+nodeset: netlist build/layout/biquad2.gds
+	signoff sim bench/nodeset.toml nodeset --corner tt,fast,$(CROSSINGS),$(subst $(eval) ,,$(TRIM_POINTS)) \
+	  --at fsel=0,1 --samples 0 -j $(JOBS)
+	python3 -m zarvel.nodeset bench/nodeset.inc $(NODESET_RUN)/spec/nodeset/*/run.log
 
 # Verilog-A model; the model bench compiles its own copy in each run folder
 model: build/model/zarvel.osdi

@@ -4,7 +4,7 @@
 .include source.inc
 
 .csparam fsel_value={fsel}
-.csparam cap_carea_value={cap_carea}
+.csparam corner_value={nodeset_corner}
 
 vinp sp 0 {vref_volts}
 vinn sn 0 {vref_volts}
@@ -15,7 +15,7 @@ set num_threads=1
 optran 0 0 0 $&power_step $&power_up 0
 op
 echo "nodeset_fsel = $&fsel_value"
-echo "nodeset_cap_carea = $&cap_carea_value"
+echo "nodeset_corner = $&corner_value"
 echo op_begin
 print all
 echo op_end

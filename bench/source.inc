@@ -3,6 +3,10 @@
 .param fsel=0 fsel_toggle=0 fsel_time=1
 .include trim_codes.inc
 
+* Newton's starting point in nodeset.inc: 0, 1 and 2 for tt, slow and fast, told apart by the
+* passives as the trim codes are, and the crossings set their own
+.param nodeset_corner={cap_carea > 1.6e-15 ? 1 : (cap_carea < 1.4e-15 ? 2 : 0)}
+
 * power-up of nodeset.sp, length and step
 * Newton only has to converge from its end, but the closer the better: FSEL = 0 leaves VTUNE 0.44 mV
 * from its operating point after 40 us at tt (6.8 mV after 30 us), and FSEL = 1 settles within 20 us.

@@ -17,6 +17,7 @@ module zarvel(inp, inn, outp, outn, vref, ibias, trim0, trim1, trim2, trim3, tri
     parameter real step2 = 0.068;
     parameter real step3 = 0.136;
     parameter real step4 = 0.272;
+    parameter real fc_max = 1e30 from (0:inf);          // ceiling of fc, where VTUNE meets the tuning amplifier's swing
     parameter real gain = 1.0 from (0:inf);             // passband gain
     parameter real c3 = 0.0;                            // third-order term of each transconductor, 1/V^2
     parameter real supply_gain = 0.0 from [0:inf);      // AVDD to differential output at 1 MHz
@@ -62,6 +63,9 @@ module zarvel(inp, inn, outp, outn, vref, ibias, trim0, trim1, trim2, trim3, tri
         // 1/fc is linear in each bit, since the bits switch resistor segments in series
         fall = step0 * b[0] + step1 * b[1] + step2 * b[2] + step3 * b[3] + step4 * (b[4] - 1.0);
         fc = fc_mid / (1.0 - fall);
+
+        // VTUNE stops at the tuning amplifier's swing, so fc bends over hard at fc_max
+        fc = fc / pow(1.0 + pow(fc / fc_max, 40.0), 1.0 / 40.0);
         w0 = `M_TWO_PI * fc;
 
         // A Butterworth filter's sections all share w0, so fc is the -3 dB frequency

@@ -3,7 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from zarvel.model import (FIT_CODES, Fit, Q1, Q2, fc_of_code, fit_c3, fit_noise, fit_steps, section, trim_dnl)
+from zarvel.model import (CEILING_CODE, FIT_CODES, KNEE, NO_CEILING, Fit, Q1, Q2, fc_of_code, fit_c3, fit_noise, fit_steps,
+                          section, trim_dnl, under_ceiling)
+from zarvel.model import fit_ceiling as fc_max_fit
 
 BINARY = (0.017, 0.034, 0.068, 0.136, 0.272)
 
@@ -164,3 +166,48 @@ def test_model_line_names_every_parameter():
                  "noise_density=0", "noise_flicker=5e-07", "noise_biquad2=7.6e-08", "supply_current=0.00176"):
         assert name in line
     assert math.isclose(float(line.split("fc_mid=")[1].split()[0]), 4.9e6)
+
+
+# ceiling of fc
+
+def test_ceiling_leaves_codes_below_it_alone():
+    low = fc_of_code(16, 5e6, BINARY)
+    assert fc_of_code(16, 5e6, BINARY, fc_max=2 * low) == pytest.approx(low, rel=1e-10)
+    assert fc_of_code(16, 5e6, BINARY, fc_max=NO_CEILING) == low
+
+
+def test_ceiling_bends_over_hard():
+    # at the knee fc is 2^(-1/40) of the law, and twice above it fc sits at the ceiling
+    assert under_ceiling(6e6, 6e6) == pytest.approx(6e6 * 2 ** (-1 / KNEE), rel=1e-12)
+    assert under_ceiling(12e6, 6e6) == pytest.approx(6e6, rel=1e-10)
+    assert under_ceiling(3e6, 6e6) == pytest.approx(3e6, rel=1e-10)
+
+
+@pytest.mark.parametrize("fc_max", [6.2e6, 7.0e6, 7.4e6])
+def test_ceiling_fit_finds_the_cap(fc_max):
+    table = {code: fc_of_code(code, 5e6, BINARY, fc_max) for code in (*FIT_CODES, CEILING_CODE)}
+    # the knee bends code 24 a little at the lowest cap, so the law and the cap come back within 0.1 %
+    fc_mid, steps = fit_steps(table)
+    assert fc_max_fit(table, fc_mid, steps) == pytest.approx(fc_max, rel=1e-3)
+
+
+def test_ceiling_fit_without_shortfall_gives_none():
+    table = {code: fc_of_code(code, 5e6, BINARY) for code in (*FIT_CODES, CEILING_CODE)}
+    assert fc_max_fit(table, *fit_steps(table)) == NO_CEILING
+    table[CEILING_CODE] *= 1.01
+    assert fc_max_fit(table, *fit_steps(table)) == NO_CEILING
+
+
+def test_ceiling_fit_needs_its_code():
+    table = {code: fc_of_code(code, 5e6, BINARY) for code in FIT_CODES}
+    with pytest.raises(ValueError, match=str(CEILING_CODE)):
+        fc_max_fit(table, *fit_steps(table))
+    table[CEILING_CODE] = -1.0
+    with pytest.raises(ValueError):
+        fc_max_fit(table, *fit_steps(table))
+
+
+def test_model_line_gives_the_ceiling():
+    fit = Fit(4.9e6, BINARY, 0.98, -0.11, 1e-4, 0.0, 5e-7, 7.6e-8, 1.76e-3, 7.3e6)
+    assert "fc_max=7300000" in fit.model_line()
+    assert "fc_max=1e+30" in Fit(4.9e6, BINARY, 0.98, -0.11, 1e-4, 0.0, 5e-7, 7.6e-8, 1.76e-3).model_line()

@@ -41,6 +41,12 @@ def test_fc_follows_the_code(figures):
     assert figures["fc31"] == pytest.approx(fc_of_code(31, 5e6, BINARY), rel=2e-3)
 
 
+def test_fc_stops_at_the_ceiling(figures):
+    # code 31's law gives 6.87 MHz, which the 6.2 MHz ceiling holds just under 6.2 MHz
+    assert figures["fc31c"] == pytest.approx(fc_of_code(31, 5e6, BINARY, 6.2e6), rel=2e-3)
+    assert figures["fc31c"] < 6.2e6 < figures["fc31"]
+
+
 def test_noise_and_supply_gain(figures):
     assert figures["density"] == pytest.approx(50e-9, rel=1e-2)
     assert figures["ripple"] == pytest.approx(1e-3, rel=1e-2)

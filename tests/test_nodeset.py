@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from zarvel import nodeset
-from zarvel.nodeset import NodesetError, choice, nodeset_text, read_log
+from zarvel.nodeset import NodesetError, choice, nodeset_text, read_log, starts
 
 CASES = Path(__file__).parent / "cases" / "nodeset"
 LOGS = sorted(CASES.glob("*.log"))
@@ -19,37 +19,51 @@ def points():
 
 def test_each_log_is_told_apart_by_its_own_readings():
     corner, fsel, voltages = read_log((CASES / "slow_fsel1.log").read_text())
-    assert (corner, fsel) == ("slow", 1)
+    assert (corner, fsel) == (1, 1)
     assert voltages == {"avdd": 3.3, "xdut.a": 2.1, "xdut.b": 0.9, "trim0": 3.3}
     corner, fsel, _ = read_log((CASES / "fast_fsel0.log").read_text())
-    assert (corner, fsel) == ("fast", 0)
+    assert (corner, fsel) == (2, 0)
 
 
 def test_choice_puts_each_value_in_its_own_branch():
-    values = {("tt", 0): 1.0, ("slow", 0): 2.0, ("fast", 0): 3.0, ("tt", 1): 4.0, ("slow", 1): 5.0, ("fast", 1): 6.0}
-    assert choice(values) == ("{fsel ? (cap_carea > 1.6e-15 ? 5.0 : (cap_carea < 1.4e-15 ? 6.0 : 4.0))"
-                              " : (cap_carea > 1.6e-15 ? 2.0 : (cap_carea < 1.4e-15 ? 3.0 : 1.0))}")
+    values = {(0, 0): 1.0, (1, 0): 2.0, (4, 0): 3.0, (0, 1): 4.0, (1, 1): 5.0, (4, 1): 6.0}
+    assert choice(values) == ("{fsel ? (nodeset_corner == 1 ? 5.0 : (nodeset_corner == 4 ? 6.0 : 4.0))"
+                              " : (nodeset_corner == 1 ? 2.0 : (nodeset_corner == 4 ? 3.0 : 1.0))}")
+
+
+def test_choice_leaves_out_branches_that_agree():
+    values = {(0, 0): 1.0, (1, 0): 1.0, (4, 0): 3.0, (0, 1): 1.0, (1, 1): 1.0, (4, 1): 3.0}
+    assert choice(values) == "{(nodeset_corner == 4 ? 3.0 : 1.0)}"
+    values = {(0, 0): 1.0, (1, 0): 2.0, (0, 1): 1.5, (1, 1): 1.5}
+    assert choice(values) == "{fsel ? 1.5 : (nodeset_corner == 1 ? 2.0 : 1.0)}"
+    assert choice({(0, 0): 1.6, (0, 1): 1.6}) == "{1.6}"
 
 
 def test_text_sets_the_inner_nodes_and_leaves_the_driven_ones():
     text = nodeset_text(points())
     lines = [line for line in text.splitlines() if line.startswith(".nodeset")]
     assert [line.split("=")[0] for line in lines] == [".nodeset v(xdut.a)", ".nodeset v(xdut.b)"]
-    assert lines[0].endswith("{fsel ? (cap_carea > 1.6e-15 ? 2.1 : (cap_carea < 1.4e-15 ? 2.2 : 2.0))"
-                             " : (cap_carea > 1.6e-15 ? 1.1 : (cap_carea < 1.4e-15 ? 1.2 : 1.0))}")
+    assert lines[0].endswith("{fsel ? (nodeset_corner == 1 ? 2.1 : (nodeset_corner == 2 ? 2.2 : 2.0))"
+                             " : (nodeset_corner == 1 ? 1.1 : (nodeset_corner == 2 ? 1.2 : 1.0))}")
     assert all(line.startswith("*") for line in text.splitlines() if line and not line.startswith(".nodeset"))
 
 
 def test_missing_run_fails():
     found = points()
-    del found[("fast", 1)]
-    with pytest.raises(NodesetError, match="fast FSEL = 1"):
+    del found[(2, 1)]
+    with pytest.raises(NodesetError, match="corner 2 FSEL = 1"):
+        nodeset_text(found)
+
+
+def test_missing_tt_fails():
+    found = {key: value for key, value in points().items() if key[0] != 0}
+    with pytest.raises(NodesetError, match="corner 0 FSEL = 0"):
         nodeset_text(found)
 
 
 def test_run_with_other_nodes_fails():
     found = points()
-    found[("slow", 0)] = dict(found[("slow", 0)], extra=1.0)
+    found[(1, 0)] = dict(found[(1, 0)], extra=1.0)
     with pytest.raises(NodesetError, match="extra"):
         nodeset_text(found)
 
@@ -59,6 +73,8 @@ def test_run_with_other_nodes_fails():
     ("xdut.a = 1.000000e+00", "xdut.a = nan", "xdut.a"),
     ("nodeset_fsel = 0", "nodeset_fsel = 2", "FSEL"),
     ("nodeset_fsel = 0\n", "", "nodeset_fsel"),
+    ("nodeset_corner = 0", "nodeset_corner = 1.5", "whole number"),
+    ("nodeset_corner = 0\n", "", "nodeset_corner"),
     ("op_end\n", "", "op_begin"),
     ("xdut.b = 2.000000e+00", "xdut.b 2.0", "unreadable line"),
 ])
@@ -78,3 +94,32 @@ def test_main_writes_the_file(tmp_path):
     out = tmp_path / "nodeset.inc"
     nodeset.main(["nodeset", str(out), *map(str, LOGS)])
     assert out.read_text() == nodeset_text(points())
+
+
+# the trim bench's points
+
+def test_starts_are_read_by_corner():
+    assert starts(CASES / "nodeset.toml", "slow") == {(27.0, 3.3): 11, (85.0, 3.0): 12}
+    assert starts(CASES / "nodeset.toml", "tt") == {(-40.0, 3.0): 10}
+    assert starts(CASES / "nodeset.toml", "fast") == {}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("vdd = 3.0\ntemp = 85\nparams = {nodeset_corner = 12}", "vdd = 3.6\ntemp = 85\nparams = {nodeset_corner = 12}", "runs at"),
+    ("params = {nodeset_corner = 12}", "params = {nodeset_corner = 1.5}", "whole"),
+    ("params = {nodeset_corner = 12}", "", "whole"),
+    ('name = "slow_hot_low"', 'name = "slow_85C_3.0V"', "two corners"),
+    ("[[corner]]", "[[corner", "nodeset.toml"),
+])
+def test_garbled_starts_fail(tmp_path, old, new, message):
+    text = (CASES / "nodeset.toml").read_text()
+    assert old in text
+    config = tmp_path / "nodeset.toml"
+    config.write_text(text.replace(old, new, 1))
+    with pytest.raises(NodesetError, match=message):
+        starts(config, "slow")
+
+
+def test_missing_starts_file_fails(tmp_path):
+    with pytest.raises(NodesetError, match="nodeset.toml"):
+        starts(tmp_path / "nodeset.toml", "slow")

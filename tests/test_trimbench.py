@@ -80,6 +80,7 @@ def project(tmp_path, monkeypatch):
     root = tmp_path / "project"
     (root / "bench").mkdir(parents=True)
     shutil.copy(CASES / "trim_codes.inc", root / "bench" / "trim_codes.inc")
+    shutil.copy(CASES / "nodeset" / "nodeset.toml", root / "bench" / "nodeset.toml")
     monkeypatch.chdir(root)
     return root
 
@@ -302,6 +303,11 @@ def test_main_end_to_end(project, condition, capsys):
     held = (folder / "held_25.sp").read_text()
     assert not re.search(r"^\.temp", held, re.M)
     assert (folder / "trim_26_25_27.log").is_file()
+
+    # Newton starts from the slow corner's point at 27 C and 3.3 V, and from the corner's own when held
+    for deck in ("trim_16.sp", "trim_26_25_27.sp"):
+        assert re.findall(r"^\.param nodeset_corner=(\S+)", (folder / deck).read_text(), re.M) == ["11"]
+    assert "nodeset_corner" not in held
 
 
 def test_main_at_trim_point_reuses_trim_run(project, condition, capsys):

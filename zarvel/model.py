@@ -19,6 +19,12 @@ WRAPPER = [
 # code 16 with each bit changed in turn: 17, 18, 20 and 24 set bits 0 to 3, code 0 clears bit 4
 FIT_CODES = (MID_CODE, MID_CODE + 1, MID_CODE + 2, MID_CODE + 4, MID_CODE + 8, 0)
 
+# VTUNE stops at the tuning amplifier's swing, which caps fc. The cap is fitted where code 30 falls
+# short of the per-bit law, with a hard knee, and lies far above every code where it does not.
+CEILING_CODE = 30
+KNEE = 40
+NO_CEILING = 1e30
+
 
 @dataclass(frozen=True)
 class Fit:
@@ -31,6 +37,7 @@ class Fit:
     noise_flicker: float
     noise_biquad2: float
     supply_current: float
+    fc_max: float = NO_CEILING
 
     def model_line(self, name="zarvel_fit"):
         """Return a .model line for the OSDI model with these parameters."""
@@ -38,7 +45,7 @@ class Fit:
         return (f".model {name} zarvel fc_mid={self.fc_mid:.8g} {steps} gain={self.gain:.8g} c3={self.c3:.8g}"
                 f" supply_gain={self.supply_gain:.8g} noise_density={self.noise_density:.8g}"
                 f" noise_flicker={self.noise_flicker:.8g} noise_biquad2={self.noise_biquad2:.8g}"
-                f" supply_current={self.supply_current:.8g}")
+                f" supply_current={self.supply_current:.8g} fc_max={self.fc_max:.8g}")
 
 
 def _positive(name, value):
@@ -71,8 +78,8 @@ def fit_steps(fc):
     return 1.0 / mid, tuple(steps)
 
 
-def fc_of_code(code, fc_mid, steps):
-    """Return the fitted fc at a code."""
+def fc_of_code(code, fc_mid, steps, fc_max=NO_CEILING):
+    """Return the fitted fc at a code, under the ceiling fc_max."""
     if not (isinstance(code, int) and 0 <= code <= MAX_CODE):
         raise ValueError(f"code {code!r} is not a 5-bit code")
     if len(steps) != BITS:
@@ -80,7 +87,24 @@ def fc_of_code(code, fc_mid, steps):
     fall = sum(step * (bit - mid) for step, bit, mid in zip(steps, _bits(code), _bits(MID_CODE)))
     if not fall < 1.0:
         raise ValueError(f"the fit gives no fc at code {code}")
-    return _positive("fc_mid", fc_mid) / (1.0 - fall)
+    return under_ceiling(_positive("fc_mid", fc_mid) / (1.0 - fall), fc_max)
+
+
+def under_ceiling(fc, fc_max):
+    """Return fc after the knee at fc_max, as the Verilog-A model computes it."""
+    return fc / (1.0 + (fc / _positive("fc_max", fc_max)) ** KNEE) ** (1.0 / KNEE)
+
+
+def fit_ceiling(fc, fc_mid, steps):
+    """Return fc_max from {code: fc} holding CEILING_CODE, or NO_CEILING where that code reaches the per-bit law."""
+    if CEILING_CODE not in fc:
+        raise ValueError(f"no fc for code {CEILING_CODE}")
+    measured = _positive(f"fc at code {CEILING_CODE}", fc[CEILING_CODE])
+    law = fc_of_code(CEILING_CODE, fc_mid, steps)
+    ratio = law / measured
+    if ratio <= 1.0:
+        return NO_CEILING
+    return law / (ratio ** KNEE - 1.0) ** (1.0 / KNEE)
 
 
 def trim_dnl(steps):

@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 from zarvel.measure import integrated_noise, read_figures, read_wrdata
-from zarvel.model import FIT_CODES, WRAPPER, Fit, fit_c3, fit_noise, fit_steps, trim_dnl
+from zarvel.model import CEILING_CODE, FIT_CODES, WRAPPER, Fit, fit_c3, fit_ceiling, fit_noise, fit_steps, trim_dnl
 from zarvel.ngspice import operating_point_lines
 from zarvel.trim import MID_CODE
 from zarvel.trimbench import (BenchError, check_log, check_readings, corner_frequency, read_code_table,
@@ -26,7 +26,7 @@ VREF = 1.6
 
 
 def transistor_codes(shipped):
-    codes = list(FIT_CODES) + [code for code in CHECK_CODES if code not in FIT_CODES]
+    codes = list(FIT_CODES) + [code for code in (CEILING_CODE, *CHECK_CODES) if code not in FIT_CODES]
     if shipped not in codes:
         codes.append(shipped)
     return codes
@@ -263,12 +263,13 @@ def bench(root, runner=run_ngspice):
 
     try:
         fc_mid, steps = fit_steps(fc)
+        fc_max = fit_ceiling(fc, fc_mid, steps)
         dnl = trim_dnl(steps)
     except ValueError as error:
         raise BenchError(str(error)) from None
     fit = Fit(fc_mid=fc_mid, steps=steps, gain=gain, c3=c3, supply_gain=supply_gain,
               noise_density=density, noise_flicker=flicker, noise_biquad2=late,
-              supply_current=supply_amps)
+              supply_current=supply_amps, fc_max=fc_max)
     (folder / "fit.model").write_text(fit.model_line() + "\n")
 
     # the model at the same codes
@@ -289,6 +290,7 @@ def bench(root, runner=run_ngspice):
     print(f"fc_error_pct = {max(errors):.4f}")
     print(f"trim_dnl_lsb = {dnl:.4f}")
     print(f"fc_mid_mhz = {fc_mid / 1e6:.4f}")
+    print(f"fc_max_mhz = {fc_max / 1e6:.6g}")
     for bit, step in enumerate(steps):
         print(f"step{bit}_pct = {step * 100:.4f}")
     print(f"gain_db = {20 * math.log10(gain):.4f}")

@@ -19,6 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
+from zarvel import nodeset
 from zarvel.measure import f3db, read_wrdata
 from zarvel.ngspice import KIT, environment, operating_point_lines, signoff_fsel, spiceinit, without_fallbacks
 from zarvel.trim import MAX_CODE, MID_CODE, TRIM_FSEL, TRIM_TEMP, TRIM_VDD, run_trim, trial_codes, trim_then_hold
@@ -46,8 +47,11 @@ class BenchError(Exception):
 
 # decks
 
-def deck_text(stem, includes, codes, pinned, fsel=TRIM_FSEL):
-    """Return a deck that sweeps each code in turn; pinned decks run at TRIM_TEMP and TRIM_VDD over the header."""
+def deck_text(stem, includes, codes, pinned, fsel=TRIM_FSEL, start=None):
+    """Return a deck that sweeps each code in turn; pinned decks run at TRIM_TEMP and TRIM_VDD over the header.
+
+    start, where given, is the nodeset_corner whose point Newton starts from.
+    """
     listed = ("codes " if len(codes) > 1 else "code ") + " ".join(map(str, codes))
     if pinned:
         title = f"* zarvel trim, {listed} at {TRIM_TEMP:g} C, {TRIM_VDD:g} V and FSEL = {fsel}"
@@ -61,7 +65,10 @@ def deck_text(stem, includes, codes, pinned, fsel=TRIM_FSEL):
     # after the surroundings in every deck, because source.inc would otherwise undo the header's.
     if pinned:
         lines += [f".temp {TRIM_TEMP:g}", f".param vdd={TRIM_VDD:g}"]
-    lines += [f".param fsel={fsel}", f".param trim_code={codes[0]}", ""]
+    lines += [f".param fsel={fsel}", f".param trim_code={codes[0]}"]
+    if start is not None:
+        lines.append(f".param nodeset_corner={start}")
+    lines.append("")
 
     # Each AC sweep keeps its operating point as a plot of its own, and the pins are read there.
     lines += [".options keepopinfo", ""]
@@ -206,8 +213,9 @@ class Bench:
     its two neighbours in the same ngspice process, since run_trim asks for them next.
     """
 
-    def __init__(self, folder, includes, header_point, runner=run_ngspice):
+    def __init__(self, folder, includes, header_point, runner=run_ngspice, starts=None):
         self.folder = Path(folder)
+        self.starts = dict(starts or {})
         self.includes = [Path(path) for path in includes]
         self.header_point = (float(header_point[0]), float(header_point[1]))
         self.runner = runner
@@ -245,7 +253,7 @@ class Bench:
             prefix = "held_fsel_" if fsel else "held_"
         stem = prefix + "_".join(map(str, codes))
         deck = self.folder / f"{stem}.sp"
-        deck.write_text(deck_text(stem, self.includes, codes, pinned, fsel))
+        deck.write_text(deck_text(stem, self.includes, codes, pinned, fsel, self.starts.get((temp, vdd))))
         for code in codes:
             (self.folder / data_name(stem, code)).unlink(missing_ok=True)
         self.decks.append(deck)
@@ -344,7 +352,11 @@ def signoff_bench(root, runner):
 
     includes = [run.header, run.netlist, root / "netlist" / "zarvel.sp", root / "bench" / "source.inc",
                 root / "bench" / "nodeset.inc"]
-    bench = Bench(run.folder, includes, (run.temp, run.vdd), runner)
+    try:
+        points = nodeset.starts(root / "bench" / "nodeset.toml", run.corner)
+    except nodeset.NodesetError as error:
+        raise BenchError(str(error)) from None
+    bench = Bench(run.folder, includes, (run.temp, run.vdd), runner, points)
     result, held = trim_then_hold(bench, run.temp, run.vdd, run.fsel)
 
     # The trim's own figures hold in either mode, since it always runs at FSEL = 0.
