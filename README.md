@@ -107,7 +107,7 @@ make sim        # every bench at the typical corner
 make check      # the unit tests, then signoff run on signoff/zarvel_biquad.toml and signoff/zarvel.toml
 ```
 
-`make corners` runs the benches at the slow and fast corners, `make mismatch` the PSRR, output common-mode and mode-ratio benches over 30 fixed-seed samples, and `make trim CORNER=ss` the production trim as a tester runs it (tt, ss or ff), which prints the code and fc in both modes. `make crossings` runs the shortest bench of each block and the distortion bench at the crossings of the ranges, in both modes, outside CI (results in `doc/crossings.rst`). `make model-check CORNER=slow` fits the Verilog-A model at one corner and compares its fc with the transistors' (see `doc/model.rst`), `make model-records` runs the records that are too long for CI on the model fitted at every corner, with one transistor two-tone run at tt (results in `doc/model_records.rst`), and `make datasheet` writes `doc/datasheet.rst` and its plots from the last `make check` and those records. `make netlist` writes the leaf netlists from the xschem schematics into `build/netlist/`. `make layout` draws biquad 2 into `build/layout/biquad2.gds` and its picture `doc/biquad2_layout.png`, and `make extract` extracts it.
+`make corners` runs the benches at the slow and fast corners, `make mismatch` the PSRR, output common-mode and mode-ratio benches over 30 fixed-seed samples, and `make trim CORNER=ss` the production trim as a tester runs it (tt, ss or ff), which prints the code and fc in both modes. `make crossings` runs the shortest bench of each block and the distortion bench at the crossings of the ranges, in both modes, outside CI (results in `doc/crossings.rst`). `make model-check CORNER=slow` fits the Verilog-A model at one corner and compares its fc with the transistors' (see `doc/model.rst`), `make model-records` runs the records that are too long for CI on the model fitted at every corner, with one transistor two-tone run at tt (results in `doc/model_records.rst`), and `make datasheet` writes `doc/datasheet.rst` and its plots from the last `make check` and those records. `make netlist` writes the leaf netlists from the xschem schematics into `build/netlist/`. The benches start Newton from the operating points in `bench/nodeset.inc`, which `make nodeset` writes from power-ups at every corner, crossing and trim point in both modes. It must be run again after a change to a circuit or to the layout, because a bench whose Newton fails stops with ngspice's error (the trim and model benches fall back to a power-up from zero, which takes about ten times longer). `make layout` draws biquad 2 into `build/layout/biquad2.gds` and its picture `doc/biquad2_layout.png`, and `make extract` extracts it.
 
 The project needs these tools, which come with the machine image: `signoff` (the sign-off command), ngspice 45 with the OSDI models of the kit, OpenVAF for the Verilog-A model, xschem, Magic, netgen and KLayout (with the klayout Python module in `$PYTHON_EXE` for the layout picture), and the IHP SG13G2 0.3.0 kit under `$PDK_ROOT`. Python 3 with numpy, pytest and matplotlib runs the measurement code, the datasheet and the tests. `signoff` prints its verdict on its last line, and only SIGNOFF PASS is signed off. Were rows to stand in `signoff/pending`, the verdict would be SIGNOFF OPEN.
 
@@ -117,7 +117,7 @@ The project needs these tools, which come with the machine image: `signoff` (the
 |---|---|
 | `xschem/` | leaf schematics: gm (the filter's transconductor), gm_master, level_shifter, error_amp, tuning_amp, trim_string, string_select, mode_switch, tune_ref, bias, and the capacitors of each biquad and of the loops |
 | `netlist/` | hand-written SPICE above the leaves: biquad1, biquad2, replica, master, and the top cell zarvel |
-| `bench/` | ngspice testbenches, their common surroundings (`source.inc`), the table of trim codes per corner, and the crossings configuration |
+| `bench/` | ngspice testbenches, their common surroundings (`source.inc`), the table of trim codes per corner, the nodesets with the deck and configuration that write them, and the crossings configuration |
 | `layout/` | the Magic script that draws biquad 2 from the kit's device generators, and the script of its picture |
 | `model/` | the Verilog-A model of the filter |
 | `zarvel/` | measurement, trim, loop-stability, model-fitting, records and datasheet code in Python |
