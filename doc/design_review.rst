@@ -136,7 +136,7 @@ The first cut was read again, netlist by netlist, and run at the code table's co
 Review of the second corner
 ---------------------------
 
-The plan's section on the second corner, a static pin FSEL that moves fc from 5.00 to 1.25 MHz with the same trim code, was reviewed before it was built, by a reviewer who had the specification, the whole plan, the landed netlists and their figures. The five faults below (M1 to M5) were fixed in the plan, and the design follows it except where the fix column says otherwise. The last column gives the figures of the runs that the README names for each row (schematic leaves, biquad 2 extracted).
+The plan's section on the second corner, a static pin FSEL that moves fc from 5.00 to 1.25 MHz with the same trim code, was reviewed before it was built, by a reviewer who had the specification, the whole plan, the landed netlists and their figures. The five faults below (M1 to M5) were fixed in the plan, and the design follows it except where the fix column says otherwise. The last column gives the figures of the sign-off run on commit 31d3f15 that the README names (schematic leaves, biquad 2 extracted).
 
 .. list-table::
    :header-rows: 1
@@ -151,12 +151,12 @@ The plan's section on the second corner, a static pin FSEL that moves fc from 5.
      - FSEL = 1 with a quarter tap of the test voltage and VBN scaled by four. The tuning amplifier's offset of about 7 mV at one sigma would count four times as much in one mode, so a one-sigma part would land near 1.89 or 0.58 MHz, and the tuning loop's gain at ss, 85 C and 3.0 V would fall below 1.
      - high
      - Three more copies of the trim string, on the same TRIM bits, go in series with the first at FSEL = 1, so the test voltage and VBN stay put and the trim takes out the amplifier's offset in both modes. We select the copies with two switches in place of one shorting switch: S0 (160u/0.45u) closes copy 1 alone and S1 (40u/0.45u) closes all four, so each mode has one switch in series and S1's on-resistance is four times S0's. The common-mode tap moves to the chain's centre at FSEL = 1, so the sensing cell's current splits evenly in both modes.
-     - fsel_ratio_mismatch: -2.22 to +0.95 % over the 30 samples at tt, 2 outside the limit, pending (design failures, four attempts). fc_after_trim_fsel: 1.242, 1.238 and 1.257 MHz at tt, slow and fast (trim bench on commit e3a927f).
+     - fsel_ratio_mismatch: -2.22 to +0.95 % over the 30 samples at tt, 2 outside the limit, pending (design failures, four attempts). fc_after_trim_fsel: 1.251, 1.238 and 1.250 MHz at tt, slow and fast.
    * - M2
      - FSEL = 1 with every VBN mirror at a quarter of its current. The loads and tails stay in strong inversion, so their gm halves while Gm falls by four, and their noise power doubles (about 375 uVrms at the fast corner).
      - high
      - Loads, load cascodes and tails are four units each, three of them on switched lines, so each unit keeps its overdrive and VBN, VBP and the tuning reference stay put.
-     - noise_fsel: 266, 227 and 299 uVrms at tt, slow and fast.
+     - noise_fsel: 266, 227 and 307 uVrms at tt, slow and fast.
    * - M3
      - PD = 1 with VBN clamped to AVSS. The IBIAS pin is the VBN net, so the MCU's 10 uA still flows to AVSS.
      - high
@@ -166,7 +166,7 @@ The plan's section on the second corner, a static pin FSEL that moves fc from 5.
      - FSEL = 1 at slow, 250 kHz, 0.6 Vppd. At a quarter of the current the input pair's 1/gm grows, so the triode unit left on runs at a lower overdrive and THD grows by about 2 dB.
      - medium
      - The unit left on is 6u wide against the switched units' 7.8u, so that VTUNE, and with it the triode device's overdrive, at FSEL = 1 stays near its value at FSEL = 0. With an rppd in each unit the plan's 6 % became 23 %, found with the thd bench at ff, -40 C and 3.6 V at FSEL = 1: -42.3 dB with equal units, -44.9 dB with the 6u unit, with VTUNE at ss, 85 C and 3.0 V rising from 2.66 to 2.74 V.
-     - thd_fsel: -50.9, -51.4 and -50.7 dB at tt, slow and fast.
+     - thd_fsel: -50.9, -51.4 and -50.1 dB at tt, slow and fast.
    * - M5
      - The unit left on differs from the four-unit mean, so the master's mode ratio is off by about 0.55 % a sigma with 1u/2u units.
      - medium
@@ -196,12 +196,12 @@ The cell changed twice for this step. Each device became four units for FSEL, an
      - THD at FSEL = 1 at ff, -40 C and 3.6 V was -42.3 dB, 0.3 dB inside the limit. The input pair at a quarter of its current sits deeper in weak inversion, so X rises, and VTUNE was lower than at FSEL = 0, which leaves the triode device less overdrive.
      - high
      - The unit left on is narrower, as in M4. A larger rppd share in every unit was tried as well, and it pushed VTUNE past the tuning amplifier's ceiling at ss, 85 C and 3.0 V (design failures, distortion at the crossings).
-     - thd_fsel at the three corners: -50.9, -51.4 and -50.7 dB. Crossings table for ff, -40 C, 3.6 V.
+     - thd_fsel at the three corners: -50.9, -51.4 and -50.1 dB. Crossings table for ff, -40 C, 3.6 V.
    * - RF-3
      - The replica loop kept 58 degrees at FSEL = 1 (55.2 to 58.6 degrees for the replica's two loops over the corners). At a quarter of the current its inner loop crosses over at half the frequency, while the error amplifier and the VP capacitor stay the same, so the outer loop crosses at half the inner one instead of a third.
      - medium
      - The error amplifier's tail is four 2u/4u units, three of them on VBN_HI, so its gm falls with the inner loop at FSEL = 1.
-     - replica_phase_margin_fsel and cmfb_phase_margin_fsel: at least 71.1 and 71.9 degrees at every corner (loops bench, with the master at 25 times the area).
+     - replica_phase_margin_fsel and cmfb_phase_margin_fsel: at least 71.1 and 71.8 degrees at every corner.
    * - RF-4
      - VBPC_HI floated at FSEL = 0 at 3.0 V. Its pass switch was a lone pMOS with its body at AVDD, and VBPC (0.73 to 0.95 V there) sits under that pMOS's threshold, so three of four load cascodes ran in triode and the node drifted for over 100 us.
      - medium
@@ -211,12 +211,12 @@ The cell changed twice for this step. Each device became four units for FSEL, an
      - The cell's DC gain is about 40 dB, under the 50 dB that the plan asks for.
      - medium
      - As in R3-5, the Q it costs is the same at every corner and the capacitor ratio takes it up. The Q rows hold it.
-     - function bench, Q rows in both configurations: biquad 2 at 1.293 to 1.305 in the filter and in the drawn block alone.
+     - function bench, Q rows in both configurations: biquad 2 at 1.287 to 1.305 in the filter and in the drawn block alone.
    * - RF-6
      - Output noise at the fast corner is 276 uVrms at FSEL = 0 and 308 uVrms at FSEL = 1, over the budgets of 250 and 280 uVrms but under the 350 uVrms limit.
      - low
      - None. The limit holds with margin, and the rows hold it.
-     - noise and noise_fsel: 267 and 299 uVrms at the fast corner.
+     - noise and noise_fsel: 275 and 307 uVrms at the fast corner.
    * - RF-7
      - The three switched rppd units were one m = 3 instance, which draws one unit's mismatch for the group and so overstates the ratio error by about 1.7.
      - low

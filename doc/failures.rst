@@ -127,4 +127,15 @@ The master's widths are now set for the filter cell's currents at L 12u (37.3u l
 Model fit on an unsettled power-up
 ----------------------------------
 
-A clean-clone run of CI on commit a6933af gave 4.55 % between the model's fc and the transistors' at tt, against the row's 2 %. The model bench powers the filter up for each code, and its 20 us power-up, which settled the old cell, leaves the tuning loop of the rppd cell short of its final VTUNE (95 mV at tt after 20 us, found while the loops bench was shortened), so each code's fc was measured off by a different amount. With 40 us the error fell to 2.34 % (make model-check at tt), all of it at code 31, where the transistors gave 6.413 MHz against the model's 6.563 MHz. That deck alone with a 100 us power-up gave 6.501 MHz, 0.96 % from the model, because the highest codes drive VTUNE furthest. The model bench now powers up for 100 us, and no whole model-check ran with it in this step. The same run found the fast corner's code to be 5, where the table held 9 from a trim run made while the master's common mode was off, and the table now holds 5.
+A clean-clone run of CI on commit a6933af gave 4.55 % between the model's fc and the transistors' at tt, against the row's 2 %. The model bench powers the filter up for each code, and its 20 us power-up, which settled the old cell, leaves the tuning loop of the rppd cell short of its final VTUNE (95 mV at tt after 20 us, found while the loops bench was shortened), so each code's fc was measured off by a different amount. With 40 us the error fell to 2.34 % (make model-check at tt), all of it at code 31, where the transistors gave 6.413 MHz against the model's 6.563 MHz. That deck alone with a 100 us power-up gave 6.501 MHz, 0.96 % from the model, because the highest codes drive VTUNE furthest. The model bench then powered up for 100 us. It now starts Newton from the nodesets (Operating point, above), which gives the exact operating point, with a 100 us power-up only where Newton fails, and model-check at tt gave 0.94 % before the ceiling below and 0.39 % with it. The same run found the fast corner's code to be 5, where the table held 9 from a trim run made while the master's common mode was off, and the table now holds 5.
+
+CI run time
+-----------
+
+The first official CI run with both modes (commit 205792b) took 6826 s and failed. The planted trim fault, which reruns the model bench, hit signoff's limit of 60 minutes, and the replica fault's patch no longer applied, since the error amplifier had gained its VBN_HI pin. Every bench powered the whole filter up from zero for 40 us (100 us in the model bench, at 10 ns steps), so each run took about a minute of CPU, and each trim row ran four to six power-ups. The operating point now comes from Newton, started at the corner's point in ``bench/nodeset.inc`` (Operating point, above). A PSRR run takes 3.5 s against 57 s with the same 76.496 dB, and the model bench at tt 65 s. The first full run with nodesets at the three corners alone took 28 minutes, most of it in the trim rows at the fast corner, whose decks at 27 C and 3.3 V missed Newton and powered up instead. With points for every trim condition the two sign-off runs took 14.6 minutes on 8 cores (88 CPU minutes, commit 31d3f15), and the replica fault's patch was made again on the current netlist.
+
+Model ceiling at the fast corner
+--------------------------------
+
+The first run of the model bench with Newton at every code gave 6.61 % between the model's fc and the transistors' at the fast corner, all at code 31, where the transistors gave 7.391 MHz against the model's 7.880 MHz (signoff run on commit 7f2f5d0). VTUNE sat at 3.44 V on the 3.6 V supply, and the master's test voltage at 0.179 V against 0.2 V, so the tuning loop had run out of range. A 100 us power-up of that deck gave the same fc and VTUNE. The rppd in each degeneration unit, which fixed the distortion, takes part of the cell's resistance out of VTUNE's reach, so the highest codes at the fast corner ask for more Gm than the triode devices can give. The fast corner ships at code 5 and its trim never goes above code 16, so we kept the circuit and gave the model the ceiling. Its fc now bends over hard (with an exponent of 40) at fc_max, which the model bench fits from code 30 wherever that code falls short of the per-bit law, and code 31 stays a check. The model bench then gave 0.39, 0.32 and 0.20 % at tt, slow and fast, with fc_max at 6.68 MHz at tt, none at slow and 7.42 MHz at fast (commit 31d3f15).
+

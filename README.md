@@ -21,50 +21,50 @@ At FSEL = 1 every transconductor runs at a quarter of its Gm and current. Each o
 
 ## Results
 
-Every figure in the first two tables comes from transistors: the xschem leaf cells with estimated wire loads and the hand-written SPICE above them, except biquad 2, which is simulated from its extracted layout in every row. The model's row compares the Verilog-A model, fitted at each corner, with those transistors. These figures come from a clean-clone run of `.ci/run` (with a read-only copy of the shared lock beside it) on commit a6933af, which we stopped after 26 minutes of `signoff run signoff/zarvel.toml -j 8`, when two rows had failed. The trim had found code 5 at the fast corner where that commit's table held 9, and the model's fc missed the transistors' by 4.55 % at tt, because the model bench's 20 us power-ups leave the slower tuning loop of this cell unsettled. The later commits hold code 5 and give the model bench a 100 us power-up (a 40 us one still gave 2.34 % at tt, all at code 31, and that code's deck alone gave 0.96 % with 100 us), and no whole run of `.ci/run` on them finished in this step. Every other row of the run had been met, and `signoff run signoff/zarvel_biquad.toml -j 8` ended SIGNOFF PASS (zero DRC errors, LVS match, the Q row and the planted layout fault). The fast column holds the code-9 runs except for the trim rows, which use the code that the trim finds. The earlier run of the same design on commit 3c1cc88 took 40 minutes to reach the same point, so the whole of `.ci/run` with both modes takes about an hour on 8 cores, well over the 30 minutes that we aim at. The held fc lists the least and greatest of the four points at each corner.
+Every figure in the first two tables comes from transistors: the xschem leaf cells with estimated wire loads and the hand-written SPICE above them, except biquad 2, which is simulated from its extracted layout in every row. The model's row compares the Verilog-A model, fitted at each corner, with those transistors. The figures come from `signoff run signoff/zarvel.toml -j 8` on commit 31d3f15, which ended SIGNOFF OPEN with fsel_ratio_mismatch as its only open row, and `signoff run signoff/zarvel_biquad.toml -j 8` ended SIGNOFF PASS on the same commit (zero DRC errors, LVS match, the Q row and the planted layout fault). Each bench starts Newton from the corner's operating point in `bench/nodeset.inc`, so both runs together took 14.6 minutes on 8 cores (88 CPU minutes), against about two hours when every bench powered the filter up from zero. Every column runs at the shipped code of `bench/trim_codes.inc` (18, 27 and 5 at tt, slow and fast), which the trim rows show the production trim to find. The held fc lists the least and greatest of the four points at each corner.
 
 5 MHz mode (FSEL = 0), the rows of the specification:
 
-| Row | Limit | tt | slow | fast (code 9) | Status |
+| Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | fc after trim, 27 C and 3.3 V | 4.85 to 5.15 MHz | 5.03 (code 18) | 4.99 (code 27) | 5.00 (code 5) | met |
-| fc with the code held, 3.0 to 3.6 V, -40 to 85 C | 4.60 to 5.40 MHz | 4.94 to 5.08 | 4.82 to 5.07 | 4.91 to 5.05 | met |
+| fc with the code held, 3.0 to 3.6 V, -40 to 85 C | 4.60 to 5.40 MHz | 4.94 to 5.08 | 4.84 to 5.07 | 4.91 to 5.05 | met |
 | differential PSRR at 1 MHz, worst of 30 samples | at least 35 dB | 72.6 | | | met |
 | output common mode from VREF | at most 40 mV | 0.52 | 0.70 | 0.36 | met |
-| THD at 1 MHz, 0.6 Vppd | at most -42 dB | -50.0 | -49.7 | -50.2 | met |
-| output noise, 1 kHz to 10 MHz | at most 350 uVrms | 238 | 202 | 267 | met |
+| THD at 1 MHz, 0.6 Vppd | at most -42 dB | -50.0 | -49.7 | -50.0 | met |
+| output noise, 1 kHz to 10 MHz | at most 350 uVrms | 238 | 202 | 275 | met |
 | AVDD current | at most 2 mA at tt | 1.77 | | | met |
 | gain of a 1 MHz tone | -0.5 to 0.5 dB at tt | -0.18 | | | met |
-| 20 MHz tone below a 1 MHz tone | at least 35 dB | 47.8 | 47.9 | 46.0 | met |
-| phase margin, node CM loops, worst | at least 55 deg | 75.6 | 75.9 | 75.1 | met |
+| 20 MHz tone below a 1 MHz tone | at least 35 dB | 47.8 | 47.9 | 48.0 | met |
+| phase margin, node CM loops, worst | at least 55 deg | 75.6 | 75.9 | 75.0 | met |
 | phase margin, replica loop | at least 55 deg | 71.6 | 71.7 | 71.4 | met |
-| phase margin, tuning loop | at least 55 deg | 90.1 | 90.5 | 90.7 | met |
-| start-up to settled, 1 us and 100 us ramps | at most 50 us | 5.9 | 13.6 | 12.3 | met |
-| Q of biquad 2, drawn and extracted alone | 1.241 to 1.372 | 1.298 | 1.305 | 1.293 | met |
-| model fc against transistors, worst of 9 codes | at most 2 % | 4.55 (20 us power-up) | | | missed in that run, see below |
+| phase margin, tuning loop | at least 55 deg | 90.1 | 90.5 | 90.2 | met |
+| start-up to settled, 1 us and 100 us ramps | at most 50 us | 5.9 | 13.6 | 9.6 | met |
+| Q of biquad 2, drawn and extracted alone | 1.241 to 1.372 | 1.298 | 1.305 | 1.287 | met |
+| model fc against transistors, worst of 10 codes | at most 2 % | 0.39 | 0.32 | 0.20 | met |
 
-1.25 MHz mode (FSEL = 1), at the shipped code of the 5 MHz mode, rows of our own:
+1.25 MHz mode (FSEL = 1), at the shipped code of the 5 MHz mode, rows of our own, from the same run:
 
-| Row | Limit | tt | slow | fast (code 9) | Run |
+| Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| fc after trim, 27 C and 3.3 V | 1.2125 to 1.2875 MHz | 1.242 | 1.238 | 1.257 | trim bench on commit e3a927f, before the master's fix |
-| fc with the code held | 1.15 to 1.35 MHz | | | | not in a finished run |
-| THD at 250 kHz, 0.6 Vppd | at most -42 dB | -50.9 | -51.4 | -50.7 | the CI run |
-| output noise, 1 kHz to 10 MHz | at most 350 uVrms | 266 | 227 | 299 | the CI run |
-| output common mode from VREF | at most 40 mV | 0.16 | 0.33 | 0.05 | the CI run |
-| AVDD current | at most 0.8 mA at tt | 0.55 | | | the CI run |
-| differential PSRR at 250 kHz, 30 samples | at least 35 dB | 68.6 (12 samples) | | | the CI run, stopped at sample 12 |
-| phase margin, node CM loops, worst | at least 55 deg | 74.1 | 74.6 | 71.9 | loops bench, by a helper, on the master at 25 times the area |
-| phase margin, replica loop | at least 55 deg | 72.2 | 72.8 | 71.1 | as above |
-| phase margin, tuning loop | at least 55 deg | 83.6 | 84.4 | 82.1 | as above |
-| settling after FSEL changes, both ways | at most 50 us | 9.4 | 9.5 | 6.4 | fsel_settle bench on commit 87e05bb |
-| 4 fc(FSEL = 1)/fc(FSEL = 0) - 1, every one of 30 samples | -1.5 to 1.5 % | -2.22 to +0.95 | | | missed, pending, own run on commit 3c1cc88 with a 30 us power-up |
-| gain of a 250 kHz tone | -0.5 to 0.5 dB at tt | -0.16 | | | function bench of the crossings' commit (e3a927f) at tt |
-| 5 MHz tone below a 250 kHz tone | at least 35 dB | 47.8 | 48.0 | 47.0 | as above |
+| fc after trim, 27 C and 3.3 V | 1.2125 to 1.2875 MHz | 1.251 | 1.238 | 1.250 | met |
+| fc with the code held | 1.15 to 1.35 MHz | 1.227 to 1.266 | 1.204 to 1.259 | 1.226 to 1.265 | met |
+| THD at 250 kHz, 0.6 Vppd | at most -42 dB | -50.9 | -51.4 | -50.1 | met |
+| output noise, 1 kHz to 10 MHz | at most 350 uVrms | 266 | 227 | 307 | met |
+| output common mode from VREF | at most 40 mV | 0.16 | 0.33 | 0.05 | met |
+| AVDD current | at most 0.8 mA at tt | 0.55 | | | met |
+| differential PSRR at 250 kHz, worst of 30 samples | at least 35 dB | 63.8 | | | met |
+| phase margin, node CM loops, worst | at least 55 deg | 73.7 | 74.3 | 71.8 | met |
+| phase margin, replica loop | at least 55 deg | 72.3 | 72.9 | 71.1 | met |
+| phase margin, tuning loop | at least 55 deg | 83.6 | 84.1 | 82.8 | met |
+| settling after FSEL changes, the worse way | at most 50 us | 15.1 | 20.1 | 6.5 | met |
+| 4 fc(FSEL = 1)/fc(FSEL = 0) - 1, every one of 30 samples | -1.5 to 1.5 % | -2.22 to +0.95 | | | missed, pending |
+| gain of a 250 kHz tone | -0.5 to 0.5 dB at tt | -0.16 | | | met |
+| 5 MHz tone below a 250 kHz tone | at least 35 dB | 47.8 | 48.0 | 48.0 | met |
 
-``signoff/pending`` holds one row, fsel_ratio_mismatch, whose best figure is above (four recorded attempts in `doc/failures.rst`). The units left on at FSEL = 1 need more area in every cell.
+``signoff/pending`` holds one row, fsel_ratio_mismatch, whose best figure is above (two of the 30 samples outside, four recorded attempts in `doc/failures.rst`). The units left on at FSEL = 1 need more area in every cell.
 
-The other rows of our own hold the trim code table to the trim (0 codes at tt and slow in that run, and code 5 at fast since), the trim's differential nonlinearity from the model's fit of each bit within 1 LSB (-0.32 LSB at tt), the Q of biquad 1 (0.537 at the three corners, within 2 % of 0.5412) and of biquad 2 in the filter (1.298, 1.305 and 1.293 at tt, slow and fast, within 2 % of 1.3066), the gain at an input common mode of VREF +- 8 mV (within 0.052 dB of the gain at VREF), and the output common mode over 30 mismatch samples at tt (17.3 mV at worst, against 40 mV). The stretch rows give -49.7 dB of THD against -50 dB (missed at slow) and 72.6 dB of PSRR against 45 dB (met). The Verilog-A model and the datasheet still cover the 5 MHz mode alone, and take the second mode in the next step, so the model's row holds at FSEL = 0.
+The other rows of our own hold the trim code table to the trim (0 codes at every corner), the trim's differential nonlinearity from the model's fit of each bit within 1 LSB (-0.33, -0.20 and -0.16 LSB), the Q of biquad 1 (0.537, 0.537 and 0.535 at tt, slow and fast, within 2 % of 0.5412) and of biquad 2 in the filter (1.298, 1.305 and 1.287, within 2 % of 1.3066), the gain at an input common mode of VREF +- 8 mV (within 0.064 dB of the gain at VREF), and the output common mode over 30 mismatch samples at tt (17.2 mV at worst, against 40 mV). The stretch rows give -49.7 dB of THD against -50 dB (missed at slow) and 72.6 dB of PSRR against 45 dB (met). The model now holds the ceiling of fc where VTUNE meets the tuning amplifier's swing (7.42 MHz at the fast corner, fitted from code 30, see `doc/failures.rst`). The Verilog-A model and the datasheet still cover the 5 MHz mode alone, and take the second mode in the next step, so the model's row holds at FSEL = 0.
 
 The model gives the records that are too long for CI (`make model-records`, in `doc/model_records.rst`). They were run on commit ae07ae7 with the records code not yet committed, and the circuits are those of cb0f728, before the four-unit cell with its rppd degeneration. They were not rerun on this design, whose distortion at the same corners is 3 to 6 dB lower, so the largest outputs and ranges below are those of the earlier design. Each figure below comes from the model, over the transistors' integrated noise and power from the model bench.
 
