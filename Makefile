@@ -69,10 +69,13 @@ CROSSINGS := slow,fast_hot_low,slow_hot_low,fast_cold_high,slow_mos_fast_passive
 CROSSING_BENCHES := operating loops startup fsel_settle function thd
 CROSSING_RUN := build/signoff/crossings.sim.$(subst $(eval) ,+,$(CROSSING_BENCHES))
 
+# A row missed at a crossing fails the run, but the table is written first, since it shows the miss.
 crossings: netlist build/layout/biquad2.gds
-	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS)
+	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS); \
+	status=$$?; \
 	python3 -m zarvel.crossings doc/crossings.rst $(CONFIG) \
-	  "The run was make crossings on commit $$(git rev-parse --short HEAD)." $(CROSSING_RUN)/spec/values.csv
+	  "The run was make crossings on commit $$(git rev-parse --short HEAD)." $(CROSSING_RUN)/spec/values.csv && \
+	exit $$status
 
 # Newton's starting points for the benches, from a power-up at each corner and crossing in both
 # modes. Run again after a change to the circuit or the layout, when Newton no longer converges.
@@ -83,7 +86,7 @@ TRIM_POINTS := tt_-40C_3.0V,tt_-40C_3.6V,tt_85C_3.0V,tt_85C_3.6V,slow_27C_3.3V,s
 nodeset: netlist build/layout/biquad2.gds
 	signoff sim bench/nodeset.toml nodeset --corner tt,fast,$(CROSSINGS),$(subst $(eval) ,,$(TRIM_POINTS)) \
 	  --at fsel=0,1 --samples 0 -j $(JOBS)
-	python3 -m zarvel.nodeset bench/nodeset.inc $(NODESET_RUN)/spec/nodeset/*/run.log
+	python3 -m zarvel.nodeset bench/nodeset.inc bench/nodeset_biquad2.inc $(NODESET_RUN)/spec/nodeset/*/run.log
 
 # Verilog-A model; the model bench compiles its own copy in each run folder
 model: build/model/zarvel.osdi

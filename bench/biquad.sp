@@ -3,6 +3,7 @@
 .include ../netlist/zarvel.sp
 .include source.inc
 .include nodeset.inc
+.include nodeset_biquad2.inc
 
 * Only biquad 2 is drawn, and signoff puts in its extracted netlist. The leaves of the
 * rest of the filter come from their schematics, as in the filter's own benches.

@@ -3,6 +3,7 @@
 .include ../netlist/zarvel.sp
 .include source.inc
 .include nodeset.inc
+.include nodeset_biquad2.inc
 
 * in-band and alias tones, a quarter of the frequency at FSEL = 1
 .csparam tone_passband={fsel ? 250k : 1meg}

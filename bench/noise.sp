@@ -3,6 +3,7 @@
 .include ../netlist/zarvel.sp
 .include source.inc
 .include nodeset.inc
+.include nodeset_biquad2.inc
 
 vinp sp 0 dc {vref_volts} ac 0.5
 vinn sn 0 dc {vref_volts} ac -0.5

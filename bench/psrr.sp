@@ -3,6 +3,7 @@
 .include ../netlist/zarvel.sp
 .include source.inc
 .include nodeset.inc
+.include nodeset_biquad2.inc
 
 .param ac_supply=1
 

@@ -3,6 +3,7 @@
 .include ../netlist/zarvel.sp
 .include source.inc
 .include nodeset.inc
+.include nodeset_biquad2.inc
 
 * 1 MHz at FSEL = 0 and 250 kHz at FSEL = 1, with the step and the record in proportion
 .param tone={fsel ? 250k : 1meg}

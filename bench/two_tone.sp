@@ -3,6 +3,7 @@
 .include ../netlist/zarvel.sp
 .include source.inc
 .include nodeset.inc
+.include nodeset_biquad2.inc
 
 * Each tone is 0.153 V peak differential, half the thd bench's input, so each comes
 * out at 0.3 Vppd and the two together reach the thd bench's 0.6 Vppd peak to peak.

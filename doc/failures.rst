@@ -75,7 +75,7 @@ Operating point
 
 Newton, gmin stepping and source stepping all fail on the whole filter, which has several high-gain loops in one operating point. ngspice's transient fallback then finds it, but it failed in the distortion bench and in some mismatch samples. Every bench that needs an operating point then set ``optran 0 0 0 10n 20u 0``, which replaces the stepping by a 20 us power-up from zero at full supply. The supply source of the benches holds its full value at time zero except in the power-up benches, because the fallback takes the time-zero value of a ramped source, which first gave a noise figure of 1.3 uVrms from an unpowered filter.
 
-The power-ups later set the run time of CI (see CI run time, below). Newton alone converges when it starts close to the answer, so ``make nodeset`` now powers the filter up once at each corner, crossing and trim point in both modes and writes every node's voltage into ``bench/nodeset.inc``, and the benches start Newton there (``optran 1 0 0 0 0 0``). Newton from the typical point alone failed at the slow corner and at FSEL = 1, so the file holds one point for each. A Newton that fails leaves its last iterate behind, and ngspice's own transient fallback then fails from there too (trim bench at tt, -40 C and 3.0 V, after gmin stepping and after Newton alone), so the trim and model benches reset the circuit before their own power-up, and a deck bench stops with ngspice's error. The start-up and operating benches still power up from zero, since that is what they measure.
+The power-ups later set the run time of CI (see CI run time, below). Newton alone converges when it starts close to the answer, so ``make nodeset`` now powers the filter up once at each corner, crossing and trim point in both modes and writes every node's voltage into ``bench/nodeset.inc``, and the benches start Newton there (``optran 1 0 0 0 0 0``). Newton from the typical point alone failed at the slow corner and at FSEL = 1, so the file holds one point for each. A Newton that fails leaves its last iterate behind, and ngspice's own transient fallback then fails from there too (trim bench at tt, -40 C and 3.0 V, after gmin stepping and after Newton alone), so the trim and model benches reset the circuit before their own power-up, and a deck bench stops with ngspice's error. The drawn biquad 2's inner nodes have a file of their own (``bench/nodeset_biquad2.inc``), because ngspice stops at a nodeset of a node that the schematic biquad 2 lacks, which the tester's trim (``make trim``) met first. The start-up and operating benches still power up from zero, since that is what they measure, and so does the loops bench, whose probed netlists hold the schematic biquad 2. Its 80 us power-up left VTUNE 1.04 mV from its operating point at ss, 85 C and 3.0 V, over the sweeps' 1 mV check, so it now powers up for 120 us at FSEL = 0 (crossings run).
 
 Distortion at the crossings
 ---------------------------

@@ -292,7 +292,7 @@ def test_probe_netlists_fails_on_break_at_top_pin(tmp_path):
 HEADER_FILES = ("/run/header.spice", "/run/cells.spice", "/run/zarvel.sp", "/work/main/bench/source.inc")
 
 
-@pytest.mark.parametrize("fsel, length", [(0, "80u"), (1, "40u")])
+@pytest.mark.parametrize("fsel, length", [(0, "120u"), (1, "40u")])
 def test_power_up_deck_prints_its_operating_point(fsel, length):
     lines = power_up_deck(*HEADER_FILES, fsel).splitlines()
     assert lines[0].startswith("*")

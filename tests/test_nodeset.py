@@ -20,7 +20,7 @@ def points():
 def test_each_log_is_told_apart_by_its_own_readings():
     corner, fsel, voltages = read_log((CASES / "slow_fsel1.log").read_text())
     assert (corner, fsel) == (1, 1)
-    assert voltages == {"avdd": 3.3, "xdut.a": 2.1, "xdut.b": 0.9, "trim0": 3.3}
+    assert voltages == {"avdd": 3.3, "xdut.a": 2.1, "xdut.b": 0.9, "xdut.xq2.c": 1.5, "trim0": 3.3}
     corner, fsel, _ = read_log((CASES / "fast_fsel0.log").read_text())
     assert (corner, fsel) == (2, 0)
 
@@ -46,6 +46,12 @@ def test_text_sets_the_inner_nodes_and_leaves_the_driven_ones():
     assert lines[0].endswith("{fsel ? (nodeset_corner == 1 ? 2.1 : (nodeset_corner == 2 ? 2.2 : 2.0))"
                              " : (nodeset_corner == 1 ? 1.1 : (nodeset_corner == 2 ? 1.2 : 1.0))}")
     assert all(line.startswith("*") for line in text.splitlines() if line and not line.startswith(".nodeset"))
+
+
+def test_drawn_nodes_have_their_own_text():
+    lines = [line for line in nodeset_text(points(), drawn=True).splitlines() if line.startswith(".nodeset")]
+    assert lines == [".nodeset v(xdut.xq2.c)={fsel ? 1.5 : 0.5}"]
+    assert "xdut.xq2" not in nodeset_text(points())
 
 
 def test_missing_run_fails():
@@ -87,13 +93,15 @@ def test_garbled_log_fails(old, new, message):
 
 def test_second_run_of_one_corner_fails(tmp_path):
     with pytest.raises(SystemExit, match="second power-up"):
-        nodeset.main(["nodeset", str(tmp_path / "out.inc"), *map(str, LOGS), str(CASES / "tt_fsel0.log")])
+        nodeset.main(["nodeset", str(tmp_path / "out.inc"), str(tmp_path / "drawn.inc"), *map(str, LOGS),
+                      str(CASES / "tt_fsel0.log")])
 
 
-def test_main_writes_the_file(tmp_path):
-    out = tmp_path / "nodeset.inc"
-    nodeset.main(["nodeset", str(out), *map(str, LOGS)])
+def test_main_writes_both_files(tmp_path):
+    out, drawn = tmp_path / "nodeset.inc", tmp_path / "nodeset_biquad2.inc"
+    nodeset.main(["nodeset", str(out), str(drawn), *map(str, LOGS)])
     assert out.read_text() == nodeset_text(points())
+    assert drawn.read_text() == nodeset_text(points(), drawn=True)
 
 
 # the trim bench's points

@@ -33,9 +33,10 @@ DECK = "loops.sp"
 INPUT_VOLTS = 1.6
 SWEEP = "dec 20 10 1g"
 # Power-up length by FSEL. The tuning loop is the slowest, and slower at FSEL = 0: at tt, VTUNE is
-# still 95 mV from its operating point after 20 us, 0.4 mV after 40 us and 2 uV after 80 us. At
-# FSEL = 1 every node is within 30 uV after 20 us at slow. The sweeps' check fails a run cut short.
-POWER_UP = {0: "80u", 1: "40u"}
+# still 95 mV from its operating point after 20 us, 0.4 mV after 40 us and 2 uV after 80 us, but at
+# ss, 85 C and 3.0 V, where the loop's gain is lowest, still 1.04 mV after 80 us. At FSEL = 1 every
+# node is within 30 uV after 20 us at slow. The sweeps' check fails a run cut short.
+POWER_UP = {0: "120u", 1: "40u"}
 FSEL_READING = ("let fsel_pin = v(fsel) / v(avdd)", "print fsel_pin")
 NGSPICE_TIMEOUT = 1800
 

@@ -221,7 +221,8 @@ def bench(root, runner=run_ngspice):
 
     shipped = table_code(read_code_table(root / "bench" / "trim_codes.inc"), signoff.corner)
     codes = transistor_codes(shipped)
-    surroundings = [root / "netlist" / "zarvel.sp", root / "bench" / "source.inc", root / "bench" / "nodeset.inc"]
+    surroundings = [root / "netlist" / "zarvel.sp", root / "bench" / "source.inc", root / "bench" / "nodeset.inc",
+                    root / "bench" / "nodeset_biquad2.inc"]
 
     # whole filter on transistors
     includes = [header, netlist, *surroundings]

@@ -1,8 +1,8 @@
 """bench/nodeset.inc, from the power-ups of bench/nodeset.sp that make nodeset runs.
 
-python3 -m zarvel.nodeset OUT LOG... writes the file from one ngspice log for each corner number
-(nodeset_corner of bench/source.inc) at each FSEL setting. Corner 0, tt, must be among them, since
-a corner without its own point starts from tt's.
+python3 -m zarvel.nodeset OUT DRAWN LOG... writes the file, and the inner nodes of the drawn biquad 2
+into DRAWN, from one ngspice log for each corner number (nodeset_corner of bench/source.inc) at each
+FSEL setting. Corner 0, tt, must be among them, since a corner without its own point starts from tt's.
 """
 
 import math
@@ -13,6 +13,10 @@ from pathlib import Path
 
 # nodes that a source sets, or that follow a trim or FSEL pin, which a bench may set otherwise
 DRIVEN = re.compile(r"^(0|avdd|sp|sn|vrefsrc|f0|fsel|t[0-4]|trim[0-4])$")
+
+# The drawn biquad 2's inner nodes exist only in its extracted netlist, and ngspice stops at a nodeset
+# of a node missing from the schematic one, so they have a file of their own.
+DRAWN = "xdut.xq2."
 
 HEADER = """\
 * zarvel nodesets: the operating point of each corner at each FSEL setting, by nodeset_corner
@@ -95,8 +99,11 @@ def choice(values):
     return f"{{{low}}}" if high == low else f"{{fsel ? {high} : {low}}}"
 
 
-def nodeset_text(points):
-    """Return the file's text from {(corner, fsel): {node: volts}}, both modes of every corner, tt among them."""
+def nodeset_text(points, drawn=False):
+    """Return the file's text from {(corner, fsel): {node: volts}}, both modes of every corner, tt among them.
+
+    The text holds the drawn biquad 2's inner nodes where drawn is true, and every other node where not.
+    """
     corners = sorted({corner for corner, _ in points} | {0})
     wanted = [(corner, fsel) for corner in corners for fsel in (0, 1)]
     missing = [f"corner {corner} FSEL = {fsel}" for corner, fsel in wanted if (corner, fsel) not in points]
@@ -107,9 +114,10 @@ def nodeset_text(points):
         if set(points[key]) != set(nodes):
             odd = sorted(set(points[key]) ^ set(nodes))
             raise NodesetError(f"corner {key[0]} FSEL = {key[1]} differs from corner 0 FSEL = 0 in nodes {odd[:5]}")
-    lines = [HEADER]
+    lines = [HEADER.rstrip("\n") + ("\n* This file holds the drawn biquad 2's inner nodes, for benches that run its extracted netlist.\n"
+                                    if drawn else "\n")]
     for node in nodes:
-        if DRIVEN.match(node):
+        if DRIVEN.match(node) or node.startswith(DRAWN) != drawn:
             continue
         values = {key: float(f"{points[key][node]:.6g}") for key in wanted}
         lines.append(f".nodeset v({node})={choice(values)}")
@@ -141,10 +149,10 @@ def starts(config, corner):
 
 
 def main(argv):
-    if len(argv) < 3:
-        raise SystemExit("usage: python3 -m zarvel.nodeset OUT LOG...")
+    if len(argv) < 4:
+        raise SystemExit("usage: python3 -m zarvel.nodeset OUT DRAWN LOG...")
     points = {}
-    for path in argv[2:]:
+    for path in argv[3:]:
         try:
             corner, fsel, voltages = read_log(Path(path).read_text())
         except (OSError, NodesetError) as error:
@@ -153,10 +161,11 @@ def main(argv):
             raise SystemExit(f"{path}: a second power-up for corner {corner} FSEL = {fsel}")
         points[(corner, fsel)] = voltages
     try:
-        text = nodeset_text(points)
+        texts = nodeset_text(points), nodeset_text(points, drawn=True)
     except NodesetError as error:
         raise SystemExit(str(error)) from None
-    Path(argv[1]).write_text(text)
+    for path, text in zip(argv[1:3], texts):
+        Path(path).write_text(text)
 
 
 if __name__ == "__main__":

@@ -28,6 +28,7 @@ CELLS = ("gm", "gm_master", "level_shifter", "error_amp", "tuning_amp", "trim_st
          "caps_biquad1", "caps_biquad2", "caps_loop")
 TABLE_CORNERS = ("tt", "slow", "fast")
 TESTER_CORNERS = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
+TESTER_TABLE = {"tt": "tt", "ss": "slow", "ff": "fast"}
 TRIM_POINT = (TRIM_TEMP, TRIM_VDD, TRIM_FSEL)
 SUPPLY_TOLERANCE = 1e-3
 TEMP_TOLERANCE = 1e-3
@@ -351,7 +352,7 @@ def signoff_bench(root, runner):
     shipped = table_code(read_code_table(root / "bench" / "trim_codes.inc"), run.corner)
 
     includes = [run.header, run.netlist, root / "netlist" / "zarvel.sp", root / "bench" / "source.inc",
-                root / "bench" / "nodeset.inc"]
+                root / "bench" / "nodeset.inc", root / "bench" / "nodeset_biquad2.inc"]
     try:
         points = nodeset.starts(root / "bench" / "nodeset.toml", run.corner)
     except nodeset.NodesetError as error:
@@ -400,9 +401,14 @@ def tester_bench(root, process, folder, runner):
     header = folder / "header.spice"
     header.write_text(standalone_header(process, pdk_root))
 
+    # the schematic biquad 2 has none of the drawn block's inner nodes, so Newton starts from the rest
     includes = [header, *cells, root / "netlist" / "zarvel.sp", root / "bench" / "source.inc",
                 root / "bench" / "nodeset.inc"]
-    bench = Bench(folder, includes, TRIM_POINT[:2], runner)
+    try:
+        points = nodeset.starts(root / "bench" / "nodeset.toml", TESTER_TABLE[process])
+    except nodeset.NodesetError as error:
+        raise BenchError(str(error)) from None
+    bench = Bench(folder, includes, TRIM_POINT[:2], runner, points)
     result = run_trim(lambda code: bench(code, *TRIM_POINT))
     quarter = bench(result.code, TRIM_TEMP, TRIM_VDD, 1)
 

@@ -107,7 +107,7 @@ make sim        # every bench at the typical corner
 make check      # the unit tests, then signoff run on signoff/zarvel_biquad.toml and signoff/zarvel.toml
 ```
 
-`make corners` runs the benches at the slow and fast corners, `make mismatch` the PSRR, output common-mode and mode-ratio benches over 30 fixed-seed samples, and `make trim CORNER=ss` the production trim as a tester runs it (tt, ss or ff), which prints the code and fc in both modes. `make crossings` runs the shortest bench of each block and the distortion bench at the crossings of the ranges, in both modes, outside CI (results in `doc/crossings.rst`). `make model-check CORNER=slow` fits the Verilog-A model at one corner and compares its fc with the transistors' (see `doc/model.rst`), `make model-records` runs the records that are too long for CI on the model fitted at every corner, with one transistor two-tone run at tt (results in `doc/model_records.rst`), and `make datasheet` writes `doc/datasheet.rst` and its plots from the last `make check` and those records. `make netlist` writes the leaf netlists from the xschem schematics into `build/netlist/`. The benches start Newton from the operating points in `bench/nodeset.inc`, which `make nodeset` writes from power-ups at every corner, crossing and trim point in both modes. It must be run again after a change to a circuit or to the layout, because a bench whose Newton fails stops with ngspice's error (the trim and model benches fall back to a power-up from zero, which takes about ten times longer). `make layout` draws biquad 2 into `build/layout/biquad2.gds` and its picture `doc/biquad2_layout.png`, and `make extract` extracts it.
+`make corners` runs the benches at the slow and fast corners, `make mismatch` the PSRR, output common-mode and mode-ratio benches over 30 fixed-seed samples, and `make trim CORNER=ss` the production trim as a tester runs it (tt, ss or ff), which prints the code and fc in both modes. `make crossings` runs the shortest bench of each block and the distortion bench at the crossings of the ranges, in both modes, outside CI (results in `doc/crossings.rst`). `make model-check CORNER=slow` fits the Verilog-A model at one corner and compares its fc with the transistors' (see `doc/model.rst`), `make model-records` runs the records that are too long for CI on the model fitted at every corner, with one transistor two-tone run at tt (results in `doc/model_records.rst`), and `make datasheet` writes `doc/datasheet.rst` and its plots from the last `make check` and those records. `make netlist` writes the leaf netlists from the xschem schematics into `build/netlist/`. The benches start Newton from the operating points in `bench/nodeset.inc` (with the drawn biquad 2's inner nodes in `bench/nodeset_biquad2.inc`, for the benches that run its extracted netlist), which `make nodeset` writes from power-ups at every corner, crossing and trim point in both modes. It must be run again after a change to a circuit or to the layout, because a bench whose Newton fails stops with ngspice's error (the trim and model benches fall back to a power-up from zero, which takes about ten times longer). `make layout` draws biquad 2 into `build/layout/biquad2.gds` and its picture `doc/biquad2_layout.png`, and `make extract` extracts it.
 
 The project needs these tools, which come with the machine image: `signoff` (the sign-off command), ngspice 45 with the OSDI models of the kit, OpenVAF for the Verilog-A model, xschem, Magic, netgen and KLayout (with the klayout Python module in `$PYTHON_EXE` for the layout picture), and the IHP SG13G2 0.3.0 kit under `$PDK_ROOT`. Python 3 with numpy, pytest and matplotlib runs the measurement code, the datasheet and the tests. `signoff` prints its verdict on its last line, and only SIGNOFF PASS is signed off. Were rows to stand in `signoff/pending`, the verdict would be SIGNOFF OPEN.
 
