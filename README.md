@@ -21,7 +21,7 @@ At FSEL = 1 every transconductor runs at a quarter of its Gm and current. Each o
 
 ## Results
 
-Every figure in the first two tables comes from transistors: the xschem leaf cells with estimated wire loads and the hand-written SPICE above them, except biquad 2, which is simulated from its extracted layout in every row. The model's row compares the Verilog-A model, fitted at each corner, with those transistors. The figures come from `signoff run signoff/zarvel.toml -j 8` on commit 31d3f15, which ended SIGNOFF OPEN with fsel_ratio_mismatch as its only open row, and `signoff run signoff/zarvel_biquad.toml -j 8` ended SIGNOFF PASS on the same commit (zero DRC errors, LVS match, the Q row and the planted layout fault). Each bench starts Newton from the corner's operating point in `bench/nodeset.inc`, so both runs together took 14.6 minutes on 8 cores (88 CPU minutes), against about two hours when every bench powered the filter up from zero. Every column runs at the shipped code of `bench/trim_codes.inc` (18, 27 and 5 at tt, slow and fast), which the trim rows show the production trim to find. The held fc lists the least and greatest of the four points at each corner.
+Every figure in the first two tables comes from transistors: the xschem leaf cells with estimated wire loads and the hand-written SPICE above them, except biquad 2, which is simulated from its extracted layout in every row. The model's row compares the Verilog-A model, fitted at each corner, with those transistors. The figures come from `signoff run signoff/zarvel.toml -j 8` on commit 31d3f15, which ended SIGNOFF OPEN with fsel_ratio_mismatch as its only open row, and `signoff run signoff/zarvel_biquad.toml -j 8` ended SIGNOFF PASS on the same commit (zero DRC errors, LVS match, the Q row and the planted layout fault). A clean-clone run of `.ci/run` on commit c88d5ca (CI=true, an empty HOME and a read-only copy of the shared lock beside it) gave exactly the same figures and verdicts, with 448 unit tests passed, and took 17.5 minutes on 8 cores (101 CPU minutes). Each bench starts Newton from the corner's operating point in `bench/nodeset.inc`, where every bench used to power the filter up from zero and CI took almost two hours. Every column runs at the shipped code of `bench/trim_codes.inc` (18, 27 and 5 at tt, slow and fast), which the trim rows show the production trim to find. The held fc lists the least and greatest of the four points at each corner.
 
 5 MHz mode (FSEL = 0), the rows of the specification:
 
@@ -64,7 +64,7 @@ Every figure in the first two tables comes from transistors: the xschem leaf cel
 
 ``signoff/pending`` holds one row, fsel_ratio_mismatch, whose best figure is above (two of the 30 samples outside, four recorded attempts in `doc/failures.rst`). The units left on at FSEL = 1 need more area in every cell.
 
-The other rows of our own hold the trim code table to the trim (0 codes at every corner), the trim's differential nonlinearity from the model's fit of each bit within 1 LSB (-0.33, -0.20 and -0.16 LSB), the Q of biquad 1 (0.537, 0.537 and 0.535 at tt, slow and fast, within 2 % of 0.5412) and of biquad 2 in the filter (1.298, 1.305 and 1.287, within 2 % of 1.3066), the gain at an input common mode of VREF +- 8 mV (within 0.064 dB of the gain at VREF), and the output common mode over 30 mismatch samples at tt (17.2 mV at worst, against 40 mV). The stretch rows give -49.7 dB of THD against -50 dB (missed at slow) and 72.6 dB of PSRR against 45 dB (met). The model now holds the ceiling of fc where VTUNE meets the tuning amplifier's swing (7.42 MHz at the fast corner, fitted from code 30, see `doc/failures.rst`). The Verilog-A model and the datasheet still cover the 5 MHz mode alone, and take the second mode in the next step, so the model's row holds at FSEL = 0.
+The other rows of our own hold the trim code table to the trim (0 codes at every corner), the trim's differential nonlinearity from the model's fit of each bit within 1 LSB (-0.33, -0.20 and -0.16 LSB), the Q of biquad 1 (0.537, 0.537 and 0.535 at tt, slow and fast, within 2 % of 0.5412) and of biquad 2 in the filter (1.298, 1.305 and 1.287, within 2 % of 1.3066), the gain at an input common mode of VREF +- 8 mV (within 0.064 dB of the gain at VREF), and the output common mode over 30 mismatch samples at tt (17.2 mV at worst, against 40 mV). The stretch rows give -49.7 dB of THD against -50 dB (missed at slow) and 72.6 dB of PSRR against 45 dB (met). The crossings table (`doc/crossings.rst`, make crossings on commit 27926ac, both modes) keeps THD at -46.5 dB or better at every crossing at FSEL = 0 and -45.4 dB or better at FSEL = 1, and misses one row of our own: biquad 2's Q in the filter reads 1.2755 at ff, -40 C and 3.6 V, against 1.2805 (see `doc/failures.rst`). The model now holds the ceiling of fc where VTUNE meets the tuning amplifier's swing (7.42 MHz at the fast corner, fitted from code 30, see `doc/failures.rst`). The Verilog-A model and the datasheet still cover the 5 MHz mode alone, and take the second mode in the next step, so the model's row holds at FSEL = 0.
 
 The model gives the records that are too long for CI (`make model-records`, in `doc/model_records.rst`). They were run on commit ae07ae7 with the records code not yet committed, and the circuits are those of cb0f728, before the four-unit cell with its rppd degeneration. They were not rerun on this design, whose distortion at the same corners is 3 to 6 dB lower, so the largest outputs and ranges below are those of the earlier design. Each figure below comes from the model, over the transistors' integrated noise and power from the model bench.
 
