@@ -7,13 +7,6 @@
 * passives as the trim codes are, and the crossings set their own
 .param nodeset_corner={cap_carea > 1.6e-15 ? 1 : (cap_carea < 1.4e-15 ? 2 : 0)}
 
-* power-up of nodeset.sp, length and step
-* Newton only has to converge from its end, but the closer the better: FSEL = 0 leaves VTUNE 0.44 mV
-* from its operating point after 40 us at tt (6.8 mV after 30 us), and FSEL = 1 settles within 20 us.
-.param power_up={fsel ? 20u : 40u} power_step=20n
-.csparam power_up={power_up}
-.csparam power_step={power_step}
-
 * supply
 * A transient starts from supply_start times vdd. It stays at 1 except in the power-up benches,
 * because ngspice's transient fallback for a hard operating point takes the time-zero value.

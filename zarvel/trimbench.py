@@ -347,17 +347,21 @@ def signoff_run():
     )
 
 
+def nodeset_starts(root, corner):
+    """Return the corner's nodeset points away from its own condition, {(temp, vdd): nodeset_corner}."""
+    try:
+        return nodeset.starts(root / "bench" / "nodeset.toml", corner)
+    except nodeset.NodesetError as error:
+        raise BenchError(str(error)) from None
+
+
 def signoff_bench(root, runner):
     run = signoff_run()
     shipped = table_code(read_code_table(root / "bench" / "trim_codes.inc"), run.corner)
 
     includes = [run.header, run.netlist, root / "netlist" / "zarvel.sp", root / "bench" / "source.inc",
                 root / "bench" / "nodeset.inc", root / "bench" / "nodeset_biquad2.inc"]
-    try:
-        points = nodeset.starts(root / "bench" / "nodeset.toml", run.corner)
-    except nodeset.NodesetError as error:
-        raise BenchError(str(error)) from None
-    bench = Bench(run.folder, includes, (run.temp, run.vdd), runner, points)
+    bench = Bench(run.folder, includes, (run.temp, run.vdd), runner, nodeset_starts(root, run.corner))
     result, held = trim_then_hold(bench, run.temp, run.vdd, run.fsel)
 
     # The trim's own figures hold in either mode, since it always runs at FSEL = 0.
@@ -404,11 +408,7 @@ def tester_bench(root, process, folder, runner):
     # the schematic biquad 2 has none of the drawn block's inner nodes, so Newton starts from the rest
     includes = [header, *cells, root / "netlist" / "zarvel.sp", root / "bench" / "source.inc",
                 root / "bench" / "nodeset.inc"]
-    try:
-        points = nodeset.starts(root / "bench" / "nodeset.toml", TESTER_TABLE[process])
-    except nodeset.NodesetError as error:
-        raise BenchError(str(error)) from None
-    bench = Bench(folder, includes, TRIM_POINT[:2], runner, points)
+    bench = Bench(folder, includes, TRIM_POINT[:2], runner, nodeset_starts(root, TESTER_TABLE[process]))
     result = run_trim(lambda code: bench(code, *TRIM_POINT))
     quarter = bench(result.code, TRIM_TEMP, TRIM_VDD, 1)
 
