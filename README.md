@@ -21,7 +21,7 @@ At FSEL = 1 every transconductor runs at a quarter of its Gm and current. Each o
 
 ## Results
 
-Every figure in the first two tables comes from transistors: the xschem leaf cells with estimated wire loads and the hand-written SPICE above them, except biquad 2, which is simulated from its extracted layout in every row. The model's row compares the Verilog-A model, fitted at each corner, with those transistors. The figures come from `signoff run signoff/zarvel.toml -j 8` on commit 31d3f15, which ended SIGNOFF OPEN with fsel_ratio_mismatch as its only open row, and `signoff run signoff/zarvel_biquad.toml -j 8` ended SIGNOFF PASS on the same commit (zero DRC errors, LVS match, the Q row and the planted layout fault). A clean-clone run of `.ci/run` on commit c88d5ca (CI=true, an empty HOME and a read-only copy of the shared lock beside it) gave exactly the same figures and verdicts, with 448 unit tests passed, and took 17.5 minutes on 8 cores (101 CPU minutes). Each bench starts Newton from the corner's operating point in `bench/nodeset.inc`, where every bench used to power the filter up from zero and CI took almost two hours. Every column runs at the shipped code of `bench/trim_codes.inc` (18, 27 and 5 at tt, slow and fast), which the trim rows show the production trim to find. The held fc lists the least and greatest of the four points at each corner.
+Every figure in the first two tables comes from transistors: the xschem leaf cells with estimated wire loads and the hand-written SPICE above them, except biquad 2, which is simulated from its extracted layout in every row. The model's row compares the Verilog-A model, fitted at each corner, with those transistors. The figures come from `signoff run signoff/zarvel.toml -j 8` on commit 31d3f15, which ended SIGNOFF OPEN with fsel_ratio_mismatch as its only open row, and `signoff run signoff/zarvel_biquad.toml -j 8` ended SIGNOFF PASS on the same commit (zero DRC errors, LVS match, the Q row and the planted layout fault). Clean-clone runs of `.ci/run` (CI=true, an empty HOME and a copy of the shared folder beside the clone) gave exactly the same figures and verdicts, with 448 unit tests passed: on commit c88d5ca in 17.5 minutes on 8 cores (101 CPU minutes), and on commit 942b1d8 in 17.2 minutes (104 CPU minutes). Each bench starts Newton from the corner's operating point in `bench/nodeset.inc`, where every bench used to power the filter up from zero and CI took almost two hours. Every column runs at the shipped code of `bench/trim_codes.inc` (18, 27 and 5 at tt, slow and fast), which the trim rows show the production trim to find. The held fc lists the least and greatest of the four points at each corner.
 
 5 MHz mode (FSEL = 0), the rows of the specification:
 
