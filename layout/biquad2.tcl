@@ -4,8 +4,8 @@
 # degeneration path, width and length. A switched device is drawn as single-finger units,
 # each as wide as one of its fingers, and its rppd as three units.
 set input            {72 1 6}
-set triode           {6 4 1}
-set triode_switched  {23.4 4 3}
+set triode           {6.3 4 1}
+set triode_switched  {30.6 4 3}
 set resistor         {1 35}
 set tail             {11 4 1}
 set tail_switched    {33 4 3}

@@ -23,8 +23,9 @@ part of the degeneration} 60 -555 0 0 0.22 0.22 {}
 T {matched to M1} 1260 -555 0 0 0.22 0.22 {}
 T {degeneration in four units of rppd and a triode device, signal current
 only; the rppd carries much of the swing, so the triode only tunes and
-X ripples less; three 7.8u/4u units are off at FSEL = 1, and the unit left
-on is 6u wide so its overdrive at FSEL = 1 stays near that at FSEL = 0} 160 -500 0 0 0.22 0.22 {}
+X ripples less; three 10.2u/4u units are off at FSEL = 1; their width keeps
+VTUNE 0.2 V under the tuning amplifier's ceiling at ss, 85 C and 3.0 V,
+and the unit left on is 6.3u wide so THD at ff, -40 C holds at FSEL = 1} 160 -500 0 0 0.22 0.22 {}
 T {matched to R1, R3, M3 and M17} 740 -470 0 0 0.22 0.22 {}
 T {tail half, 55 uA in four 31.34u/12u units, about nine times
 the filter cell's area, W 5 % under its W/L so a unit carries
@@ -264,7 +265,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 460 -300 0 0 {name=M3
-w=6u
+w=6.3u
 l=4u
 ng=1
 m=1
@@ -272,7 +273,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 740 -300 0 1 {name=M4
-w=6u
+w=6.3u
 l=4u
 ng=1
 m=1
@@ -280,7 +281,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -300 0 0 {name=M17
-w=23.4u
+w=30.6u
 l=4u
 ng=3
 m=1
@@ -288,7 +289,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 -300 0 1 {name=M18
-w=23.4u
+w=30.6u
 l=4u
 ng=3
 m=1
