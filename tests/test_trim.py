@@ -4,7 +4,7 @@ import pytest
 
 from standin import StandInSimulator
 from zarvel.trim import (STEP, TARGET_HZ, TRIM_FSEL, TRIM_TEMP, TRIM_VDD, first_code, run_trim, trial_codes,
-                         trim_then_hold)
+                         trim_then_hold, tuning_steps)
 
 
 # first_code
@@ -153,3 +153,33 @@ def test_trial_codes_follow_run_trim(fc16):
 def test_trial_codes_clamp():
     assert trial_codes(3.0e6) == [31, 30]
     assert trial_codes(8.0e6) == [0, 1]
+
+
+# tuning_steps
+
+def test_tuning_steps_follow_the_law():
+    simulator = StandInSimulator(fc16=4.13e6, step=0.022, tempco=-1.5e-3)
+    steps = tuning_steps(simulator, 25, 85.0, 3.0, 1)
+
+    # 1/fc falls by 0.022 of its mid-code value a code: 0.802 to 0.780 to 0.758
+    assert steps == pytest.approx([100 * (0.802 / 0.780 - 1), 100 * (0.780 / 0.758 - 1)], rel=1e-9)
+    assert simulator.runs == [(code, 85.0, 3.0, 1) for code in (25, 26, 27)]
+
+
+def test_tuning_steps_show_the_ceiling():
+    # 2 % a code up to code 27, then 0.2 % a code as VTUNE nears its ceiling
+    simulate = lambda code, temp, vdd, fsel=TRIM_FSEL: 5.0e6 * 1.02 ** min(code, 27) * 1.002 ** max(code - 27, 0)
+    assert tuning_steps(simulate, 26, 85.0, 3.0) == pytest.approx([2.0, 0.2], abs=1e-9)
+
+
+@pytest.mark.parametrize("code, expected", [(30, [1.0, 0.0]), (31, [0.0, 0.0])])
+def test_tuning_steps_end_at_the_top_code(code, expected):
+    simulate = lambda other, temp, vdd, fsel=TRIM_FSEL: 5.0e6 * 1.01 ** other
+    assert tuning_steps(simulate, code, 85.0, 3.0) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("bad", [0.0, -5e6, math.nan, "garbled"])
+def test_tuning_steps_reject_bad_measurement(bad):
+    values = {25: 5.0e6, 26: bad, 27: 5.2e6}
+    with pytest.raises(ValueError):
+        tuning_steps(lambda code, temp, vdd, fsel=TRIM_FSEL: values[code], 25, 85.0, 3.0)

@@ -290,9 +290,10 @@ def test_main_end_to_end(project, condition, capsys):
     printed = figures(capsys.readouterr().out)
 
     # same procedure and answer as the trim's own test: first code 26, lands on 25
-    assert runner.decks == ["trim_16.sp", "trim_26_25_27.sp", "held_25.sp"]
+    assert runner.decks == ["trim_16.sp", "trim_26_25_27.sp", "held_25_26_27.sp"]
     assert simulator.runs == [(16, TRIM_TEMP, TRIM_VDD, 0), (26, TRIM_TEMP, TRIM_VDD, 0), (25, TRIM_TEMP, TRIM_VDD, 0),
-                              (27, TRIM_TEMP, TRIM_VDD, 0), (25, -40.0, 3.0, 0)]
+                              (27, TRIM_TEMP, TRIM_VDD, 0), (25, -40.0, 3.0, 0), (26, -40.0, 3.0, 0),
+                              (27, -40.0, 3.0, 0)]
     assert printed["code"] == 25
     assert "fc_held_fsel_mhz" not in printed and "fc_trimmed_fsel_mhz" not in printed
     assert printed["fc_trimmed_mhz"] == pytest.approx(simulator.law(25) / 1e6, rel=RELATIVE)
@@ -300,7 +301,7 @@ def test_main_end_to_end(project, condition, capsys):
     assert printed["fc16_mhz"] == pytest.approx(4.13, rel=RELATIVE)
     assert printed["code_table_error"] == 2
 
-    held = (folder / "held_25.sp").read_text()
+    held = (folder / "held_25_26_27.sp").read_text()
     assert not re.search(r"^\.temp", held, re.M)
     assert (folder / "trim_26_25_27.log").is_file()
 
@@ -342,9 +343,10 @@ def test_main_at_fsel_1_trims_at_fsel_0(project, condition, capsys):
     printed = figures(capsys.readouterr().out)
 
     # the header's FSEL = 1 reaches the held deck only
-    assert runner.decks == ["trim_16.sp", "trim_14_13_15.sp", "held_fsel_14.sp"]
+    assert runner.decks == ["trim_16.sp", "trim_14_13_15.sp", "held_fsel_14_15_16.sp"]
     assert simulator.runs == [(16, TRIM_TEMP, TRIM_VDD, 0), (14, TRIM_TEMP, TRIM_VDD, 0), (13, TRIM_TEMP, TRIM_VDD, 0),
-                              (15, TRIM_TEMP, TRIM_VDD, 0), (14, TRIM_TEMP, TRIM_VDD, 1)]
+                              (15, TRIM_TEMP, TRIM_VDD, 0), (14, TRIM_TEMP, TRIM_VDD, 1), (15, TRIM_TEMP, TRIM_VDD, 1),
+                              (16, TRIM_TEMP, TRIM_VDD, 1)]
     assert printed["code"] == 14
     assert printed["fc_trimmed_mhz"] == pytest.approx(simulator.law(14) / 1e6, rel=RELATIVE)
     assert printed["fc_trimmed_fsel_mhz"] == pytest.approx(simulator.law(14) * 1.012 / 4e6, rel=RELATIVE)
@@ -354,8 +356,8 @@ def test_main_at_fsel_1_trims_at_fsel_0(project, condition, capsys):
     for name, code in (("trim_16", 16), ("trim_14_13_15", 14)):
         assert "FSEL = 0" in (folder / f"{name}.sp").read_text().splitlines()[0]
         assert f"fsel_{code} = 0.0" in (folder / f"{name}.log").read_text()
-    assert ".param fsel=1" in (folder / "held_fsel_14.sp").read_text().splitlines()
-    assert "fsel_14 = 1.0" in (folder / "held_fsel_14.log").read_text()
+    assert ".param fsel=1" in (folder / "held_fsel_14_15_16.sp").read_text().splitlines()
+    assert "fsel_14 = 1.0" in (folder / "held_fsel_14_15_16.log").read_text()
 
 
 def test_main_at_fsel_1_holds_at_the_condition(project, condition, capsys):
@@ -366,12 +368,37 @@ def test_main_at_fsel_1_holds_at_the_condition(project, condition, capsys):
     assert main([], runner=runner) == 0
     printed = figures(capsys.readouterr().out)
 
-    assert runner.decks == ["trim_16.sp", "trim_26_25_27.sp", "held_fsel_25.sp"]
-    assert simulator.runs[-1] == (25, -40.0, 3.0, 1)
-    assert all(run[1:] == (TRIM_TEMP, TRIM_VDD, 0) for run in simulator.runs[:-1])
+    assert runner.decks == ["trim_16.sp", "trim_26_25_27.sp", "held_fsel_25_26_27.sp"]
+    assert simulator.runs[-3:] == [(25, -40.0, 3.0, 1), (26, -40.0, 3.0, 1), (27, -40.0, 3.0, 1)]
+    assert all(run[1:] == (TRIM_TEMP, TRIM_VDD, 0) for run in simulator.runs[:-3])
     assert printed["fc_held_fsel_mhz"] == pytest.approx(simulator.law(25, -40.0, 3.0, 1) / 1e6, rel=RELATIVE)
     assert printed["fc_trimmed_mhz"] == pytest.approx(simulator.law(25) / 1e6, rel=RELATIVE)
     assert "fc_trimmed_fsel_mhz" not in printed and "fc_held_mhz" not in printed
+
+
+class Ceiling(StandInSimulator):
+    """The stand-in's law up to knee; above it each code adds only 0.2 %, as VTUNE nears its ceiling."""
+
+    def __init__(self, knee, **law):
+        super().__init__(**law)
+        self.knee = knee
+
+    def law(self, code, temp=TRIM_TEMP, vdd=TRIM_VDD, fsel=0):
+        return super().law(min(code, self.knee), temp, vdd, fsel) * 1.002 ** max(code - self.knee, 0)
+
+
+@pytest.mark.parametrize("simulator, steps", [
+    # 1/fc linear in the code, so the second step is the larger: 0.802 to 0.780 to 0.758
+    (StandInSimulator(fc16=4.13e6, step=0.022), (0.802 / 0.780 - 1, 0.780 / 0.758 - 1)),
+    (Ceiling(26, fc16=4.13e6, step=0.022), (0.802 / 0.780 - 1, 0.002)),
+])
+def test_main_prints_the_smaller_tuning_step(project, condition, capsys, simulator, steps):
+    condition(temp=85, vdd=3.0, fsel="1")
+    assert main([], runner=StandInNgspice(simulator)) == 0
+    printed = figures(capsys.readouterr().out)
+
+    assert printed["code"] == 25
+    assert printed["tuning_step_pct"] == pytest.approx(100 * min(steps), abs=0.05)
 
 
 @pytest.mark.parametrize("fsel", ["2", "0.5", "one", "", "nan"])

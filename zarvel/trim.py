@@ -83,6 +83,16 @@ def trim_then_hold(simulate, temp, vdd, fsel=TRIM_FSEL, step=STEP, target=TARGET
     return result, held
 
 
+def tuning_steps(simulate, code, temp, vdd, fsel=TRIM_FSEL):
+    """Return the fc steps in % from code to code + 1 and from code + 1 to code + 2, with simulate(code, temp, vdd, fsel).
+
+    A code past MAX_CODE cannot be programmed, so its step is zero: the trim has no range left there.
+    """
+    codes = [min(code + offset, MAX_CODE) for offset in range(3)]
+    fcs = [_frequency(f"fc at code {other}", simulate(other, temp, vdd, fsel)) for other in codes]
+    return [100.0 * (fcs[index + 1] / fcs[index] - 1.0) for index in range(2)]
+
+
 def trial_codes(fc16, step=STEP, target=TARGET_HZ):
     """Return the codes that run_trim measures after mid code, in its order: first code, then below and above."""
     start = first_code(fc16, step, target)

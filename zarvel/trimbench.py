@@ -22,7 +22,8 @@ import numpy as np
 from zarvel import nodeset
 from zarvel.measure import f3db, read_wrdata
 from zarvel.ngspice import KIT, environment, operating_point_lines, signoff_fsel, spiceinit, without_fallbacks
-from zarvel.trim import MAX_CODE, MID_CODE, TRIM_FSEL, TRIM_TEMP, TRIM_VDD, run_trim, trial_codes, trim_then_hold
+from zarvel.trim import (MAX_CODE, MID_CODE, TRIM_FSEL, TRIM_TEMP, TRIM_VDD, run_trim, trial_codes, trim_then_hold,
+                         tuning_steps)
 
 CELLS = ("gm", "gm_master", "level_shifter", "error_amp", "tuning_amp", "trim_string", "string_select", "mode_switch", "tune_ref", "bias",
          "caps_biquad1", "caps_biquad2", "caps_loop")
@@ -211,11 +212,13 @@ class Bench:
 
     A point away from 27 C and 3.3 V must have the header's own temperature and supply, and its deck then
     changes neither. Every deck sets FSEL. Once fc at mid code is known, asking for the first code also runs
-    its two neighbours in the same ngspice process, since run_trim asks for them next.
+    its two neighbours in the same ngspice process, since run_trim asks for them next. With headroom set, a
+    code held away from the trim point runs with the two codes above it, which tuning_steps asks for next.
     """
 
-    def __init__(self, folder, includes, header_point, runner=run_ngspice, starts=None):
+    def __init__(self, folder, includes, header_point, runner=run_ngspice, starts=None, headroom=False):
         self.folder = Path(folder)
+        self.headroom = headroom
         self.starts = dict(starts or {})
         self.includes = [Path(path) for path in includes]
         self.header_point = (float(header_point[0]), float(header_point[1]))
@@ -234,8 +237,14 @@ class Bench:
         return self.results[(code, *point)]
 
     def _batch(self, code, point):
+        if point != TRIM_POINT:
+            if not self.headroom:
+                return [code]
+            above = [other for other in (code + 1, code + 2) if other <= MAX_CODE]
+            return [code] + [other for other in above if (other, *point) not in self.results]
+
         fc16 = self.results.get((MID_CODE, *point))
-        if point != TRIM_POINT or fc16 is None:
+        if fc16 is None:
             return [code]
         planned = trial_codes(fc16)
         if code not in planned:
@@ -361,8 +370,9 @@ def signoff_bench(root, runner):
 
     includes = [run.header, run.netlist, root / "netlist" / "zarvel.sp", root / "bench" / "source.inc",
                 root / "bench" / "nodeset.inc", root / "bench" / "nodeset_biquad2.inc"]
-    bench = Bench(run.folder, includes, (run.temp, run.vdd), runner, nodeset_starts(root, run.corner))
+    bench = Bench(run.folder, includes, (run.temp, run.vdd), runner, nodeset_starts(root, run.corner), headroom=True)
     result, held = trim_then_hold(bench, run.temp, run.vdd, run.fsel)
+    steps = tuning_steps(bench, result.code, run.temp, run.vdd, run.fsel)
 
     # The trim's own figures hold in either mode, since it always runs at FSEL = 0.
     print(f"fc_trimmed_mhz = {result.fc / 1e6:.4f}")
@@ -372,6 +382,7 @@ def signoff_bench(root, runner):
         print(f"fc_held_fsel_mhz = {held / 1e6:.4f}")
     else:
         print(f"fc_held_mhz = {held / 1e6:.4f}")
+    print(f"tuning_step_pct = {min(steps):.3f}")
     print(f"code = {result.code}")
     print(f"fc16_mhz = {result.fc16 / 1e6:.4f}")
     print(f"code_table_error = {abs(result.code - shipped)}")
