@@ -144,3 +144,53 @@ Q of biquad 2 at the cold fast crossing (open)
 
 The crossings run on commit 27926ac gave a Q of 1.2755 for biquad 2 in the filter at ff, -40 C and 3.6 V, 0.4 % under our own row's 1.2805 (1.3066 within 2 %), while the sign-off corners give 1.287 to 1.305 and the other crossings 1.2854 to 1.3118. The spread over all of them, 0.036, fits the row's width of 0.052, but it is centred 1 % low, because the capacitor ratio was set for the cell's Q loss at tt. The next step is to centre it. One more unit of node A's 36 would raise Q by about 1.4 % and lower biquad 2's f0 by as much, which takes slow_hot_low to about 1.330 against 1.3327 and moves the trim codes, so the array's unit size or node B's units must change with it. The drawn block's own row (1.241 to 1.372, locked) holds at every corner.
 
+
+Tuning window at the hot slow corner
+------------------------------------
+
+An independent run on the landed design (commit 210e3ce) showed that at ss, 85 C and 3.0 V with wcs passives the shipped slow code 27 already put VTUNE at 2.776 V, against the tuning amplifier's ceiling of about 2.86 V. Codes 28 to 31 added 0.7, 0.2, 0.15 and 0.1 % of fc each, where a code should add about 1.7 %, so the loop gain there was under one and a slow part trimmed a code or two higher, or one whose mismatch asks for more Gm, ran unregulated at the hot end. The review of these repairs (N3) showed that the ceiling cannot move up by more than about a code, so the VTUNE that this corner needs had to come down.
+
+Each triode device's overdrive at a given Gm falls as it is widened, at every corner. The cold fast end (ff, -40 C, 3.6 V, bcs) has the least overdrive and sets THD, so each step down at the hot slow end costs THD there, and we spent the margin that the rppd degeneration had bought. The rows tuning_headroom and tuning_headroom_fsel now hold the smaller of the two fc steps from the shipped code to the shipped code + 2 at the slow corner held at 85 C and 3.0 V, at least 1.2 % in each mode.
+
+Attempts, each trimmed at 27 C and 3.3 V on the schematic biquad 2 and powered up for 150 us before every AC sweep and THD record (scratch decks of the leaf netlists on commit d1470d9 with the triode widths changed in the filter and master cells). Widths are the unit left on and each of the three switched units, all L 4u. VTUNE is at the shipped slow code held at 85 C and 3.0 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Triode units
+     - rppd unit
+     - VTUNE, FSEL = 0 / 1
+     - smaller step, FSEL = 0 / 1
+     - THD at ff, -40 C, 3.6 V, FSEL = 0 / 1
+   * - 6u and 7.8u (landed)
+     - 1u/35u
+     - 2.748 / 2.676 V
+     - 0.30 / 1.18 %
+     - -46.6 / -45.5 dB
+   * - 7.5u and 9.75u
+     - 1u/35u
+     - 2.507 / 2.461 V
+     - 1.77 / 1.92 %
+     - -45.0 / -43.3 dB
+   * - 6u and 7.8u
+     - 1u/25u
+     - 2.250 / 2.333 V
+     - 2.10 / 2.00 %
+     - -41.7 / -40.0 dB
+   * - 6u and 9.36u
+     - 1u/35u
+     - 2.602 / 2.676 V
+     - 1.18 / 1.18 %
+     - -45.7 / -45.5 dB
+   * - 6.6u and 9.36u
+     - 1u/35u
+     - 2.574 / 2.578 V
+     - 1.43 / 1.80 %
+     - -45.5 / -44.6 dB
+   * - 6.3u and 9.75u
+     - 1u/35u
+     - 2.557 / 2.625 V
+     - 1.55 / 1.63 %
+     - -45.4 / -45.0 dB
+
+A shorter rppd costs far more THD for each volt of VTUNE than a wider triode device, because the triode device then carries more of the swing. The unit left on sets THD at FSEL = 1 and the switched units set VTUNE at FSEL = 0, so they were sized apart. The cell now has 10.2u/4u switched units and a 6.3u/4u unit left on, with the 9.1 kohm rppd kept. On the extracted biquad 2 (signoff sim on commit 03a5a95) the trim keeps codes 18, 27 and 5, the smaller step at the slow corner held at 85 C and 3.0 V is 1.68 % at FSEL = 0 and 1.75 % at FSEL = 1, and THD at ff, -40 C, 3.6 V is -45.1 dB at FSEL = 0 and -44.9 dB at FSEL = 1. Start-up at ss, 85 C, 3.0 V still takes 36 us, set by VTUNE's last approach (the common modes settle within 10 us), because the wider units add about a third to the triode gate capacitance on VTUNE.
