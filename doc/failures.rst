@@ -144,3 +144,9 @@ Q of biquad 2 at the cold fast crossing (open)
 
 The crossings run on commit 27926ac gave a Q of 1.2755 for biquad 2 in the filter at ff, -40 C and 3.6 V, 0.4 % under our own row's 1.2805 (1.3066 within 2 %), while the sign-off corners give 1.287 to 1.305 and the other crossings 1.2854 to 1.3118. The spread over all of them, 0.036, fits the row's width of 0.052, but it is centred 1 % low, because the capacitor ratio was set for the cell's Q loss at tt. The next step is to centre it. One more unit of node A's 36 would raise Q by about 1.4 % and lower biquad 2's f0 by as much, which takes slow_hot_low to about 1.330 against 1.3327 and moves the trim codes, so the array's unit size or node B's units must change with it. The drawn block's own row (1.241 to 1.372, locked) holds at every corner.
 
+Q of biquad 2 in the compact layout
+-----------------------------------
+
+The first compact layout of biquad 2, with the cells in one row under a capacitor array of four rows and node B as a checkerboard, gave a Q of 1.2906, 1.2997 and 1.2764 at tt, slow and fast (signoff run of zarvel_biquad on the extracted layout, each layout with nodesets of its own). The old layout gave 1.2948, 1.3033 and 1.2813, so the filter's own row (1.2805 at least) would have missed at fast. The extraction had taken about 160 fF off each A2 node and about 60 fF off each B2 node, with the P-to-N coupling counted twice. Q follows the square root of C_A over C_B, so the lighter node A lowered it more than the lighter node B raised it.
+
+Node B's units now stand in four quadrants, bn at lower left and upper right, which leaves fewer P-to-N plate edges than the checkerboard, and X2 and X3 stand in the middle of the row, under node B's capacitors, which shortens its buses. Each B2 node lost about 30 fF more, and Q came back to 1.2949, 1.3035 and 1.2809. Biquad 2's f0 in the filter rose from 5.057 to 5.181 MHz at tt (function bench), because both nodes are lighter.

@@ -29,11 +29,11 @@ set shift_follower {8 2 1}
 set shift_output   {20 1 2}
 set shift_sink     {8 4 1}
 
-# node capacitors: unit side (um), units per side of node A and of node B, array columns
-set cap_unit    10.62
+# node capacitors: unit side (um), units per side of node A and of node B, array rows
+set cap_unit     10.62
 set node_a_units 36
 set node_b_units 8
-set cap_columns 8
+set cap_rows     4
 
 set output build/layout/biquad2.gds
 
@@ -111,14 +111,14 @@ proc capacitor {name side} {
 }
 
 # An rppd strip standing upright, its heads 0.43 um past its body. A dummy is shorted in
-# metal1 and carried down to the tie reach um below its centre.
+# metal1 and carried up to the tie reach um above its centre.
 proc strip {name size {reach 0}} {
     lassign $size width length
     load $name
     box values 0 0 0 0
     sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] [list w $width l $length guard 0 bar 0 doports 0]]
     if {$reach > 0} {
-        rect m1 [expr {-$width / 2.0}] [expr {-$reach - 0.2}] [expr {$width / 2.0}] [expr {$length / 2.0 + 0.385}]
+        rect m1 [expr {-$width / 2.0}] [expr {-$length / 2.0 - 0.385}] [expr {$width / 2.0}] [expr {$reach + 0.2}]
     }
 }
 
@@ -254,20 +254,25 @@ proc post {kind net x y1 y2 y} {
     lappend reach($net,$y) $x
 }
 
-# Tracks are metal4 columns at the left of a cell, one a net, 1 um apart. A track added
-# later may stand anywhere.
-proc tracks {nets} {
+# Tracks are metal4 columns, one a net, 1 um apart: the left ones from axis - first
+# outwards, the right ones from axis + first.
+proc tracks {axis first left right} {
     set tracks {}
-    set x 1.0
-    foreach net $nets {
-        dict set tracks $net $x
-        set x [expr {$x + 1.0}]
+    set offset $first
+    foreach net $left {
+        dict set tracks $net [expr {$axis - $offset}]
+        set offset [expr {$offset + 1.0}]
+    }
+    set offset $first
+    foreach net $right {
+        dict set tracks $net [expr {$axis + $offset}]
+        set offset [expr {$offset + 1.0}]
     }
     return $tracks
 }
 
-# Draw the metal3 buses and the tracks that join them. A port's track runs from low to the
-# cell's top, to meet the metal5 buses above.
+# Draw the metal3 buses and the tracks that join them. A port's track runs from low to top,
+# across the metal5 buses above the cell.
 proc wire {tracks ports low top} {
     global reach
     foreach key [array names reach] {
@@ -295,11 +300,11 @@ proc wire {tracks ports low top} {
     array unset reach
 }
 
-# Transconductor cell: tail, resistor, triode, input, cascode and load rows from the bottom,
-# each centred on the cell's axis. The inner nets (s, n and p) run on short tracks beside
-# the resistors and the cascodes, since capacitance on the s nodes lowers the biquad's Q
-# (about 0.3 % for 10 fF on each). The ports' tracks stand at the cell's left, each signal
-# between quiet ones.
+# Transconductor cell: triode, resistor, tail, input, cascode and load rows from the bottom,
+# each centred on the cell's axis. The tails sit between the resistors and the input pair to
+# keep the s nodes short, because capacitance on them lowers the biquad's Q (about 0.3 % for
+# 10 fF on each). The inner nets run on tracks beside the resistors, and the ports' tracks
+# stand beyond them, with the P and N nets of each pair mirrored about the axis.
 proc half {args} {
     set most 0.0
     foreach size $args {
@@ -312,11 +317,11 @@ proc gate {size} {
     return [expr {[finger $size] / 2.0 + 0.22}]
 }
 
-# resistor row buses from its centre: n nets above, s nets and the dummies' tie below
+# resistor row buses from its centre: n nets below, s nets and the tie above
 set strip_end [expr {[lindex $resistor 1] / 2.0 + 0.43}]
-set strip_buses [list n1 [expr {$strip_end + 1.0}] n3 [expr {$strip_end + 2.0}] \
-    n4 [expr {$strip_end + 3.0}] n2 [expr {$strip_end + 4.0}] \
-    s1 [expr {-$strip_end - 1.0}] s2 [expr {-$strip_end - 2.0}]]
+set strip_buses [list s1 [expr {$strip_end + 1.0}] s2 [expr {$strip_end + 2.0}] \
+    n1 [expr {-$strip_end - 1.0}] n3 [expr {-$strip_end - 2.0}] \
+    n4 [expr {-$strip_end - 3.0}] n2 [expr {-$strip_end - 4.0}]]
 set strip_tie [expr {$strip_end + 3.2}]
 set strip_pitch [expr {[lindex $resistor 0] + 1.0}]
 
@@ -325,10 +330,10 @@ set triode_half [half $triode $triode_switched]
 set input_half [half $input]
 set cascode_half [half $cascode $cascode_switched]
 set load_half [half $load $load_switched]
-set tail_row [expr {$tail_half + 2.6}]
-set strip_row [expr {$tail_row + $tail_half + $strip_tie + 1.4}]
-set triode_row [expr {$strip_row + $strip_end + 4.0 + 2.6 + $triode_half}]
-set input_row [expr {$triode_row + $triode_half + $input_half + 3.0}]
+set triode_row [expr {$triode_half + 2.6}]
+set strip_row [expr {$triode_row + $triode_half + 2.6 + 4.0 + $strip_end}]
+set tail_row [expr {$strip_row + $strip_tie + 1.6 + $tail_half}]
+set input_row [expr {$tail_row + $tail_half + $input_half + 3.0}]
 set cascode_row [expr {$input_row + $input_half + $cascode_half + 3.4}]
 set well_tie [expr {$cascode_row + $cascode_half + 1.6}]
 set load_row [expr {$well_tie + 1.6 + $load_half}]
@@ -369,7 +374,7 @@ set tail_items [arrange {D h H H c A a C h h H D} [dict create \
     C [list gm_control $control 1 avss s2 vcmc]]]
 set strip_codes {D h H h a d A H h H D}
 set strip_parts [dict create D {gm_resistor_dummy "" ""} d {gm_resistor_dummy "" ""} \
-    a {gm_resistor n1 s1} A {gm_resistor n2 s2} h {gm_resistor n3 s1} H {gm_resistor n4 s2}]
+    a {gm_resistor s1 n1} A {gm_resistor s2 n2} h {gm_resistor s1 n3} H {gm_resistor s2 n4}]
 set strip_items [lmap code $strip_codes {dict get $strip_parts $code}]
 set triode_items [arrange {D h H h a d A H h H D} [dict create \
     D [list gm_triode_dummy $triode_switched 1 "" "" ""] \
@@ -399,66 +404,67 @@ set load_items [arrange {D h H h a d A H h H D} [dict create \
 
 load gm_cell
 set gm_ports {avss avdd vbn vbn_hi vcmc vtune vtune_hi x inp inn outp outn vbp vbp_hi vbpc vbpc_hi}
-set gm_tracks [tracks {avss inp vtune inn avdd outp vbp outn vbp_hi vbpc vbpc_hi vcmc vbn x \
-    vbn_hi vtune_hi}]
-set left [expr {[dict size $gm_tracks] + 1.0}]
 set gap 1.2
-set widest [expr {[llength $strip_items] * $strip_pitch}]
+set strip_half [expr {[llength $strip_items] * $strip_pitch / 2.0}]
+set widest [expr {2.0 * $strip_half}]
 foreach items [list $tail_items $triode_items $input_items $cascode_items $load_items] {
     set widest [expr {max($widest, [extent $gap $items])}]
 }
-set axis [expr {$left + $widest / 2.0}]
+set axis [expr {0.5 + $widest / 2.0}]
+set gm_right [expr {$axis + $widest / 2.0 + 0.5}]
 
-# metal5 bus heights from the top down. avss is the wide strip under the capacitors, and a
-# second avss bus (shield) parts node A from node B, whose cross coupling would move Q.
+# One column beside the resistors carries n1 below them, s1 above them and p1 higher up,
+# over the cascodes, and its mirror the s2 side's nets.
+set gm_tracks [tracks $axis [expr {$strip_half + 1.0}] {n1 n3} {n2 n4}]
+foreach {net under} {s1 n1 p1 n1 s2 n2 p2 n2} {
+    dict set gm_tracks $net [dict get $gm_tracks $under]
+}
+set gm_tracks [dict merge $gm_tracks [tracks $axis [expr {$strip_half + 4.0}] \
+    {avss inp vtune outn vbp vbn vbpc vcmc} {avdd inn vtune_hi outp vbp_hi vbn_hi vbpc_hi x}]]
+
+# metal5 bus heights from the top down, over the cells. avss is the wide strip along the
+# capacitor array, and a second avss bus (shield) parts node A from node B, whose cross coupling
+# would move Q. Node B's buses stand an empty slot apart from each other and from their
+# neighbours, to keep their coupling low.
 set order {avss ap an shield bn bp avdd vbn vbn_hi inp inn vtune vtune_hi vbp vbp_hi vbpc vbpc_hi \
     vcmr vca vcb xq x2 vp}
 set y [expr {$gm_top - 2.0}]
 foreach net $order {
+    if {$net in {bn bp avdd}} {
+        set y [expr {$y - 2.0}]
+    }
     dict set heights $net $y
     set y [expr {$y - 2.0}]
 }
 set bus_floor [expr {$y + 1.0}]
-
-set start [expr {$axis - [extent $gap $tail_items] / 2.0}]
-set right [row $start $tail_row $gap [list \
-        vbn [gate $tail] vbn_hi [expr {-[gate $tail_switched]}] vcmc [expr {-[gate $control]}] \
-        s1 4.0 avss 0.0 s2 -4.0] $tail_items]
-tie p avss $start $right [expr {$tail_row - $tail_half - 1.6}]
-set gm_right $right
-
-# the s1 side's tracks left of the resistors, the s2 side's right
-set start [expr {$axis - [llength $strip_items] * $strip_pitch / 2.0}]
-set right [strips $start $strip_row $strip_pitch [lindex $resistor 1] $strip_buses $strip_items]
-tie p avss $start $right [expr {$strip_row - $strip_tie}]
-dict set gm_tracks n1 [expr {$start - 1.0}]
-dict set gm_tracks n3 [expr {$start - 2.0}]
-dict set gm_tracks s1 [expr {$start - 3.0}]
-dict set gm_tracks n2 [expr {$right + 1.0}]
-dict set gm_tracks n4 [expr {$right + 2.0}]
-dict set gm_tracks s2 [expr {$right + 3.0}]
+set bus_top [expr {[dict get $heights avss] + 0.4}]
 
 set start [expr {$axis - [extent $gap $triode_items] / 2.0}]
 set right [row $start $triode_row $gap [list \
         vtune [gate $triode] vtune_hi [expr {-[gate $triode_switched]}] \
         n1 2.4 n3 1.2 x 0.0 n4 -1.2 n2 -2.4] $triode_items]
 tie p avss $start $right [expr {$triode_row - $triode_half - 1.6}]
-set gm_right [expr {max($gm_right, $right)}]
+
+strips [expr {$axis - $strip_half}] $strip_row $strip_pitch [lindex $resistor 1] $strip_buses $strip_items
+
+# the tails' tie is also the resistors' dummies' own
+set start [expr {$axis - [extent $gap $tail_items] / 2.0}]
+set right [row $start $tail_row $gap [list \
+        vbn [gate $tail] vbn_hi [expr {-[gate $tail_switched]}] vcmc [expr {-[gate $control]}] \
+        s1 4.0 avss 0.0 s2 -4.0] $tail_items]
+tie p avss $start $right [expr {$strip_row + $strip_tie}]
 
 set start [expr {$axis - [extent $gap $input_items] / 2.0}]
 set right [row $start $input_row $gap [list \
         inp [gate $input] inn [expr {-[gate $input]}] \
         outn 4.5 s1 1.5 s2 -1.5 outp -4.5] $input_items]
 tie p avss $start $right [expr {$input_row - $input_half - 1.6}]
-set gm_right [expr {max($gm_right, $right)}]
 
 # the pMOS rows share one well, with a tie between them and one above
 set start [expr {$axis - [extent $gap $cascode_items] / 2.0}]
 set right [row $start $cascode_row $gap [list \
         vbpc [gate $cascode] vbpc_hi [expr {-[gate $cascode_switched]}] \
         p1 2.4 outn 0.8 outp -0.8 p2 -2.4] $cascode_items]
-dict set gm_tracks p1 [expr {$start - 1.5}]
-dict set gm_tracks p2 [expr {$right + 1.5}]
 set well_left $start
 set well_right $right
 
@@ -473,21 +479,20 @@ tie n avdd $well_left $well_right $well_tie
 tie n avdd $well_left $well_right $top_tie
 rect nwell [expr {$well_left - 1.0}] [expr {$cascode_row - $cascode_half - 1.0}] \
     [expr {$well_right + 1.0}] [expr {$top_tie + 1.0}]
-set gm_right [expr {max($gm_right, $well_right) + 1.5}]
 
-wire $gm_tracks $gm_ports $bus_floor $gm_top
+wire $gm_tracks $gm_ports $bus_floor $bus_top
+set cell_tracks [dict create gm_cell $gm_tracks]
+set cell_widths [dict create gm_cell $gm_right]
 
-# level shifter: output and sink in one row, the two pMOS in their own wells above
+# Level shifter: output and sink in one row, the two pMOS in their own wells above. The two
+# shifters stand one above the other, so the lower one's tracks pass the upper one's devices
+# and each has its tracks in its own place.
 device shift_output sg13_hv_nmos $shift_output [lindex $shift_output 2]
 device shift_sink sg13_hv_nmos $shift_sink [lindex $shift_sink 2]
 device shift_source sg13_hv_pmos $shift_source [lindex $shift_source 2]
 device shift_follower sg13_hv_pmos $shift_follower [lindex $shift_follower 2]
 
-load shifter_cell
 set shift_ports {avss avdd vbn vcmc vp x}
-set shift_tracks [tracks [concat $shift_ports s]]
-set left [expr {[dict size $shift_tracks] + 1.0}]
-
 set output_finger [finger $shift_output]
 set sink_finger [finger $shift_sink]
 set source_finger [finger $shift_source]
@@ -496,214 +501,201 @@ set lower [expr {max($output_finger, $sink_finger) / 2.0}]
 set upper [expr {max($source_finger, $follower_finger) / 2.0}]
 set sink_row [expr {$lower + 2.6}]
 set source_row [expr {$sink_row + $lower + $upper + 4.0}]
-
-set right [row $left $sink_row $gap [list \
-        s [expr {$output_finger / 2.0 + 0.22}] \
-        vbn [expr {$sink_finger / 2.0 + 0.22}] \
-        avdd 3.0 vcmc 0.0 avss -3.0] [list \
-    [list shift_output $shift_output [lindex $shift_output 2] 0 avdd vcmc s] \
-    [list shift_sink $shift_sink [lindex $shift_sink 2] 0 vcmc avss vbn]]]
-tie p avss $left $right [expr {$sink_row - $lower - 1.6}]
-set shift_right $right
-
-# The follower's well is its source, so it sits 3 um clear of the AVDD well.
 set source_span [span [lindex $shift_source 1] [lindex $shift_source 2]]
-set follower_at [expr {$left + $source_span + 5.0}]
-set buses [list vp [expr {$source_finger / 2.0 + 0.22}] x [expr {-$follower_finger / 2.0 - 0.22}] \
-        avdd 2.0 s 0.0 avss -2.0]
-row $left $source_row $gap $buses [list \
-    [list shift_source $shift_source [lindex $shift_source 2] 0 s avdd vp]]
-set right [row $follower_at $source_row $gap $buses [list \
-    [list shift_follower $shift_follower [lindex $shift_follower 2] 0 avss s x]]]
-set well_tie [expr {$source_row + $source_finger / 2.0 + 1.6}]
-tie n avdd $left [expr {$left + $source_span}] $well_tie
-rect nwell [expr {$left - 1.0}] [expr {$source_row - $source_finger / 2.0 - 1.0}] \
-    [expr {$left + $source_span + 1.0}] [expr {$well_tie + 1.0}]
-post n s [expr {$right + 1.0}] [expr {$source_row - $follower_finger / 2.0}] \
-    [expr {$source_row + $follower_finger / 2.0}] $source_row
-rect nwell [expr {$follower_at - 1.0}] [expr {$source_row - $follower_finger / 2.0 - 1.0}] \
-    [expr {$right + 2.3}] [expr {$source_row + $follower_finger / 2.0 + 1.0}]
-set shift_right [expr {max($shift_right, $right + 2.3) + 1.5}]
+set shift_well_tie [expr {$source_row + $source_finger / 2.0 + 1.6}]
+set shift_stack [expr {$shift_well_tie + 4.0}]
+set left 1.0
 
-wire $shift_tracks $shift_ports $bus_floor $gm_top
+foreach {cell first y} [list shifter_low 1.0 0.0 shifter_high [expr {1.0 + [llength $shift_ports] + 1.0}] $shift_stack] {
+    load $cell
+    set tracks [tracks 0.0 $first {} [concat $shift_ports s]]
 
-# biquad 2: the six cells in a row, metal5 buses over them, the capacitor array above
+    set right [row $left $sink_row $gap [list \
+            s [expr {$output_finger / 2.0 + 0.22}] \
+            vbn [expr {$sink_finger / 2.0 + 0.22}] \
+            avdd 3.0 vcmc 0.0 avss -3.0] [list \
+        [list shift_output $shift_output [lindex $shift_output 2] 0 avdd vcmc s] \
+        [list shift_sink $shift_sink [lindex $shift_sink 2] 0 vcmc avss vbn]]]
+    tie p avss $left $right [expr {$sink_row - $lower - 1.6}]
+
+    # The follower's well is its source, so it sits 3 um clear of the AVDD well.
+    set follower_at [expr {$left + $source_span + 5.0}]
+    set buses [list vp [expr {$source_finger / 2.0 + 0.22}] x [expr {-$follower_finger / 2.0 - 0.22}] \
+            avdd 2.0 s 0.0 avss -2.0]
+    row $left $source_row $gap $buses [list \
+        [list shift_source $shift_source [lindex $shift_source 2] 0 s avdd vp]]
+    set right [row $follower_at $source_row $gap $buses [list \
+        [list shift_follower $shift_follower [lindex $shift_follower 2] 0 avss s x]]]
+    tie n avdd $left [expr {$left + $source_span}] $shift_well_tie
+    rect nwell [expr {$left - 1.0}] [expr {$source_row - $source_finger / 2.0 - 1.0}] \
+        [expr {$left + $source_span + 1.0}] [expr {$shift_well_tie + 1.0}]
+    post n s [expr {$right + 1.0}] [expr {$source_row - $follower_finger / 2.0}] \
+        [expr {$source_row + $follower_finger / 2.0}] $source_row
+    rect nwell [expr {$follower_at - 1.0}] [expr {$source_row - $follower_finger / 2.0 - 1.0}] \
+        [expr {$right + 2.3}] [expr {$source_row + $follower_finger / 2.0 + 1.0}]
+
+    wire $tracks $shift_ports [expr {$bus_floor - $y}] [expr {$bus_top - $y}]
+    dict set cell_tracks $cell $tracks
+    dict set cell_widths $cell [expr {max($right + 2.3 + 1.5, [tcl::mathfunc::max {*}[dict values $tracks]] + 1.2)}]
+}
+
+# Biquad 2: the cells in a row under their metal5 buses, and the capacitor array above them
 capacitor cap_unit $cap_unit
 load biquad2_drawn
-set cells {
-    X1  gm_cell      {inp inp inn inn outp ap outn an vcmc vca}
-    XQ  gm_cell      {inp ap inn an outp an outn ap x xq vcmc vca}
-    X2  gm_cell      {inp bp inn bn outp an outn ap x x2 vcmc vcmr}
-    X3  gm_cell      {inp ap inn an outp bp outn bn vcmc vcb}
-    XLA shifter_cell {x xq vcmc vca}
-    XLB shifter_cell {x x2 vcmc vcb}
-}
+
+# The transconductors on node B stand in the middle, under its capacitors, with the level
+# shifters stacked in a column between them.
+set columns [list \
+    {X1 gm_cell 0.0 {inp inp inn inn outp ap outn an vcmc vca}} \
+    {X2 gm_cell 0.0 {inp bp inn bn outp an outn ap x x2 vcmc vcmr}} \
+    [list XLB shifter_low 0.0 {x x2 vcmc vcb} XLA shifter_high $shift_stack {x xq vcmc vca}] \
+    {X3 gm_cell 0.0 {inp ap inn an outp bp outn bn vcmc vcb}} \
+    {XQ gm_cell 0.0 {inp ap inn an outp an outn ap x xq vcmc vca}}]
 set shared {avss avdd vtune vtune_hi vbn vbn_hi vbp vbp_hi vbpc vbpc_hi vp}
 set ports {inp inn bp bn vp vcmr vtune vtune_hi vbn vbn_hi vbp vbp_hi vbpc vbpc_hi avdd avss}
 set wide {ap an shield bn bp avdd}
 
-# the capacitor spines come first, left of everything
-set spine_nets {ap an bp bn}
-set x [expr {4.0 * [llength $spine_nets] + 4.0}]
-foreach {name cell map} $cells {
-    box values [snap $x]um 0um [snap $x]um 0um
-    getcell $cell child 0 0
-    if {$cell eq "gm_cell"} {
-        set tracks $gm_tracks
-        set width $gm_right
-    } else {
-        set tracks $shift_tracks
-        set width $shift_right
-    }
-    dict for {port track} $tracks {
-        if {[dict exists $map $port]} {
-            set net [dict get $map $port]
-        } elseif {$port in $shared} {
-            set net $port
-        } else {
-            continue
-        }
-        if {![dict exists $heights $net]} continue
-        set at [expr {$x + $track}]
-        cut via4 $at [dict get $heights $net]
-        lappend joins($net) $at
-        if {$net eq "avss"} {
-            cut via4 $at [dict get $heights shield]
-            lappend joins(shield) $at
-        }
-    }
-    set x [expr {$x + $width + 3.0}]
-}
-set cells_right $x
-
-# Capacitor array. Units pair up through the centre (point symmetry), so every node's units
-# share one centroid, and an odd count of node B puts bp and bn in the centre pair. The two
-# middle rows hold node B and some of ap, the others ap and an, so a row never carries more
-# than three TopMetal2 straps. A ring of dummies surrounds the array; empty places stay empty.
-set rows_outer [expr {int(ceil((2.0 * $node_a_units - (2 * $cap_columns - 2 * $node_b_units)) / $cap_columns / 2.0)) * 2}]
-set cap_rows [expr {$rows_outer + 2}]
-set middle [expr {$cap_rows / 2 - 1}]
-set middle_ap [expr {2 * ($cap_columns - $node_b_units)}]
-if {$middle_ap < 0 || $middle_ap > $node_a_units} {
-    error "node B does not fit two rows of $cap_columns"
-}
-
-proc by_centre {places columns} {
-    set centre [expr {($columns - 1) / 2.0}]
-    return [lsort -real -index 2 [lmap place $places {
-        lassign $place i j
-        list $i $j [expr {abs($i - $centre) + 0.01 * $j}]
-    }]]
-}
-
-# middle pairs: (i, middle) with (columns-1-i, middle+1), centre first
-set places {}
-for {set i 0} {$i < $cap_columns} {incr i} {
-    lappend places [list $i $middle]
-}
-set odd [expr {$node_b_units % 2}]
-set plan {}
-set count 0
-foreach place [by_centre $places $cap_columns] {
-    lassign $place i j
-    set k [expr {$cap_columns - 1 - $i}]
-    if {$count < $odd} {
-        dict set plan $i,$j bp
-        dict set plan $k,[expr {$j + 1}] bn
-    } elseif {$count < $node_b_units} {
-        set net [expr {($count - $odd) % 2 ? "bn" : "bp"}]
-        dict set plan $i,$j $net
-        dict set plan $k,[expr {$j + 1}] $net
-    } else {
-        dict set plan $i,$j ap
-        dict set plan $k,[expr {$j + 1}] ap
-    }
-    incr count
-}
-
-# outer pairs: (i, j) below the middle with (columns-1-i, rows-1-j), alternating an and ap
-set ap_pairs [expr {($node_a_units - $middle_ap) / 2}]
-set an_pairs [expr {$node_a_units / 2}]
-set turn 0
-for {set j 0} {$j < $middle} {incr j} {
-    for {set i 0} {$i < $cap_columns} {incr i} {
-        if {$ap_pairs > 0 && ($turn || $an_pairs == 0)} {
-            set net ap
-            incr ap_pairs -1
-        } elseif {$an_pairs > 0} {
-            set net an
-            incr an_pairs -1
-        } else {
-            continue
-        }
-        set turn [expr {!$turn}]
-        dict set plan $i,$j $net
-        dict set plan [expr {$cap_columns - 1 - $i}],[expr {$cap_rows - 1 - $j}] $net
-    }
-}
-if {$ap_pairs > 0 || $an_pairs > 0 || $node_a_units % 2 || ($node_a_units - $middle_ap) % 2} {
-    error "node A does not fit the array; change cap_columns"
-}
-
 set unit_pitch [expr {$cap_unit + 2.0}]
-set array_x [expr {4.0 * [llength $spine_nets] + 4.0}]
-set array_y [expr {$gm_top + 3.0}]
-set strap {ap 4.2 an -4.2 bp 0.0 bn -4.2}
+set cap_columns [expr {2 * ($node_a_units + $node_b_units) / $cap_rows}]
+set array_width [expr {($cap_columns + 2) * $unit_pitch}]
+set row_width -2.0
+foreach column $columns {
+    set row_width [expr {$row_width + [dict get $cell_widths [lindex $column 1]] + 2.0}]
+}
+set width [expr {max($row_width, $array_width)}]
+
+set x [expr {($width - $row_width) / 2.0}]
+foreach column $columns {
+    foreach {name cell y map} $column {
+        box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+        getcell $cell child 0 0
+        dict for {port track} [dict get $cell_tracks $cell] {
+            if {[dict exists $map $port]} {
+                set net [dict get $map $port]
+            } elseif {$port in $shared} {
+                set net $port
+            } else {
+                continue
+            }
+            if {![dict exists $heights $net]} continue
+            set at [expr {$x + $track}]
+            cut via4 $at [dict get $heights $net]
+            lappend joins($net) $at
+            if {$net eq "avss"} {
+                cut via4 $at [dict get $heights shield]
+                lappend joins(shield) $at
+            }
+        }
+    }
+    set x [expr {$x + [dict get $cell_widths $cell] + 2.0}]
+}
+
+# Capacitor array. Node A takes the outer columns as a checkerboard of its P and N units,
+# and node B the middle ones as four quadrants, bn at lower left and upper right, so every
+# node's units pair up through the array's centre. TopMetal2 straps run down the gaps between
+# the columns, one net a gap, so no strap passes over a plate: each unit reaches the strap of
+# its own net in the gap beside it through a short stub, and the straps leave between the
+# bottom dummies for their metal5 buses. A ring of dummies surrounds it all.
+set b_columns [expr {2 * $node_b_units / $cap_rows}]
+set b_first [expr {($cap_columns - $b_columns) / 2}]
+set centre [expr {$cap_columns / 2}]
+if {$cap_columns * $cap_rows != 2 * ($node_a_units + $node_b_units) || $cap_rows % 2 \
+        || $b_columns * $cap_rows != 2 * $node_b_units || $b_columns % 2 || $b_first % 2 == 0} {
+    error "no array of $cap_rows rows for $node_a_units and $node_b_units units a side"
+}
+
+# Gap k lies left of column k. The gaps alternate between P and N, and the outer two carry
+# nothing.
+set gap_nets [lrepeat [expr {$cap_columns + 1}] ""]
+for {set k 1} {$k < $cap_columns} {incr k} {
+    if {$k >= $b_first && $k <= $b_first + $b_columns} {
+        lset gap_nets $k [expr {($k - $b_first) % 2 ? "bp" : "bn"}]
+    } else {
+        lset gap_nets $k [expr {$k % 2 ? "an" : "ap"}]
+    }
+}
+
+# A unit of node B takes the gap of its quadrant's net. A unit of node A takes the gap on its
+# left in even rows and on its right in odd rows, or the only ap or an gap beside it at the
+# array's edge and next to node B.
+set plan {}
+for {set i 0} {$i < $cap_columns} {incr i} {
+    set left [lindex $gap_nets $i]
+    set right [lindex $gap_nets [expr {$i + 1}]]
+    for {set j 0} {$j < $cap_rows} {incr j} {
+        if {$i >= $b_first && $i < $b_first + $b_columns} {
+            set net [expr {($i < $centre) == ($j < $cap_rows / 2) ? "bn" : "bp"}]
+            set k [expr {$left eq $net ? $i : $i + 1}]
+        } elseif {$left ni {ap an}} {
+            set k [expr {$i + 1}]
+        } elseif {$right ni {ap an}} {
+            set k $i
+        } else {
+            set k [expr {$i + $j % 2}]
+        }
+        dict set plan $i,$j $k
+        dict incr count [lindex $gap_nets $k]
+    }
+}
+if {[dict get $count ap] != $node_a_units || [dict get $count an] != $node_a_units \
+        || [dict get $count bp] != $node_b_units || [dict get $count bn] != $node_b_units} {
+    error "array plan gives $count"
+}
+
+set array_x [expr {($width - $array_width) / 2.0}]
+set array_y $gm_top
+set array_top [expr {$array_y + ($cap_rows + 2) * $unit_pitch}]
+set avss_y [dict get $heights avss]
+
+# A stub's via sits at the plate's edge, 0.2 um inside the MIM.
+set via_offset [expr {$cap_unit / 2.0 - 0.2 - 0.95}]
 
 for {set j -1} {$j <= $cap_rows} {incr j} {
     set cy [expr {$array_y + ($j + 1.5) * $unit_pitch}]
-    set strapped {}
     for {set i -1} {$i <= $cap_columns} {incr i} {
         set cx [expr {$array_x + ($i + 1.5) * $unit_pitch}]
-        set ring [expr {$i < 0 || $j < 0 || $i == $cap_columns || $j == $cap_rows}]
-        if {!$ring && ![dict exists $plan $i,$j]} continue
         box values [snap $cx]um [snap $cy]um [snap $cx]um [snap $cy]um
         getcell cap_unit child 0 0
-        if {$ring} {
-            # ring dummies join their neighbours in TopMetal1
-            if {$i < $cap_columns && ($j < 0 || $j == $cap_rows)} {
-                rect m6 $cx [expr {$cy - 1.0}] [expr {$cx + $unit_pitch}] [expr {$cy + 1.0}]
+        if {$i < 0 || $j < 0 || $i == $cap_columns || $j == $cap_rows} {
+            # bottom dummies reach the avss strip, the others join their neighbours
+            if {$j < 0} {
+                rect m6 [expr {$cx - 1.0}] [expr {$avss_y - 0.65}] [expr {$cx + 1.0}] $cy
+                pad via5 $cx $avss_y 0.62 0.62
             }
             if {$j < $cap_rows && ($i < 0 || $i == $cap_columns)} {
                 rect m6 [expr {$cx - 1.0}] $cy [expr {$cx + 1.0}] [expr {$cy + $unit_pitch}]
             }
+            if {$j == $cap_rows && $i < $cap_columns} {
+                rect m6 $cx [expr {$cy - 1.0}] [expr {$cx + $unit_pitch}] [expr {$cy + 1.0}]
+            }
             continue
         }
-        set net [dict get $plan $i,$j]
-        set at [expr {$cy + [dict get $strap $net]}]
-        pad via6 $cx $at 1.9 1.9
-        dict lappend strapped $net $cx
-    }
-    dict for {net xs} $strapped {
-        set at [expr {$cy + [dict get $strap $net]}]
-        set spine [expr {$array_x - 2.0 - 4.0 * [lsearch $spine_nets $net]}]
-        rect m7 [expr {$spine - 1.0}] [expr {$at - 1.0}] [expr {[lindex $xs end] + 1.0}] [expr {$at + 1.0}]
-        pad via6 $spine $at 1.9 1.9
-        lappend spans($net) $at
+        set k [dict get $plan $i,$j]
+        set side [expr {$k == $i ? -1 : 1}]
+        set strap [expr {$cx + $side * $unit_pitch / 2.0}]
+        set inner [expr {$cx + $side * ($via_offset - 0.95)}]
+        rect m7 [expr {min($strap, $inner)}] [expr {$cy - 1.0}] [expr {max($strap, $inner)}] [expr {$cy + 1.0}]
+        pad via6 [expr {$cx + $side * $via_offset}] $cy 1.9 1.9
+        dict lappend stubs $k $cy
     }
 }
 
-# ring to the avss strip below the array
-set cx [expr {$array_x + 1.5 * $unit_pitch}]
-set to [dict get $heights avss]
-rect m6 [expr {$cx - 1.0}] [expr {$to - 0.9}] [expr {$cx + 1.0}] [expr {$array_y + 0.5 * $unit_pitch}]
-pad via5 $cx $to 0.62 0.62
-
-# TopMetal1 spines down to the metal5 buses
-foreach net $spine_nets {
-    set spine [expr {$array_x - 2.0 - 4.0 * [lsearch $spine_nets $net]}]
-    set to [dict get $heights $net]
-    set ys [lsort -real $spans($net)]
-    rect m6 [expr {$spine - 1.0}] [expr {$to - 0.9}] [expr {$spine + 1.0}] [expr {[lindex $ys end] + 1.0}]
-    pad via5 $spine $to 0.62 0.62
-    lappend joins($net) $spine
+# straps down to their metal5 buses, through a TopMetal1 pad at each
+dict for {k ys} $stubs {
+    set net [lindex $gap_nets $k]
+    set strap [expr {$array_x + ($k + 1) * $unit_pitch}]
+    set land [dict get $heights $net]
+    rect m7 [expr {$strap - 1.0}] [expr {$land + 0.65}] [expr {$strap + 1.0}] \
+        [expr {[tcl::mathfunc::max {*}$ys] + 1.0}]
+    pad via6 $strap [expr {$land + 1.6}] 1.9 1.9
+    rect m6 [expr {$strap - 0.95}] [expr {$land - 0.75}] [expr {$strap + 0.95}] [expr {$land + 2.55}]
+    pad via5 $strap $land 0.62 0.62
+    lappend joins($net) $strap
 }
-set array_right [expr {$array_x + ($cap_columns + 2) * $unit_pitch}]
-set array_top [expr {$array_y + ($cap_rows + 2) * $unit_pitch}]
 
 # bottom plates, the sheet under them and the avss strip in one piece of metal5
-rect m5 0 [expr {[dict get $heights avss] - 0.6}] [expr {max($array_right, $cells_right)}] [expr {$array_y + 3.0}]
-rect m5 [expr {$array_x + 1.0}] $array_y [expr {$array_right - 1.0}] [expr {$array_top - 1.0}]
+rect m5 0 [expr {$avss_y - 0.6}] $width [expr {$array_y + 3.0}]
+rect m5 [expr {$array_x + 1.0}] $array_y [expr {$array_x + $array_width - 1.0}] [expr {$array_top - 1.0}]
 
 foreach net [lrange $order 1 end] {
     set xs [lsort -real $joins($net)]
