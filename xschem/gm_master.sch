@@ -26,9 +26,11 @@ only; the rppd carries much of the swing, so the triode only tunes and
 X ripples less; three 7.8u/4u units are off at FSEL = 1, and the unit left
 on is 6u wide so its overdrive at FSEL = 1 stays near that at FSEL = 0} 160 -500 0 0 0.22 0.22 {}
 T {matched to R1, R3, M3 and M17} 740 -470 0 0 0.22 0.22 {}
-T {tail half, 55 uA in four 31.34u/12u units, about nine times
-the filter cell's area, W 5 % under its W/L so a unit carries
-the same current from VBN at L 12u as the filter cell's at 4u} -700 -190 0 0 0.22 0.22 {}
+T {tail half, 55 uA in four 61.7u/24u units, 34 times the filter
+cell's area, since the tails carry most of the master's offset that
+changes with FSEL; W 6 % under its W/L so a unit carries the same
+current from VBN at L 24u as the filter cell's at 4u. The loads stay
+at L 12u, because their gates on VBP slow the bias's start-up} -700 -190 0 0 0.22 0.22 {}
 T {matched to M5 and M19} 1260 -190 0 0 0.22 0.22 {}
 T {common-mode control, 5 uA, 11.34u/12u,
 the filter cell's current at L 12u} 180 -60 0 0 0.22 0.22 {}
@@ -296,32 +298,32 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} -20 -100 0 0 {name=M5
-w=31.34u
-l=12u
+w=61.7u
+l=24u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1220 -100 0 1 {name=M6
-w=31.34u
-l=12u
+w=61.7u
+l=24u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} -420 -100 0 0 {name=M19
-w=94.02u
-l=12u
+w=185.1u
+l=24u
 ng=3
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1620 -100 0 1 {name=M20
-w=94.02u
-l=12u
+w=185.1u
+l=24u
 ng=3
 m=1
 model=sg13_hv_nmos
