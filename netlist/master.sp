@@ -8,15 +8,16 @@ XR vref p n vbn avdd avss tune_ref
 * master cell into the trim string
 XD p n mp mn xd vcm vtune vtune_hi vbn vbn_hi vbp vbp_hi vbpc vbpc_hi avdd avss gm_master
 
-* R_T: copy 1 alone at FSEL = 0, four copies in series on the same TRIM bits at FSEL = 1.
-* The tuning reference stays at 0.2 V in both modes, so the trim takes out the tuning
-* amplifier's offset in both and one code serves both. The middles of copies 2 to 4 stay
-* open, so each copy carries its own 200 kohm tap across it exactly as copy 1 does.
-XT1 mp c1 tap trim0 trim1 trim2 trim3 trim4 avss trim_string
+* R_T: four trim string copies on the same TRIM bits, copies 1 and 2 in parallel with 4 and 3
+* at FSEL = 0 and all four in series at FSEL = 1. Both modes use every copy, so the copies'
+* mismatch leaves R_T(FSEL = 1)/R_T(FSEL = 0) at 4 to first order, and with the tuning
+* reference at 0.2 V in both modes one code serves both. Each copy keeps its 200 kohm tap
+* across it, with the middle left open.
+XT1 mp c1 open1 trim0 trim1 trim2 trim3 trim4 avss trim_string
 XT2 c1 c2 open2 trim0 trim1 trim2 trim3 trim4 avss trim_string
 XT3 c2 c3 open3 trim0 trim1 trim2 trim3 trim4 avss trim_string
 XT4 c3 c4 open4 trim0 trim1 trim2 trim3 trim4 avss trim_string
-XW c1 c4 mn tap c2 ms fsel fselb avss string_select
+XW c2 c4 mn c1 c2 ms fsel fselb avss mp string_select
 
 * common-mode loop of the master outputs
 * The sensing cell returns its current to the string's common-mode tap, not

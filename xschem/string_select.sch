@@ -4,16 +4,26 @@ K {}
 V {}
 S {}
 E {}
-T {FSEL = 0: string copy 1 alone,
-160u/0.45u like the trim switches} -20 -260 0 0 0.22 0.22 {}
-T {FSEL = 1: all four copies, a quarter
-of S0 so its on-resistance is four
-times S0's and the mode ratio stays 4} 240 -260 0 0 0.22 0.22 {}
-T {common-mode tap: copy 1's middle at FSEL = 0,
-the chain's centre at FSEL = 1, so the sensing
-cell's current splits evenly in both modes} 580 -260 0 0 0.22 0.22 {}
+T {FSEL = 0: copies 1 and 2 in parallel with 4
+and 3, so R_T is the copies' mean to first order
+and the mode ratio carries none of their mismatch;
+160u/0.45u like the trim switches} -20 -300 0 0 0.22 0.22 {}
+T {FSEL = 1: all four copies in series;
+30u sets its on-resistance to S2's plus
+four times S0's, so the mode ratio stays 4} 240 -340 0 0 0.22 0.22 {}
+T {FSEL = 0: closes copies 4 and 3
+back onto the master's positive
+output, half the current of S0} 440 -260 0 0 0.22 0.22 {}
+T {common-mode tap: the middle of copies 1 and 2
+at FSEL = 0, the chain's centre at FSEL = 1, so
+the sensing cell's current splits evenly in both modes} 620 -260 0 0 0.22 0.22 {}
 N 100 -160 100 -130 {lab=a}
 N 300 -160 300 -130 {lab=d}
+N 300 -160 500 -160 {lab=d}
+N 500 -160 500 -130 {lab=d}
+N 500 -70 500 -40 {lab=e}
+N 500 -100 540 -100 {lab=avss}
+N 420 -100 460 -100 {lab=fselb}
 N 100 -70 100 -20 {lab=b}
 N 300 -70 300 -20 {lab=b}
 N 100 -20 300 -20 {lab=b}
@@ -50,9 +60,9 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 280 -100 0 0 {name=S1
-w=40u
+w=30u
 l=0.45u
-ng=4
+ng=3
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -81,3 +91,14 @@ C {devices/lab_pin.sym} 740 -100 0 1 {name=l5 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 940 -100 0 1 {name=l6 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 620 -100 0 0 {name=l7 sig_type=std_logic lab=fselb}
 C {devices/lab_pin.sym} 820 -100 0 0 {name=l8 sig_type=std_logic lab=fsel}
+C {devices/iopin.sym} 500 -40 1 0 {name=p10 lab=e}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 -100 0 0 {name=S2
+w=160u
+l=0.45u
+ng=16
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 -100 0 1 {name=l9 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 420 -100 0 0 {name=l10 sig_type=std_logic lab=fselb}
