@@ -104,18 +104,143 @@ The tuning amplifier's tails now carry 10 uA each, and the VTUNE capacitor is 0.
 Mode ratio over mismatch
 ------------------------
 
-The row fsel_ratio_mismatch holds 4 fc(FSEL = 1)/fc(FSEL = 0) - 1 within 1.5 % in every one of 30 mismatch samples at tt (fsel_ratio bench, both modes in one run a sample, so each sample keeps its mismatch). Without mismatch the ratio is off by -0.36 % (tt, commit of this entry). It has missed in every attempt so far, and it stands in ``signoff/pending`` with its best figure.
+The row fsel_ratio_mismatch holds 4 fc(FSEL = 1)/fc(FSEL = 0) - 1 within 1.5 % in every one of 30 mismatch samples at tt (fsel_ratio bench, both modes in one run a sample, so each sample keeps its mismatch). It has missed in every attempt so far, and it stands in ``signoff/pending`` with its best figure. On the commit of this entry (attempt 12) it reads -1.54 to +1.28 %, with a sigma of 0.69 %, a mean of -0.50 % and one sample outside. Without mismatch the ratio is -0.42 % at tt, -0.51 % at slow and -0.06 % at fast. Both come from the sign-off configuration, with biquad 2 extracted.
 
 The master sets fc in both modes. Its input offset adds to the 0.2 V test voltage, and because the split tails and the loads carry their mismatch through the degeneration, that offset changes with FSEL, where one unit of four carries it. The trim takes out only the part that both modes share. The unit left on also differs from the mean of the four in the master and in every filter cell.
 
-Attempts, each a run of the fsel_ratio bench over the 30 samples at tt:
+Where the spread comes from
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We ran the fsel_ratio bench over the same 30 samples (seeds 1 to 30, as the sign-off run sets them) with mismatch in one block at a time. Every sg13_hv_nmos, sg13_hv_pmos, rppd and cap_cmim instance outside that block had the kit's ``mm_ok=0``, in uncommitted copies of the netlists of commit d1470d9 under ``build/``. Biquad 2 was simulated from its schematic, not from its extracted layout, so the figures are schematic figures. With ``mm_ok=0`` everywhere every sample gave -0.255 %, so nothing but the block varies. Without mismatch the same netlists gave -0.25 % at tt, -0.77 % at slow and +0.10 % at fast, where the extracted biquad 2 gives -0.46, -0.98 and -0.10 %.
+
+Note that a sample with one block on draws other numbers than the same sample with every block on, so the table compares sigmas and not samples. The blocks' variances add up to a sigma of 0.84 %, against 0.72 % with every block on, which is about what the scatter of a sigma from 30 samples (13 %) allows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Mismatch on
+     - Sigma (%)
+     - Lowest (%)
+     - Highest (%)
+   * - every block
+     - 0.72
+     - -1.89
+     - +1.63
+   * - master cell: loads, load cascodes, tails and control devices
+     - 0.51
+     - -1.34
+     - +0.82
+   * - master cell: loads only
+     - 0.19
+     - -0.70
+     - +0.20
+   * - master cell: load cascodes only
+     - 0.002
+     - -0.26
+     - -0.25
+   * - master cell: tails only
+     - 0.39
+     - -1.12
+     - +0.56
+   * - master cell: control devices only
+     - 0.06
+     - -0.38
+     - -0.16
+   * - master cell: input pair
+     - 0.06
+     - -0.43
+     - -0.14
+   * - master cell: degeneration (triode and rppd units)
+     - 0.12
+     - -0.54
+     - -0.11
+   * - string-select switches
+     - 0.002
+     - -0.26
+     - -0.25
+   * - tuning amplifier
+     - 0.07
+     - -0.35
+     - -0.09
+   * - tuning reference with its error amplifier
+     - 0.03
+     - -0.32
+     - -0.17
+   * - four trim string copies
+     - 0.20
+     - -0.63
+     - +0.25
+   * - master's sensing cell and level shifter
+     - 0.009
+     - -0.29
+     - -0.24
+   * - filter cells (every gm in the biquads and the replica)
+     - 0.57
+     - -1.35
+     - +0.96
+   * - filter cells: loads, load cascodes, tails and control devices only
+     - 0.49
+     - -1.26
+     - +0.47
+   * - filter cells: input pairs only
+     - 0.02
+     - -0.31
+     - -0.22
+   * - filter cells: degeneration only
+     - 0.18
+     - -0.56
+     - +0.19
+   * - filter cells: biquad 1's four cells only
+     - 0.28
+     - -0.91
+     - +0.29
+   * - filter cells: biquad 2's four cells only
+     - 0.27
+     - -0.89
+     - +0.28
+   * - filter cells: the replica's two cells only
+     - 0.40
+     - -1.19
+     - +0.35
+   * - bias, mode switches, replica error amplifier and level shifters
+     - 0.06
+     - -0.37
+     - -0.13
+   * - capacitors
+     - 0.001
+     - -0.26
+     - -0.25
+   * - the bench's 1 kohm source
+     - 0
+     - -0.26
+     - -0.26
+
+Three blocks carry the spread. The master's tails and loads set the part of its offset that changes with FSEL, as described above. The four trim string copies matter because R_T was copy 1 alone at FSEL = 0 and the sum of all four at FSEL = 1, so the ratio carried the difference between copy 1 and the mean of the four.
+
+The filter cells act through the common mode, not through their Gm. Every cell that reads a B node has a Gm that moves with its input common mode, while the master's inputs sit at VREF. With the replica's two cells alone mismatched, the common mode of every node moved by 4.6 to 7.5 mV (sigma) between the modes, and the ratio followed it at -0.065 % per mV (correlation -0.98). With biquad 1's cells alone, node B1 moved by 7.8 mV (sigma) between the modes, and the ratio followed that node (correlation -0.88), not node A1. The mismatch of each node's control devices and of the replica's cells is absorbed as a common-mode error, and it changes with FSEL because one load and tail unit of four carries it at FSEL = 1.
+
+Attempts
+~~~~~~~~
+
+Each attempt is a run of the fsel_ratio bench over the 30 samples at tt. Attempts 1 to 4 ran on the sign-off configuration. Attempts 5 to 12 ran on the per-block netlists above with every block on (schematic biquad 2), and the design kept was then run on the sign-off configuration too.
 
 1. The master built from the filter cell, and the three switched rppd units drawn as one m = 3 instance (which draws one unit's mismatch for all three): -2.36 to +3.43 %, 10 samples outside. A reviewer traced it to the master's offset, 1.58 mV at one sigma at FSEL = 0 and 3.63 mV at FSEL = 1.
 2. The master in its own cell (gm_master), with the filter cell's input pair and degeneration and its loads, tails and control devices at nine times the area and the same W/L, and every rppd unit its own instance: -2.39 to +1.26 %, sigma 0.92 %, 2 samples outside.
 3. The master's loads, tails and control devices at 25 times the area (L 20u): -2.79 to +0.17 %, sigma 0.79 %, 11 samples outside. The spread fell little, and the longer devices moved the ratio by about -0.7 % without mismatch.
-4. The crossings then showed that the long devices of attempts 2 and 3 do not carry the filter cell's current at the same W/L (next entry), which had put the master's outputs 130 mV under VREF. With their widths set for the filter cell's currents, at nine times the area: -2.22 to +0.95 %, sigma 0.83 %, 2 samples outside (30 us power-up). This is the design now and the best figure. The sign-off run named in the README gives the figure with the 40 us power-up.
+4. The crossings then showed that the long devices of attempts 2 and 3 do not carry the filter cell's current at the same W/L (next entry), which had put the master's outputs 130 mV under VREF. With their widths set for the filter cell's currents, at nine times the area: -2.22 to +0.95 %, sigma 0.83 %, 2 samples outside. The sign-off configuration gives the same figures on commit d1470d9, and the table above starts from this design.
+5. The tuning reference centred on the master's output common mode (the string's tap) instead of VREF, so that the replica's error reaches the master as it reaches every filter node. The replica's cells fell from 0.40 to 0.05 %, but the master's sensing cell rose from 0.01 to 0.40 %, and every block on gave -1.69 to +1.62 %, sigma 0.74 %.
+6. Attempt 5 with the sensing cell built as gm_master: the sensing cell gave 0.14 %, and every block on -1.60 to +0.58 %, sigma 0.51 %. We went back to VREF to find out what the master alone can gain.
+7. The master's loads and tails at L 24u (75.4u and 61.7u units, four times the area of attempt 4). The master's loads, tails and control devices fell from 0.51 to 0.26 %, and every block on gave -1.56 to +1.62 %, sigma 0.63 %.
+8. Attempt 7 with the trim string copies 1 and 2 in parallel with copies 4 and 3 at FSEL = 0 and all four in series at FSEL = 1, through a third string switch (S2). R_T(FSEL = 1)/R_T(FSEL = 0) is then 4 to first order in the copies' mismatch. The copies fell from 0.20 to 0.004 %, and every block on gave -1.14 to +1.30 %, sigma 0.54 %. The ratio without mismatch at slow went from -0.77 to -0.31 %, because copy 1 alone used to sit lower than the mean of the four copies at FSEL = 1, so the on-resistance of its trim switches differed between the modes. Now both modes spread the copies over the same potentials. Start-up took 28.8 us at tt against 5.9 us (startup bench), because the master's loads put four times their former gate area on VBP, which the bias charges with 10 uA.
+9. Attempt 8 with the centring of attempt 6, and the master's control devices at four times the filter cell's current (45.36u/12u), taken from its tails (42.88u/24u units), so that its common mode follows the filter nodes more closely. Every block on gave -1.28 to +0.54 %, sigma 0.49 %, and the sign-off configuration -1.50 to +0.58 %, sigma 0.54 %, with no sample outside. The ratio without mismatch fell to -0.60, -0.69 and -0.24 % at tt, slow and fast, because the master's common mode still changes with FSEL by up to 3.2 mV more than the filter nodes' (1.6 mV at tt). The master's common-mode loop kept only 47 degrees of margin at tt (loops bench), so we dropped this attempt.
+10. The tuning amplifier's offset changes with FSEL by 0.24 mV at tt and 0.53 mV at fast, which moves the ratio by -0.11 and -0.27 % without mismatch. On attempt 8 we tried a mirror of 256u/8u, tails of 16u/8u, and pairs of 4u/4u with cascodes of 8u/4u. None changed it by more than 0.05 mV at tt, and the last cut it to 0.34 mV at fast, so none was kept.
+11. The loads at L 16u (49.93u units) with the tails at L 24u and the tuning amplifier of attempt 10's last variant took start-up to 16.2 us at tt, so they were not kept either.
+12. Attempt 8 with the loads back at 37.3u/12u and the tails alone at L 24u. The tails fell from 0.39 to 0.20 % and the master's loads, tails and control devices from 0.51 to 0.32 %. Every block on gave -1.09 to +1.36 %, sigma 0.54 %, and the sign-off configuration -1.54 to +1.28 %, sigma 0.69 %, one sample outside. Start-up takes 7.5, 13.6 and 10.0 us at tt, slow and fast, and the settling after FSEL changes 14.8, 13.4 and 9.9 us. This is the design now.
 
-Since five times less offset hardly narrowed the spread, most of what is left is the mismatch of the units left on, in the master and, averaged, in the filter cells. Larger units in the master alone would break its tracking of the filter cells' triode devices, whose length sets their threshold, so the next step is larger units in every cell or a larger test voltage, each with its own cost in area or in the tuning amplifier's range.
+We also tried the test voltage at 0.1 and 0.3 V on the design of attempt 4. The ratio without mismatch at slow then read -0.57 and -1.14 %, against -0.77 % at 0.2 V, because the master's Gm at a DC input of 0.2 V is compressed more at FSEL = 1. A larger test voltage would shrink every offset but move the ratio at slow by more.
+
+What is left is mostly the filter cells' own common-mode error, which the master does not see. The replica's cells give 0.40 % and either biquad's cells 0.28 %, mostly through node B. It needs a change to the filter cell or the replica, for example control devices with more gm at the same current, a Gm with less common-mode sensitivity, or a replica of lower mismatch that still carries the filter cell's currents at every corner. The master's remaining share (0.32 %) can only shrink with more gate area on VBN and VBP, which slows start-up.
 
 Master common mode with long devices
 ------------------------------------
