@@ -3,7 +3,7 @@
 override PDK := ihp-sg13g2
 export PDK
 
-CELLS := gm gm_master level_shifter error_amp tuning_amp trim_string string_select mode_switch tune_ref bias caps_biquad1 caps_biquad2 caps_loop
+CELLS := gm gm_master level_shifter error_amp tuning_amp tune_shift trim_string string_select mode_switch tune_ref bias caps_biquad1 caps_biquad2 caps_loop
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIG := signoff/zarvel.toml

@@ -12,6 +12,7 @@
 .include ../build/netlist/level_shifter.spice
 .include ../build/netlist/error_amp.spice
 .include ../build/netlist/tuning_amp.spice
+.include ../build/netlist/tune_shift.spice
 .include ../build/netlist/trim_string.spice
 .include ../build/netlist/string_select.spice
 .include ../build/netlist/mode_switch.spice

@@ -109,6 +109,9 @@ def test_each_break_touches_one_instance_line():
 def test_every_netlist_file_is_copied():
     texts, _ = probe_netlists(NETLISTS)
     assert sorted(texts) == ["biquad1.sp", "biquad2.sp", "master.sp", "replica.sp", "zarvel.sp"]
+
+    # a file with no break is copied as it is
+    texts, _ = probe_netlists(NETLISTS, [brk for brk in BREAKS if brk.file != "zarvel.sp"])
     assert texts["zarvel.sp"] == (NETLISTS / "zarvel.sp").read_text()
 
 
@@ -128,6 +131,10 @@ def test_probe_names_follow_the_hierarchy():
     assert named["vp"].node == "xdut.vp"
     assert named["vtune"].vsource == "v.xdut.xm.vtian_vtune"
     assert named["vtune"].node == "xdut.vtune"
+
+    # a net of the top cell itself
+    assert named["vt1"].vsource == "v.xdut.vtian_vt1"
+    assert named["vt1"].node == "xdut.vt1"
 
 
 def pin_directions(cell):
@@ -171,7 +178,8 @@ def test_each_break_is_the_only_driver_of_its_net():
         cell = next(name for name, body in cells.items() if brk.instance.lower() in body.instances
                     and name in re.findall(r"^\.subckt (\w+)", texts[brk.file], re.M))
         nodes, leaf = cells[cell].instances[brk.instance.lower()]
-        position = nodes.index(brk.net)
+        position = nodes.index(brk.net) if brk.position is None else brk.position
+        assert nodes[position] == brk.net, brk
         assert pin_directions(leaf)[position][1] == "o", brk
         assert leaf not in ("mode_switch", "string_select"), brk
 
@@ -221,6 +229,19 @@ def test_insert_probe_returns_cell():
 def test_insert_probe_rejects(instance, net):
     with pytest.raises(ValueError):
         insert_probe(CELL, instance, net)
+
+
+def test_insert_probe_at_position():
+    # XB holds n1 as its input and as its output, and the probe goes on the output
+    text, cell = insert_probe(CELL, "XB", "n1", position=1)
+    assert cell == "cell"
+    assert "XA a b n1 avss amp\nXB n1 n1_drive c avss amp\nVtian_n1 n1 n1_drive dc 0 ac 0\n" in text
+
+
+@pytest.mark.parametrize("position", [2, 4, -1])
+def test_insert_probe_at_position_rejects(position):
+    with pytest.raises(ValueError, match="not node"):
+        insert_probe(CELL, "XB", "n1", position=position)
 
 
 def test_insert_probe_rejects_twice_placed_instance():
@@ -406,10 +427,10 @@ def test_power_up_point_read_from_recorded_log():
     assert list(points) == ["power_up"]
     point = points["power_up"]
     assert len(point) == 21
-    assert point["xdut.vtune"] == 2.201593
-    assert point["xdut.xq1.vca"] == 0.8362361
-    assert point["v.xdut.xq1.vtian_vca#branch"] == 3.831679e-14
-    assert point["vavdd#branch"] == -5.74792e-04
+    assert point["xdut.vtune"] == 2.196459
+    assert point["xdut.xq1.vca"] == 0.8362359
+    assert point["v.xdut.xq1.vtian_vca#branch"] == 1.064687e-16
+    assert point["vavdd#branch"] == -5.88662e-04
     assert point["fsel"] == point["avdd"] == 3.0
 
     voltages = node_voltages(point)
@@ -424,9 +445,9 @@ def test_sweep_points_read_from_recorded_log():
     assert list(points) == ["a1_v", "a1_i"]
     _, probes = probe_netlists(NETLISTS)
     assert list(points["a1_v"]) == checked_nodes(probes)
-    assert points["a1_v"]["xdut.vtune"] == 2.201585
-    assert points["a1_i"]["xdut.xm.vcm"] == 0.770087
-    assert points["a1_i"]["xdut.fselb"] == 1.942574e-12
+    assert points["a1_v"]["xdut.vtune"] == 2.196459
+    assert points["a1_i"]["xdut.xm.vcm"] == 0.8382218
+    assert points["a1_i"]["xdut.fselb"] == 1.942662e-12
 
 
 def test_recorded_sweeps_match_their_power_up():
@@ -706,12 +727,15 @@ def test_figures_take_worst_of_each_group_either_order():
         "b1": ("cmfb", LoopResult(88.4, 3.0e6, 120.0)),
         "vp": ("replica", LoopResult(83.0, 1.5e5, 4.0e3)),
         "vtune": ("tuning", LoopResult(90.0, 2.5e4, 2.2e4)),
+        "vt1": ("shift", LoopResult(71.3, 4.0e4, 3.0e3)),
     }
     for order in (list(results), list(reversed(results))):
         printed = dict(line.split(" = ") for line in figures({loop: results[loop] for loop in order}))
         assert printed["cmfb_pm_deg"] == "88.4"
         assert printed["replica_pm_deg"] == "83.0"
         assert printed["tuning_pm_deg"] == "90.0"
+        assert printed["shift_pm_deg"] == "71.3"
+        assert printed["vt1_fu_mhz"] == "0.04"
         assert printed["pm_a1_deg"] == "106.2"
         assert printed["b1_fu_mhz"] == "3"
         assert float(printed["tuning_t0"]) == pytest.approx(2.2e4)

@@ -61,6 +61,9 @@ class Break:
     file: str
     instance: str
     net: str
+    # The driver's node among the instance's nodes, where the net is on more than one of them
+    # (an amplifier whose feedback input sits on its own output).
+    position: int = None
 
 
 @dataclass(frozen=True)
@@ -81,9 +84,10 @@ BREAKS = (
     Break("master_cm", "cmfb", "master.sp", "XL", "vcm"),
     Break("vp", "replica", "replica.sp", "XE", "vp"),
     Break("vtune", "tuning", "master.sp", "XA", "vtune"),
+    Break("vt1", "shift", "zarvel.sp", "XS", "vt1", position=4),
 )
 
-GROUPS = ("cmfb", "replica", "tuning")
+GROUPS = ("cmfb", "replica", "tuning", "shift")
 
 _TOKEN = re.compile(r"\S+")
 _COMMENT = re.compile(r";|\s\$")
@@ -200,11 +204,12 @@ def _node_name(cells, top, chain, net):
 
 # probe insertion
 
-def insert_probe(text, instance, net, where="netlist"):
+def insert_probe(text, instance, net, where="netlist", position=None):
     """Rename the net on one instance line to <net>_drive and insert the Tian probe after it.
 
     Return the probed text and the name of the cell that holds the instance. Raises ValueError unless
-    the instance occurs exactly once and the net exactly once among its nodes.
+    the instance occurs exactly once and the net exactly once among its nodes, or, with a position,
+    unless the net is the node at that position.
     """
     lines = text.splitlines(keepends=True)
     statements = _statements(lines)
@@ -218,9 +223,15 @@ def insert_probe(text, instance, net, where="netlist"):
         raise ValueError(f"{where}: {instance} is not inside a .subckt")
 
     words = _text(statement)
-    hits = [k for k in _node_positions(words) if words[k].lower() == net.lower()]
-    if len(hits) != 1:
-        raise ValueError(f"{where}: net {net} is on {len(hits)} nodes of {instance}, expected one")
+    nodes = _node_positions(words)
+    if position is None:
+        hits = [k for k in nodes if words[k].lower() == net.lower()]
+        if len(hits) != 1:
+            raise ValueError(f"{where}: net {net} is on {len(hits)} nodes of {instance}, expected one")
+    else:
+        if not 0 <= position < len(nodes) or words[nodes[position]].lower() != net.lower():
+            raise ValueError(f"{where}: net {net} is not node {position} of {instance}")
+        hits = [nodes[position]]
 
     # names the probe brings into the cell
     drive = f"{words[hits[0]]}_drive"
@@ -262,7 +273,8 @@ def probe_netlists(folder, breaks=BREAKS, top_file=TOP_FILE, top_cell=TOP_CELL):
     for brk in breaks:
         if brk.file not in texts:
             raise ValueError(f"{brk.file} is not part of {top_file}")
-        texts[brk.file], cell = insert_probe(texts[brk.file], brk.instance, brk.net, where=brk.file)
+        texts[brk.file], cell = insert_probe(texts[brk.file], brk.instance, brk.net, where=brk.file,
+                                             position=brk.position)
         placed.append((brk, cell))
 
     cells = _cells(texts.values())

@@ -24,8 +24,8 @@ from zarvel.measure import f3db, read_wrdata
 from zarvel.ngspice import KIT, environment, operating_point_lines, signoff_fsel, spiceinit, without_fallbacks
 from zarvel.trim import MAX_CODE, MID_CODE, TRIM_FSEL, TRIM_TEMP, TRIM_VDD, run_trim, trial_codes, trim_then_hold
 
-CELLS = ("gm", "gm_master", "level_shifter", "error_amp", "tuning_amp", "trim_string", "string_select", "mode_switch", "tune_ref", "bias",
-         "caps_biquad1", "caps_biquad2", "caps_loop")
+CELLS = ("gm", "gm_master", "level_shifter", "error_amp", "tuning_amp", "tune_shift", "trim_string", "string_select", "mode_switch",
+         "tune_ref", "bias", "caps_biquad1", "caps_biquad2", "caps_loop")
 TABLE_CORNERS = ("tt", "slow", "fast")
 TESTER_CORNERS = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
 TESTER_TABLE = {"tt": "tt", "ss": "slow", "ff": "fast"}
