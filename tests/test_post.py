@@ -1,9 +1,13 @@
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from zarvel import post
+
+DECKS = Path(__file__).resolve().parent.parent / "bench"
 
 
 def write_columns(path, time, *vectors):
@@ -84,48 +88,112 @@ def test_startup_never_settled_fails(tmp_path, capsys, monkeypatch):
     assert post.main(["startup"]) == 1
 
 
-def write_input_cm(folder, gains, record=3 * post.INPUT_CM_SEGMENT):
-    time = np.linspace(0.0, record, 18001)
-    vin = 0.1 * np.sin(2 * np.pi * 1e6 * time)
-    vout = np.zeros_like(time)
-    for index, side in enumerate(post.INPUT_CM_SIDES):
-        start = index * post.INPUT_CM_SEGMENT
-        inside = (time > start) | (index == 0)
-        # a decaying offset after each step must not reach the figures
-        step = 0.05 * np.exp(-(time - start) / 0.1e-6)
-        vout = np.where(inside, gains[side] * 0.1 * np.sin(2 * np.pi * 1e6 * time - 0.4) + step, vout)
-    write_columns(folder / "input_cm.txt", time, vin, vout)
+INPUT_CM_GAINS = {"mid": 0.98, "low": 1.1, "high": 0.9, "low_100": 1.25, "high_100": 0.8}
 
 
-@pytest.mark.parametrize("low, high", [(1.1, 0.9), (0.9, 1.1)])
-def test_input_cm_figures(tmp_path, low, high):
-    write_input_cm(tmp_path, {"low": low, "mid": 1.0, "high": high})
+def write_input_cm(folder, gains, tone=1e6, periods=post.INPUT_CM_PERIODS, other=None):
+    """Write one record a side, the output at its side's gain; other = (tone, gains) adds a second tone."""
+    record = periods / tone
+    time = np.linspace(0.0, record, 4000 * periods + 1)
+    for side in post.INPUT_CM_SIDES:
+        vin = 0.1 * np.sin(2 * np.pi * tone * time)
+        # a decaying offset after the start must not reach the figures
+        vout = gains[side] * 0.1 * np.sin(2 * np.pi * tone * time - 0.4) + 0.05 * np.exp(-time * tone / 0.1)
+        if other is not None:
+            other_tone, other_gains = other
+            vin = vin + 0.1 * np.sin(2 * np.pi * other_tone * time)
+            vout = vout + other_gains[side] * 0.1 * np.sin(2 * np.pi * other_tone * time - 1.1)
+        write_columns(folder / f"input_cm_{side}.txt", time, vin, vout)
+
+
+def shifts_db(gains):
+    return {side: 20 * math.log10(gains[side] / gains["mid"]) for side in post.INPUT_CM_SIDES}
+
+
+@pytest.mark.parametrize("fsel, tone", [("0", 1e6), ("1", 250e3)])
+def test_input_cm_figures(tmp_path, monkeypatch, fsel, tone):
+    monkeypatch.setenv("SIGNOFF_FSEL", fsel)
+    write_input_cm(tmp_path, INPUT_CM_GAINS, tone)
     figures = post.input_cm_figures(tmp_path)
-    assert figures["gain_mid_db"] == pytest.approx(0.0, abs=0.005)
-    assert figures["gain_shift_low_db"] == pytest.approx(20 * math.log10(low), abs=0.005)
-    assert figures["gain_shift_high_db"] == pytest.approx(20 * math.log10(high), abs=0.005)
+    expected = shifts_db(INPUT_CM_GAINS)
+    assert figures["gain_mid_db"] == pytest.approx(20 * math.log10(0.98), abs=0.005)
+    assert figures["gain_shift_low_db"] == pytest.approx(expected["low"], abs=0.005)
+    assert figures["gain_shift_high_db"] == pytest.approx(expected["high"], abs=0.005)
+    assert figures["gain_shift_low_100_db"] == pytest.approx(expected["low_100"], abs=0.005)
+    assert figures["gain_shift_high_100_db"] == pytest.approx(expected["high_100"], abs=0.005)
 
 
-def test_input_cm_shift_is_against_mid(tmp_path):
-    write_input_cm(tmp_path, {"low": 0.5, "mid": 0.5, "high": 1.0})
+def test_input_cm_shift_is_against_mid(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_FSEL", raising=False)
+    write_input_cm(tmp_path, {"mid": 0.5, "low": 0.5, "high": 1.0, "low_100": 0.25, "high_100": 0.5})
     figures = post.input_cm_figures(tmp_path)
     assert figures["gain_mid_db"] == pytest.approx(20 * math.log10(0.5), abs=0.005)
     assert figures["gain_shift_low_db"] == pytest.approx(0.0, abs=0.005)
     assert figures["gain_shift_high_db"] == pytest.approx(20 * math.log10(2.0), abs=0.005)
+    assert figures["gain_shift_low_100_db"] == pytest.approx(20 * math.log10(0.5), abs=0.005)
+    assert figures["gain_shift_high_100_db"] == pytest.approx(0.0, abs=0.005)
+
+
+@pytest.mark.parametrize("fsel, tone, other", [("0", 1e6, 250e3), ("1", 250e3, 1e6)])
+def test_input_cm_tone_follows_fsel(tmp_path, monkeypatch, fsel, tone, other):
+    # both tones in every record, each at gains of its own, and only the mode's tone may count
+    monkeypatch.setenv("SIGNOFF_FSEL", fsel)
+    other_gains = {"mid": 1.0, "low": 0.7, "high": 1.4, "low_100": 0.5, "high_100": 2.0}
+    write_input_cm(tmp_path, INPUT_CM_GAINS, tone, other=(other, other_gains))
+    figures = post.input_cm_figures(tmp_path)
+    expected = shifts_db(INPUT_CM_GAINS)
+    assert figures["gain_shift_low_db"] == pytest.approx(expected["low"], abs=0.005)
+    assert figures["gain_shift_high_100_db"] == pytest.approx(expected["high_100"], abs=0.005)
 
 
 def test_input_cm_short_record_fails(tmp_path, monkeypatch):
-    write_input_cm(tmp_path, {"low": 1.0, "mid": 1.0, "high": 1.0}, record=2.5 * post.INPUT_CM_SEGMENT)
+    # records long enough at 1 MHz hold too few periods of the 250 kHz tone
+    write_input_cm(tmp_path, INPUT_CM_GAINS, 1e6)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_FSEL", "1")
+    assert post.main(["input_cm"]) == 1
+
+
+@pytest.mark.parametrize("side", post.INPUT_CM_SIDES)
+def test_input_cm_missing_record_fails(tmp_path, monkeypatch, side):
+    write_input_cm(tmp_path, INPUT_CM_GAINS)
+    (tmp_path / f"input_cm_{side}.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_FSEL", raising=False)
     assert post.main(["input_cm"]) == 1
 
 
 def test_input_cm_garbled_file_fails(tmp_path, monkeypatch):
-    write_input_cm(tmp_path, {"low": 1.0, "mid": 1.0, "high": 1.0})
-    with open(tmp_path / "input_cm.txt", "a") as handle:
-        handle.write("1.9e-05 0.0 1.9e-05 nan\n")
+    write_input_cm(tmp_path, INPUT_CM_GAINS)
+    with open(tmp_path / "input_cm_low_100.txt", "a") as handle:
+        handle.write("5.1e-06 0.0 5.1e-06 nan\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_FSEL", raising=False)
     assert post.main(["input_cm"]) == 1
+
+
+def test_input_cm_deck_writes_each_side_at_its_common_mode():
+    deck = (DECKS / "input_cm.sp").read_text()
+    assert re.search(r"^\.param input_cm_delta=0\.05 input_cm_wide=0\.1$", deck, re.M)
+    levels = dict(re.findall(r"^\.csparam (cm_\w+)=\{(.*)\}$", deck, re.M))
+    assert levels == {
+        "cm_mid": "vref_volts",
+        "cm_low": "vref_volts - input_cm_delta",
+        "cm_high": "vref_volts + input_cm_delta",
+        "cm_low_100": "vref_volts - input_cm_wide",
+        "cm_high_100": "vref_volts + input_cm_wide",
+    }
+
+    # every record is written once, after the common mode of its own side is set
+    written = []
+    level = None
+    for line in deck.splitlines():
+        if match := re.match(r"alter vcm dc = \$&(cm_\w+)$", line):
+            level = match.group(1)
+        elif match := re.match(r"wrdata input_cm_(\w+)\.txt vin vout$", line):
+            assert level == f"cm_{match.group(1)}"
+            written.append(match.group(1))
+    assert written == list(post.INPUT_CM_SIDES)
 
 
 def write_fsel_settle(folder, taus, vtune=(2.3, 2.5)):

@@ -23,14 +23,17 @@ TUNE_TOLERANCE = 0.01
 RAMPS = {"fast": 1e-6, "slow": 100e-6}
 STARTUP_NODES = ["cm_a1", "cm_b1", "cm_a2", "cm_b2", "cm_r", "cm_m"]
 
-# input common mode at VREF, below it and above it, one segment each in this order
-INPUT_CM_SIDES = ("mid", "low", "high")
-INPUT_CM_SEGMENT = 5e-6
-INPUT_CM_SETTLE = 1e-6
+# tone at a fifth of fc
+TONES = {0: 1e6, 1: 250e3}
 
-# THD tone at a fifth of fc, after four periods of settling
-THD_TONES = {0: 1e6, 1: 250e3}
+# THD after four periods of settling
 THD_SETTLE_PERIODS = 4
+
+# input common mode at VREF, 50 mV below and above it, then 100 mV below and above it, a record each,
+# read after one period of the tone
+INPUT_CM_SIDES = ("mid", "low", "high", "low_100", "high_100")
+INPUT_CM_PERIODS = 5
+INPUT_CM_SETTLE_PERIODS = 1
 
 # FSEL flips at FSEL_TIME in the fsel_settle deck, rising in one record and falling in the other
 FSEL_TIME = 1e-6
@@ -39,7 +42,7 @@ FSEL_EDGES = ("rise", "fall")
 
 def thd_figures(folder):
     time, vout = read_wrdata(folder / "thd.txt", 2)
-    tone = THD_TONES[signoff_fsel()]
+    tone = TONES[signoff_fsel()]
     settle = THD_SETTLE_PERIODS / tone
     return {
         "thd_db": thd_db(time, vout, tone, t_start=settle),
@@ -90,23 +93,23 @@ def fsel_ratio_figures(folder):
 
 
 def input_cm_figures(folder):
-    time, vin, _, vout = read_wrdata(folder / "input_cm.txt", 4)
-    record = len(INPUT_CM_SIDES) * INPUT_CM_SEGMENT
-    if time[-1] < record * (1.0 - 1e-9):
-        raise ValueError(f"the record ends at {time[-1]:.3g} s, before the last side ends at {record:.3g} s")
-
+    tone = TONES[signoff_fsel()]
+    record = INPUT_CM_PERIODS / tone
     gain_db = {}
-    for index, side in enumerate(INPUT_CM_SIDES):
-        start = index * INPUT_CM_SEGMENT
-        inside = time <= start + INPUT_CM_SEGMENT * (1.0 + 1e-9)
-        settled = start + INPUT_CM_SETTLE
-        gain = (tone_amplitude(time[inside], vout[inside], 1e6, settled)
-                / tone_amplitude(time[inside], vin[inside], 1e6, settled))
+    for side in INPUT_CM_SIDES:
+        path = folder / f"input_cm_{side}.txt"
+        time, vin, _, vout = read_wrdata(path, 4)
+        if time[-1] < record * (1.0 - 1e-9):
+            raise ValueError(f"{path.name} ends at {time[-1]:.3g} s, before its record ends at {record:.3g} s")
+        settled = INPUT_CM_SETTLE_PERIODS / tone
+        gain = tone_amplitude(time, vout, tone, settled) / tone_amplitude(time, vin, tone, settled)
         gain_db[side] = 20.0 * math.log10(gain)
     return {
         "gain_mid_db": gain_db["mid"],
         "gain_shift_low_db": gain_db["low"] - gain_db["mid"],
         "gain_shift_high_db": gain_db["high"] - gain_db["mid"],
+        "gain_shift_low_100_db": gain_db["low_100"] - gain_db["mid"],
+        "gain_shift_high_100_db": gain_db["high_100"] - gain_db["mid"],
     }
 
 
