@@ -429,7 +429,7 @@ def test_power_up_point_read_from_recorded_log():
     assert len(point) == 21
     assert point["xdut.vtune"] == 2.196459
     assert point["xdut.xq1.vca"] == 0.8362359
-    assert point["v.xdut.xq1.vtian_vca#branch"] == 1.064687e-16
+    assert point["v.xdut.xq1.vtian_vca#branch"] == 6.639654e-16
     assert point["vavdd#branch"] == -5.88662e-04
     assert point["fsel"] == point["avdd"] == 3.0
 
@@ -447,7 +447,7 @@ def test_sweep_points_read_from_recorded_log():
     assert list(points["a1_v"]) == checked_nodes(probes)
     assert points["a1_v"]["xdut.vtune"] == 2.196459
     assert points["a1_i"]["xdut.xm.vcm"] == 0.8382218
-    assert points["a1_i"]["xdut.fselb"] == 1.942662e-12
+    assert points["a1_i"]["xdut.fselb"] == 1.942663e-12
 
 
 def test_recorded_sweeps_match_their_power_up():

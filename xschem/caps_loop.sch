@@ -8,8 +8,10 @@ T {replica node, 5.4 pF} -20 -160 0 0 0.22 0.22 {}
 T {VP hold, 5 pF
 to AVDD so the pMOS Vgs
 rides supply steps} 480 -250 0 0 0.22 0.22 {}
-T {VTUNE loop cap, 0.6 pF, the triode
-gates on VTUNE add several pF} 700 -160 0 0 0.22 0.22 {}
+T {VTUNE loop cap, 1.2 pF, beside several
+pF of triode gates. Half of it stands in
+for gm1's gates, which tune_shift drives,
+so the tuning loop starts up as before} 700 -250 0 0 0.22 0.22 {}
 T {master output, 2 pF} 1060 -160 0 0 0.22 0.22 {}
 T {matched to C4} 1420 -160 0 0 0.22 0.22 {}
 T {CW1 to CW5: estimated wire loads} -200 160 0 0 0.22 0.22 {layer=8}
@@ -76,8 +78,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 720 0 0 0 {name=C3
 model=cap_cmim
-w=20u
-l=20u
+w=28u
+l=28u
 m=1
 spiceprefix=X
 }
