@@ -70,6 +70,76 @@ Input common-mode range
 
 The gain at 1 MHz moves by about 9 dB per volt of input common mode, because gm1's X follows its input and the triode devices' overdrive with it. Over VREF +- 0.1 V the gain moves by +0.84 and -1.00 dB at tt (input_cm bench). We found no change to the cell that holds its Gm over that range without costing distortion, so the range is stated instead. The gain holds within 0.1 dB over VREF +- 8 mV at every corner (at +- 10 mV it moved 0.11 dB at slow), and the input_cm rows hold that.
 
+Since then, gm1's triode gates have lines of their own that follow its X. The new leaf tune_shift holds the line of the unit left on at VTUNE + 1.25 (V(X1) - V(XD)), where XD is X of the replica's driver cell, whose inputs sit at VREF. The three switched units get a second line, which FSEL = 1 pulls to AVSS as the mode switch does with VTUNE_HI. A source-follower shifter like the common-mode level shifter tops out near 1.8 V, under the gates' 2.1 V at tt, so the cell is a differential difference amplifier in unity feedback. Two pMOS followers with their bulk on their source lift X1 and XD by about 1.1 V into the range of an nMOS pair, a second nMOS pair compares VTUNE with the output, and a pMOS common-source stage with a 2.4 pF Miller capacitor drives the gates. The output follows VTUNE from 1.25 V up to 2.95 V at AVDD = 3.0 V (ss, 85 C, the cell alone), so it keeps working when a change of the degeneration moves VTUNE. The cell draws 12 uA, and the AVDD current at tt is now 1.78 mA.
+
+The X pair has 5/4 the W/L and 5/4 the tail current of the VTUNE pair, so the transfer of 1.25 is set by device ratios (1.250 to 1.256 at tt, slow, fast and ss, 85 C, 3.0 V, the cell alone). A transfer of exactly 1 is not enough. With a behavioural source in place of the cell it left +0.055 and -0.056 dB at -50 and +50 mV at tt, because the threshold of the triode devices rises with X through the body effect, and a transfer near 1.24 took the shift out there.
+
+The cell must stay slow, because X carries a 2 MHz ripple at full swing. With a behavioural shift that followed X at once, THD at ff, -40 C and 3.6 V went from -46.8 to -44.7 dB. The loop crosses over at 41 to 46 kHz with 87 to 88 degrees of margin at tt, slow and fast in both modes (loops bench, rows shift_phase_margin and shift_phase_margin_fsel). The gate lines carry no other load, so gm1's own triode channels couple the ripple onto them. With 1.2 uA in the output stage they carried 0.9 mV of it, and THD at ff, -40 C and 3.6 V was 1 dB worse than with the gates on VTUNE. The output stage now runs at 10 uA, and 1/gm of its pMOS holds the ripple near 0.2 mV. The figures so far in this paragraph come from plain thd decks on the schematic with a 150 us power-up. On commit 79ae486 the thd bench at that crossing gives -46.3 dB at FSEL = 0 and -46.9 dB at FSEL = 1, against -46.5 and -45.4 dB in the crossings table, and -50.2, -49.9 and -50.1 dB at tt, slow and fast (-51.0, -51.4 and -50.5 dB at FSEL = 1).
+
+Taking gm1's gates off VTUNE took about 0.6 pF from that node, and the tuning loop's start-up then overshot further and took 9.7 us at tt instead of 5.9 us. The VTUNE capacitor in caps_loop grew from 0.6 to 1.2 pF for that, and the start-up bench gives 6.0, 13.1 and 9.5 us at tt, slow and fast again. The new lines reach 1 % of their final value about 2 us after VTUNE at power-up and 5 us after it when FSEL changes (tt, schematic).
+
+The input_cm bench now gives each input common mode an operating point of its own, because a step inside one transient would be read before this loop had settled. Its tone follows FSEL as in the thd bench, and the gain shifts at +- 100 mV are printed but held by no row. The figures below are the gain at each common mode less the gain at VREF, in dB, before the change (the circuit of commit d1470d9) and after it (commit 79ae486, with bench/nodeset.inc written again by make nodeset). Both come from ``signoff sim`` with this bench, on the schematic leaves with the extracted biquad 2, and slow_hot_low is ss, 85 C and 3.0 V with wcs passives from the crossings configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - FSEL
+     - -50 mV, before / after
+     - +50 mV, before / after
+     - -100 mV, before / after
+     - +100 mV, before / after
+   * - tt
+     - 0
+     - +0.269 / -0.004
+     - -0.315 / +0.005
+     - +0.499 / -0.009
+     - -0.687 / +0.012
+   * - slow
+     - 0
+     - +0.194 / -0.002
+     - -0.227 / +0.003
+     - +0.361 / -0.005
+     - -0.496 / +0.007
+   * - fast
+     - 0
+     - +0.365 / -0.007
+     - -0.430 / +0.007
+     - +0.678 / -0.015
+     - -0.939 / +0.018
+   * - slow_hot_low
+     - 0
+     - +0.059 / -0.006
+     - -0.065 / +0.006
+     - +0.113 / -0.012
+     - -0.138 / +0.013
+   * - tt
+     - 1
+     - +0.332 / -0.006
+     - -0.386 / +0.007
+     - +0.618 / -0.014
+     - -0.837 / +0.016
+   * - slow
+     - 1
+     - +0.278 / -0.003
+     - -0.324 / +0.003
+     - +0.516 / -0.007
+     - -0.706 / +0.010
+   * - fast
+     - 1
+     - +0.413 / -0.010
+     - -0.480 / +0.011
+     - +0.771 / -0.022
+     - -1.041 / +0.025
+   * - slow_hot_low
+     - 1
+     - +0.106 / -0.007
+     - -0.118 / +0.006
+     - +0.202 / -0.014
+     - -0.249 / +0.013
+
+The small shifts left are of the other sign, so the transfer of 1.25 is a little high. They stay under a quarter of the 0.1 dB limit even at +- 100 mV. The largest are at ff, -40 C and 3.6 V with bcs passives, where the same run gives -0.015 and +0.016 dB at -50 and +50 mV at FSEL = 0 and -0.019 and +0.021 dB at FSEL = 1, and up to +0.052 dB at +100 mV. In the same run the gain of a 1 MHz tone at tt is -0.18 dB, and the Q of biquad 1 and biquad 2 read 0.537 and 1.298 at tt (function bench), as before the change.
+
 Operating point
 ---------------
 

@@ -19,6 +19,8 @@ Its common-mode feedback has no high-gain amplifier in the node loops. Each node
 
 At FSEL = 1 every transconductor runs at a quarter of its Gm and current. Each of its degeneration, load, load-cascode and tail devices is four units, and the mode switches turn three of them off (their gates to AVSS or AVDD), so each remaining unit keeps its overdrive and the noise stays near that of the 5 MHz mode. The master's R_T grows by four through three more copies of the trim string in series on the same TRIM bits, so the tuning reference keeps its 0.2 V and the code that gives 5.00 MHz also gives 1.25 MHz. Each degeneration unit is a 9.1 kohm rppd in series with a triode device on VTUNE, so the resistor carries much of the signal and the triode device only tunes, which keeps the distortion low at the cold, fast corner where the triode devices have the least overdrive.
 
+Only gm1 of biquad 1 sees the input common mode, which moves its X and with it the overdrive of its triode devices. Its triode gates therefore have lines of their own, which a small amplifier (tune_shift) holds at VTUNE + 1.25 (V(X1) - V(XD)), where XD is X of the replica's driver cell with its inputs at VREF. The gain then holds within 0.1 dB over VREF +- 50 mV of input common mode.
+
 ## Results
 
 Every figure in the first two tables comes from transistors: the xschem leaf cells with estimated wire loads and the hand-written SPICE above them, except biquad 2, which is simulated from its extracted layout in every row. The model's row compares the Verilog-A model, fitted at each corner, with those transistors. The figures come from `signoff run signoff/zarvel.toml -j 8` on commit 31d3f15, which ended SIGNOFF OPEN with fsel_ratio_mismatch as its only open row, and `signoff run signoff/zarvel_biquad.toml -j 8` ended SIGNOFF PASS on the same commit (zero DRC errors, LVS match, the Q row and the planted layout fault). Clean-clone runs of `.ci/run` (CI=true, an empty HOME and a copy of the shared folder beside the clone) gave exactly the same figures and verdicts, with 448 unit tests passed: on commit c88d5ca in 17.5 minutes on 8 cores (101 CPU minutes), and on commit 942b1d8 in 17.2 minutes (104 CPU minutes). Each bench starts Newton from the corner's operating point in `bench/nodeset.inc`, where every bench used to power the filter up from zero and CI took almost two hours. Every column runs at the shipped code of `bench/trim_codes.inc` (18, 27 and 5 at tt, slow and fast), which the trim rows show the production trim to find. The held fc lists the least and greatest of the four points at each corner.
@@ -78,14 +80,14 @@ The model gives the records that are too long for CI (`make model-records`, in `
 
 The dynamic range at 33 dB and the figure of merit follow "A Divide and Conquer Technique for Implementing Wide Dynamic Range Continuous-Time Filters" (section V and equation 1). The model is a little more linear than the transistors. A two-tone run on transistors at tt, with 0.3 Vppd a tone, gives 55.0 dB of signal to IM3 against the model's 57.5 dB, and the model's THD at 0.6 Vppd is 0.8 to 1.5 dB below the transistors' at the three corners, so these ranges lean optimistic by about 1 dB. Every amplitude above is larger than any at which the transistors were run.
 
-Some of the design's own margins are thinner than we aimed for, although every limit holds. The Q of biquad 2 in the filter sits about 1 % above its row's lower limit at FSEL = 1, and it reads 1.277 at ff, -40 C and 3.6 V, under the row's 1.2805 (crossings table). At ss, 85 C and 3.0 V the tuning loop needs VTUNE near 2.74 V of the tuning amplifier's 2.85 V or so, which is where the held fc is lowest. The input common-mode range over which the gain holds within 0.1 dB is only VREF +- 8 mV (see the ports table). A tuning-loop start-up takes 6 to 14 us, against about 4 us before the rppd degeneration put several pF of triode gates on VTUNE. The crossings of the ranges, in both modes with THD, are in `doc/crossings.rst`, run on an intermediate commit of this design (the document says how it differs).
+Some of the design's own margins are thinner than we aimed for, although every limit holds. The Q of biquad 2 in the filter sits about 1 % above its row's lower limit at FSEL = 1, and it reads 1.277 at ff, -40 C and 3.6 V, under the row's 1.2805 (crossings table). At ss, 85 C and 3.0 V the tuning loop needs VTUNE near 2.74 V of the tuning amplifier's 2.85 V or so, which is where the held fc is lowest. A tuning-loop start-up takes 6 to 14 us, against about 4 us before the rppd degeneration put several pF of triode gates on VTUNE. The crossings of the ranges, in both modes with THD, are in `doc/crossings.rst`, run on an intermediate commit of this design (the document says how it differs).
 
 ## Ports
 
 | Pin | Direction | Description |
 |---|---|---|
 | AVDD, AVSS | supply | 3.0 to 3.6 V, shared with the MCU's I/O |
-| INP, INN | input | differential input from a 1 kohm differential source, common mode VREF +- 8 mV for a gain within 0.1 dB |
+| INP, INN | input | differential input from a 1 kohm differential source, common mode VREF +- 50 mV for a gain within 0.1 dB |
 | OUTP, OUTN | output | to the SAR ADC, common mode VREF |
 | VREF | input | 1.6 V common-mode reference, high impedance |
 | IBIAS | input | 10 uA sunk by the macro, from the MCU's bias |
@@ -115,7 +117,7 @@ The project needs these tools, which come with the machine image: `signoff` (the
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf schematics: gm (the filter's transconductor), gm_master, level_shifter, error_amp, tuning_amp, trim_string, string_select, mode_switch, tune_ref, bias, and the capacitors of each biquad and of the loops |
+| `xschem/` | leaf schematics: gm (the filter's transconductor), gm_master, level_shifter, error_amp, tuning_amp, tune_shift (gm1's gate lines in biquad 1), trim_string, string_select, mode_switch, tune_ref, bias, and the capacitors of each biquad and of the loops |
 | `netlist/` | hand-written SPICE above the leaves: biquad1, biquad2, replica, master, and the top cell zarvel |
 | `bench/` | ngspice testbenches, their common surroundings (`source.inc`), the table of trim codes per corner, the nodesets with the deck and configuration that write them, and the crossings configuration |
 | `layout/` | the Magic script that draws biquad 2 from the kit's device generators, and the script of its picture |
