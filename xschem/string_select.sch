@@ -8,6 +8,10 @@ T {FSEL = 0: copies 1 and 2 in parallel with 4
 and 3, so R_T is the copies' mean to first order
 and the mode ratio carries none of their mismatch;
 160u/0.45u like the trim switches} -20 -300 0 0 0.22 0.22 {}
+T {centring resistor, 53 ohm in series with R_T at
+FSEL = 0 only: about 0.42 % of R_T at the typical code
+lifts the mode ratio to zero at tt; rppd like the string,
+so it follows R_T over temperature and corner} 130 20 0 0 0.22 0.22 {}
 T {FSEL = 1: all four copies in series;
 30u sets its on-resistance to S2's plus
 four times S0's, so the mode ratio stays 4} 240 -340 0 0 0.22 0.22 {}
@@ -24,10 +28,11 @@ N 500 -160 500 -130 {lab=d}
 N 500 -70 500 -40 {lab=e}
 N 500 -100 540 -100 {lab=avss}
 N 420 -100 460 -100 {lab=fselb}
-N 100 -70 100 -20 {lab=b}
-N 300 -70 300 -20 {lab=b}
-N 100 -20 300 -20 {lab=b}
-N 0 -20 100 -20 {lab=b}
+N 100 -70 100 -40 {lab=sc}
+N 100 20 100 40 {lab=b}
+N 300 -70 300 40 {lab=b}
+N 100 40 300 40 {lab=b}
+N 0 40 100 40 {lab=b}
 N 100 -100 140 -100 {lab=avss}
 N 300 -100 340 -100 {lab=avss}
 N 20 -100 60 -100 {lab=fselb}
@@ -44,7 +49,7 @@ N 620 -100 660 -100 {lab=fselb}
 N 820 -100 860 -100 {lab=fsel}
 C {devices/iopin.sym} 100 -160 3 0 {name=p1 lab=a}
 C {devices/iopin.sym} 300 -160 3 0 {name=p2 lab=d}
-C {devices/iopin.sym} 0 -20 0 1 {name=p3 lab=b}
+C {devices/iopin.sym} 0 40 0 1 {name=p3 lab=b}
 C {devices/iopin.sym} 700 -160 3 0 {name=p4 lab=tap}
 C {devices/iopin.sym} 900 -160 3 0 {name=p5 lab=centre}
 C {devices/iopin.sym} 1000 -20 0 0 {name=p6 lab=mid}
@@ -102,3 +107,12 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 540 -100 0 1 {name=l9 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 420 -100 0 0 {name=l10 sig_type=std_logic lab=fselb}
+C {sg13g2_pr/rppd.sym} 100 -10 0 0 {name=RC
+w=6u
+l=0.96u
+model=rppd
+body=avss
+spiceprefix=X
+b=0
+m=1
+}
