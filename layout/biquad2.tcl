@@ -29,11 +29,13 @@ set shift_follower {8 2 1}
 set shift_output   {20 1 2}
 set shift_sink     {8 4 1}
 
-# node capacitors: unit side (um), units per side of node A and of node B, array rows
+# node capacitors: unit side (um), units per side of node A and of node B, array rows, and
+# the units in the top row of the dummy ring (column net)
 set cap_unit     10.62
-set node_a_units 36
+set node_a_units 37
 set node_b_units 8
 set cap_rows     4
+set ring_units   {7 an 8 ap}
 
 set output build/layout/biquad2.gds
 
@@ -556,7 +558,8 @@ set ports {inp inn bp bn vp vcmr vtune vtune_hi vbn vbn_hi vbp vbp_hi vbpc vbpc_
 set wide {ap an shield bn bp avdd}
 
 set unit_pitch [expr {$cap_unit + 2.0}]
-set cap_columns [expr {2 * ($node_a_units + $node_b_units) / $cap_rows}]
+set ring_count [dict size $ring_units]
+set cap_columns [expr {(2 * ($node_a_units + $node_b_units) - $ring_count) / $cap_rows}]
 set array_width [expr {($cap_columns + 2) * $unit_pitch}]
 set row_width -2.0
 foreach column $columns {
@@ -599,7 +602,7 @@ foreach column $columns {
 set b_columns [expr {2 * $node_b_units / $cap_rows}]
 set b_first [expr {($cap_columns - $b_columns) / 2}]
 set centre [expr {$cap_columns / 2}]
-if {$cap_columns * $cap_rows != 2 * ($node_a_units + $node_b_units) || $cap_rows % 2 \
+if {$cap_columns * $cap_rows + $ring_count != 2 * ($node_a_units + $node_b_units) || $cap_rows % 2 \
         || $b_columns * $cap_rows != 2 * $node_b_units || $b_columns % 2 || $b_first % 2 == 0} {
     error "no array of $cap_rows rows for $node_a_units and $node_b_units units a side"
 }
@@ -637,6 +640,21 @@ for {set i 0} {$i < $cap_columns} {incr i} {
         dict incr count [lindex $gap_nets $k]
     }
 }
+
+# Node A's units beyond the array stand in the ring's top row, each on the gap at its left. The
+# top row's dummies reach avss only through the side columns, so the units must stand side by
+# side, to leave no dummy cut off between them.
+set ring_columns [lsort -integer [dict keys $ring_units]]
+if {$ring_count && [lindex $ring_columns end] - [lindex $ring_columns 0] >= $ring_count} {
+    error "ring units at $ring_columns leave dummies between them"
+}
+dict for {i net} $ring_units {
+    if {[lindex $gap_nets $i] ne $net} {
+        error "no $net gap left of ring column $i"
+    }
+    dict set plan $i,$cap_rows $i
+    dict incr count $net
+}
 if {[dict get $count ap] != $node_a_units || [dict get $count an] != $node_a_units \
         || [dict get $count bp] != $node_b_units || [dict get $count bn] != $node_b_units} {
     error "array plan gives $count"
@@ -656,7 +674,7 @@ for {set j -1} {$j <= $cap_rows} {incr j} {
         set cx [expr {$array_x + ($i + 1.5) * $unit_pitch}]
         box values [snap $cx]um [snap $cy]um [snap $cx]um [snap $cy]um
         getcell cap_unit child 0 0
-        if {$i < 0 || $j < 0 || $i == $cap_columns || $j == $cap_rows} {
+        if {![dict exists $plan $i,$j]} {
             # bottom dummies reach the avss strip, the others join their neighbours
             if {$j < 0} {
                 rect m6 [expr {$cx - 1.0}] [expr {$avss_y - 0.65}] [expr {$cx + 1.0}] $cy
@@ -665,7 +683,7 @@ for {set j -1} {$j <= $cap_rows} {incr j} {
             if {$j < $cap_rows && ($i < 0 || $i == $cap_columns)} {
                 rect m6 [expr {$cx - 1.0}] $cy [expr {$cx + 1.0}] [expr {$cy + $unit_pitch}]
             }
-            if {$j == $cap_rows && $i < $cap_columns} {
+            if {$j == $cap_rows && $i < $cap_columns && ![dict exists $plan [expr {$i + 1}],$j]} {
                 rect m6 $cx [expr {$cy - 1.0}] [expr {$cx + $unit_pitch}] [expr {$cy + 1.0}]
             }
             continue

@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {A2 per side, 36 units of 0.17 pF,
+T {A2 per side, 37 units of 0.17 pF,
 sized with the cells' own load and
-the drawn wiring for Q} -20 -160 0 0 0.22 0.22 {}
+the drawn wiring to centre Q} -20 -160 0 0 0.22 0.22 {}
 T {matched to C1} 340 -160 0 0 0.22 0.22 {}
 T {B2 per side, 8 units, 1.4 pF
 the ADC adds 2 pF outside} 700 -175 0 0 0.22 0.22 {}
@@ -54,14 +54,14 @@ C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1
 model=cap_cmim
 w=10.62u
 l=10.62u
-m=36
+m=37
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 360 0 0 0 {name=C2
 model=cap_cmim
 w=10.62u
 l=10.62u
-m=36
+m=37
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 720 0 0 0 {name=C3
