@@ -14,10 +14,11 @@ Its common-mode feedback has no high-gain amplifier in the node loops. Each node
    IBIAS --> bias --- VBN, VBP, VBPC ---------------------> every transconductor, shifter, amplifier (VCASN: tuning amplifier)
    TRIM[4:0] -> trim string -> master transconductor and tuning amplifier --- VTUNE ---> every transconductor
    FSEL -----> mode switches --- VTUNE_HI, VBN_HI, VBP_HI, VBPC_HI --> three of four units in every transconductor
-               and trim string copies 2 to 4 in series at FSEL = 1
+               four trim string copies: two pairs in parallel at FSEL = 0, all in series at FSEL = 1
+   VTUNE, X1 -> tune_shift --- VT1, VT1_HI ---> the triode gates of gm1 in biquad 1
 ```
 
-At FSEL = 1 every transconductor runs at a quarter of its Gm and current. Each of its degeneration, load, load-cascode and tail devices is four units, and the mode switches turn three of them off (their gates to AVSS or AVDD), so each remaining unit keeps its overdrive and the noise stays near that of the 5 MHz mode. The master's R_T grows by four through three more copies of the trim string in series on the same TRIM bits, so the tuning reference keeps its 0.2 V and the code that gives 5.00 MHz also gives 1.25 MHz. Each degeneration unit is a 9.1 kohm rppd in series with a triode device on VTUNE, so the resistor carries much of the signal and the triode device only tunes, which keeps the distortion low at the cold, fast corner where the triode devices have the least overdrive.
+At FSEL = 1 every transconductor runs at a quarter of its Gm and current. Each of its degeneration, load, load-cascode and tail devices is four units, and the mode switches turn three of them off (their gates to AVSS or AVDD), so each remaining unit keeps its overdrive and the noise stays near that of the 5 MHz mode. The master's R_T is four copies of the trim string on the same TRIM bits: copies 1 and 2 in parallel with copies 4 and 3 at FSEL = 0, and all four in series at FSEL = 1, so R_T grows by exactly four whatever the copies' mismatch, the tuning reference keeps its 0.2 V, and the code that gives 5.00 MHz also gives 1.25 MHz. A 53 ohm rppd in series with R_T at FSEL = 0 centres the ratio of the two corners over the process corners. Each degeneration unit is a 9.1 kohm rppd in series with a triode device on VTUNE, so the resistor carries much of the signal and the triode device only tunes, which keeps the distortion low at the cold, fast corner where the triode devices have the least overdrive. The three switched triode units are 10.2u/4u, wide enough that the tuning loop keeps about two codes of range at ss, 85 C and 3.0 V, and the unit left on is 6.3u/4u, which sets THD at FSEL = 1.
 
 Only gm1 of biquad 1 sees the input common mode, which moves its X and with it the overdrive of its triode devices. Its triode gates therefore have lines of their own, which a small amplifier (tune_shift) holds at VTUNE + 1.25 (V(X1) - V(XD)), where XD is X of the replica's driver cell with its inputs at VREF. The gain then holds within 0.1 dB over VREF +- 50 mV of input common mode.
 
