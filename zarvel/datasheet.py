@@ -882,6 +882,11 @@ cap_cmim, which the production trim takes out. TRIM[4:0] shorts binary-weighted 
 raises fc and 1/fc is linear in the code. The master's outputs have a common-mode loop of their own, with a \
 sensing cell and a level shifter on VP. The bias block sinks IBIAS (10 uA) and makes VBN, VBP and VBPC for every \
 cell, shifter and amplifier, and VCASN for the tuning amplifier.
+
+Only gm1 of biquad 1 sees the input common mode, and its X follows it, which would move its triode devices' \
+overdrive and with it the gain. A small amplifier, tune_shift, therefore drives gm1's triode gates at \
+VTUNE + 1.25 (V(X1) - V(XD)), where XD is X of the replica's driver cell, whose inputs sit at VREF, so the gain \
+holds within 0.1 dB over VREF +- 50 mV of input common mode.
 """
 
 
