@@ -59,7 +59,7 @@ Every bench runs at the code of ``bench/trim_codes.inc``, which is picked from t
 Results
 -------
 
-The run was make crossings on the work tree that commit 27926ac holds, in both modes, with the extracted biquad 2 and the shipped codes.
+The run was make crossings on commit e0dee09.
 
 A figure outside its row's limit is marked missed. Stretch rows are left out, and the AVDD current row of the specification holds at typical only, so it is listed here for reference.
 
@@ -81,9 +81,9 @@ A figure outside its row's limit is marked missed. Stretch rows are left out, an
      - fs_hot_high
    * - output_cm
      - at most 40 mV
-     - 0.6976
+     - 0.6975
      - 0.3323
-     - 0.7323
+     - 0.7325
      - 0.3707
      - 0.6768
      - 0.3464
@@ -91,114 +91,124 @@ A figure outside its row's limit is marked missed. Stretch rows are left out, an
      - 0.3417
    * - thd
      - at most -42 dB
-     - -49.66
-     - -49.55
-     - -49.02
-     - -46.52
-     - -49.45
-     - -49.55
-     - -49.41
-     - -50.14
+     - -49.7
+     - -48.75
+     - -49.08
+     - -44.58
+     - -48.43
+     - -49.62
+     - -48.68
+     - -50.16
    * - supply_current
      - at most 2 mA
-     - 1.828
-     - 1.714
-     - 1.757
-     - 1.784
-     - 1.802
-     - 1.743
-     - 1.842
-     - 1.742
+     - 1.84
+     - 1.726
+     - 1.77
+     - 1.797
+     - 1.815
+     - 1.756
+     - 1.855
+     - 1.754
    * - function_typical
      - -0.5 to 0.5 dB
-     - -0.1803
-     - -0.1791
-     - -0.1787
-     - -0.1814
-     - -0.167
-     - -0.188
-     - -0.1763
-     - -0.1817
+     - -0.1822
+     - -0.1845
+     - -0.1806
+     - -0.1866
+     - -0.1715
+     - -0.1901
+     - -0.1795
+     - -0.1855
    * - function_corners
      - at least 35 dB
-     - 47.94
+     - 48.05
+     - 48.28
+     - 49.11
+     - 47.14
+     - 47.78
+     - 48.02
+     - 48.17
      - 48.46
-     - 49.2
-     - 47.33
-     - 47.95
-     - 48.07
-     - 47.63
-     - 48.03
    * - cmfb_phase_margin
      - at least 55 deg
-     - 75.9
+     - 75
+     - 73.6
+     - 75.6
+     - 74
+     - 74.8
+     - 74.7
      - 74.6
-     - 76.3
-     - 75.1
-     - 75.7
-     - 75.5
-     - 75.5
-     - 75.5
+     - 74.6
    * - replica_phase_margin
      - at least 55 deg
-     - 71.7
-     - 70.9
-     - 71.6
-     - 72
-     - 71.7
-     - 71.6
-     - 71.6
-     - 71.5
+     - 73.6
+     - 72.7
+     - 73.7
+     - 73.8
+     - 73.7
+     - 73.5
+     - 73.6
+     - 73.4
    * - tuning_phase_margin
      - at least 55 deg
-     - 90.5
-     - 90.5
-     - 113.7
-     - 88.4
+     - 90.2
+     - 90.3
+     - 94.3
+     - 88.7
      - 89.3
-     - 91.7
-     - 89.5
-     - 91.1
+     - 91.2
+     - 89.4
+     - 90.7
    * - startup
      - at most 50 us
-     - 13.6
-     - 9.863
-     - 35.33
-     - 7.854
-     - 6.556
-     - 17.14
-     - 10.42
-     - 16.77
+     - 14.33
+     - 10.6
+     - 35.63
+     - 9.234
+     - 7.648
+     - 17.64
+     - 7.622
+     - 15.29
    * - q_biquad1
      - 0.5304 to 0.552 
-     - 0.5371
-     - 0.5357
-     - 0.5398
-     - 0.5318
-     - 0.5347
-     - 0.5378
-     - 0.5354
-     - 0.5381
+     - 0.5365
+     - 0.5341
+     - 0.5395
+     - 0.5299 (missed)
+     - 0.5332
+     - 0.5373
+     - 0.5338
+     - 0.5367
    * - q_biquad2
      - 1.2805 to 1.3327 
-     - 1.305
-     - 1.286
-     - 1.312
-     - 1.276 (missed)
-     - 1.285
-     - 1.307
+     - 1.319
+     - 1.296
+     - 1.327
+     - 1.283
      - 1.294
-     - 1.302
+     - 1.321
+     - 1.304
+     - 1.313
+   * - shift_phase_margin
+     - at least 55 deg
+     - 87.7
+     - 87
+     - 87.6
+     - 87.1
+     - 87.2
+     - 87.5
+     - 87.5
+     - 87.3
    * - fsel_settle
      - at most 50 us
-     - 20.06
-     - 7.857
-     - 30.64
-     - 8.823
-     - 11.5
-     - 14.91
-     - 13.69
-     - 6.36
+     - 10.8
+     - 8.864
+     - 31.86
+     - 9.93
+     - 11.15
+     - 8.319
+     - 10.58
+     - 8.232
 
 1.25 MHz mode (FSEL = 1)
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -218,14 +228,14 @@ A figure outside its row's limit is marked missed. Stretch rows are left out, an
      - fs_hot_high
    * - thd_fsel
      - at most -42 dB
-     - -51.39
-     - -49.71
-     - -50.47
-     - -45.37
-     - -49.35
-     - -50.96
-     - -49.94
-     - -51.21
+     - -51.33
+     - -49.92
+     - -50.41
+     - -46.58
+     - -49.74
+     - -50.86
+     - -50.01
+     - -51.14
    * - output_cm_fsel
      - at most 40 mV
      - 0.3348
@@ -235,64 +245,84 @@ A figure outside its row's limit is marked missed. Stretch rows are left out, an
      - 0.2819
      - 0.02212
      - 0.3434
-     - 0.04524
+     - 0.04522
    * - supply_current_fsel
      - at most 0.8 mA
-     - 0.5762
-     - 0.5301
-     - 0.5427
-     - 0.5481
-     - 0.56
-     - 0.5373
-     - 0.5811
-     - 0.5383
+     - 0.5887
+     - 0.5426
+     - 0.5552
+     - 0.5607
+     - 0.5725
+     - 0.5499
+     - 0.5935
+     - 0.551
    * - function_typical_fsel
      - -0.5 to 0.5 dB
-     - -0.1681
-     - -0.1599
-     - -0.1627
-     - -0.1662
-     - -0.152
-     - -0.1707
-     - -0.1638
-     - -0.1633
+     - -0.1705
+     - -0.165
+     - -0.165
+     - -0.1712
+     - -0.1569
+     - -0.173
+     - -0.1676
+     - -0.1671
    * - function_corners_fsel
      - at least 35 dB
-     - 48.05
-     - 48.49
-     - 49.17
-     - 47.32
-     - 47.96
-     - 48.07
-     - 47.68
-     - 48.05
+     - 47.86
+     - 48.21
+     - 48.96
+     - 47.03
+     - 47.67
+     - 47.88
+     - 48.04
+     - 48.4
+   * - startup_fsel
+     - at most 50 us
+     - 11.1
+     - 9.807
+     - 12.01
+     - 8.324
+     - 9.234
+     - 10.95
+     - 9.976
+     - 10.21
    * - cmfb_phase_margin_fsel
      - at least 55 deg
+     - 74.4
+     - 71.1
+     - 73.3
      - 74.3
-     - 70.9
-     - 73.1
-     - 74.1
-     - 73.5
-     - 73.4
-     - 74.2
-     - 72.1
+     - 73.7
+     - 73.6
+     - 74.3
+     - 72.3
    * - replica_phase_margin_fsel
      - at least 55 deg
-     - 72.9
+     - 72.8
      - 70.4
-     - 71.8
+     - 71.7
      - 72.8
      - 71.9
-     - 72.4
+     - 72.3
      - 72.7
-     - 71.5
+     - 71.4
    * - tuning_phase_margin_fsel
      - at least 55 deg
-     - 84.1
-     - 83.1
-     - 93.9
-     - 74.6
-     - 80.2
-     - 86.4
-     - 80.5
-     - 86.3
+     - 84.6
+     - 83.5
+     - 92.3
+     - 75.7
+     - 80.9
+     - 86.6
+     - 80.7
+     - 86
+   * - shift_phase_margin_fsel
+     - at least 55 deg
+     - 87.8
+     - 87.2
+     - 87.6
+     - 87.4
+     - 87.4
+     - 87.6
+     - 87.7
+     - 87.4

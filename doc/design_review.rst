@@ -90,8 +90,8 @@ The first cut was read again, netlist by netlist, and run at the code table's co
    * - R3-3
      - The gain at 1 MHz moved by +0.74 and -0.90 dB at input common modes of 1.5 and 1.7 V, because gm1's X follows its input common mode and with it the triode overdrive.
      - medium
-     - The input range is stated as the range over which the gain holds within 0.1 dB, in the ports table, and held by two rows of the project's own at both ends.
-     - input_cm bench at VREF +- 8 mV: +0.06 to +0.09 dB and -0.06 to -0.09 dB over the three corners.
+     - The input range is stated as the range over which the gain holds within 0.1 dB, in the ports table, and held by two rows of the project's own at both ends. Since N2 (below), gm1's triode gates follow its X through tune_shift, and the range is VREF +- 50 mV.
+     - input_cm bench at VREF +- 8 mV: +0.06 to +0.09 dB and -0.06 to -0.09 dB over the three corners. At +- 50 mV with tune_shift: see N2.
    * - R3-4
      - The xschem sheets were grids of devices joined by labels, written by a script and held to it by a test.
      - low
@@ -222,3 +222,39 @@ The cell changed twice for this step. Each device became four units for FSEL, an
      - low
      - Three separate instances.
      - fsel_ratio_mismatch, as M1.
+
+Review of the repairs, power-down and biquad 1
+----------------------------------------------
+
+After the second corner landed, the next three steps (the circuit's repairs, power-down, and biquad 1 drawn with biquad 2 compacted) were reviewed against the landed netlists and an independent run's measurements. The reviewer read the netlists and made four short runs, and showed the four faults below. The last column gives the runs of this step: ``make check`` on commit 62842c0 (schematic leaves, biquad 2 extracted) and the crossings run that ``doc/crossings.rst`` names. N4 belongs to the biquad 1 step and has no run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - N1
+     - The mode ratio's spread over 30 mismatch samples at tt (sigma 0.81 %) is not carried by the units left on, which give at most 0.26 %, and the ratio does not follow the samples' untrimmed fc.
+     - high
+     - A per-block run over the 30 samples (design failures, mode ratio over mismatch) found the master's tails and loads, the four string copies and the filter cells' own common-mode error. The master's tails went to L 24u, the string copies now pair up in parallel at FSEL = 0 so that R_T grows by exactly four, and a 53 ohm rppd in series with R_T at FSEL = 0 centres the ratio without mismatch. The filter cells' share is not fixed.
+     - fsel_ratio at tt, slow and fast: +0.03, -0.11 and +0.29 %, within +-0.5 %. fsel_ratio_mismatch: -1.30 to +1.72 %, two samples outside +-1.5 %, pending with fifteen recorded attempts.
+   * - N2
+     - A source-follower shifter cannot carry gm1's triode gates to VTUNE plus the input common mode's share, since it tops out near 1.82 V at tt while the gates need about 2.1 V there and more at ss, 85 C, 3.0 V.
+     - high
+     - tune_shift, a differential difference amplifier with a pMOS output that reaches AVDD - 0.05 V, holds gm1's triode gates at VTUNE + 1.25 (V(X1) - V(XD)), and its switched line is forced to AVSS at FSEL = 1. The factor 1.25 takes in the triode devices' body effect. It came after the hot slow corner's VTUNE had come down (N3).
+     - input_cm rows at +-50 mV: within 0.009 dB at FSEL = 0 and 0.011 dB at FSEL = 1 at tt, slow and fast; at +-100 mV (printed) within 0.026 dB. function_typical: -0.18 dB. tune_shift's phase margin: 87.0 to 87.8 degrees in both modes.
+   * - N3
+     - Raising VTUNE's ceiling cannot widen the tuning window at ss, 85 C and 3.0 V: the tuning amplifier's output mirror already stops about 0.14 V under AVDD, and code 31 there would need VTUNE near 3.5 V. A rail-to-rail output would add a pMOS gate that floats at power-down.
+     - medium
+     - The switched triode units went from 7.8u to 10.2u and the unit left on from 6u to 6.3u (design failures, tuning window at the hot slow corner), which lowers the VTUNE that corner needs by about 0.2 V and spends part of the cold end's THD margin. The ceiling stays. tune_shift's output pMOS must get its gate clamp with power-down.
+     - tuning_headroom: 1.64 % at FSEL = 0 and 1.70 % at FSEL = 1, against 1.2 %. THD at every crossing: -44.6 dB or better at FSEL = 0 and -46.6 dB or better at FSEL = 1, at ff, -40 C and 3.6 V in both cases (crossings table on commit e0dee09), against the aim of -44 dB. pd_supply_current: power-down is the next step, not built yet.
+   * - N4
+     - Centring the two Q alone cannot bring the response within 0.25 dB of the ideal Butterworth: the Q errors give only part of the 0.44 dB at ff, -40 C, 3.6 V.
+     - medium
+     - Fit each trimmed response to Q1, Q2, the f0 ratio and the gain, and centre what dominates. Belongs to the biquad 1 step. In this step biquad 2's node A went from 36 to 37 units a side, which lifts its Q from 1.281 to 1.296 at fast, because the compact layout had taken wiring off node A.
+     - Not run yet: the fit and the shape_error rows come with the biquad 1 step.
+

@@ -342,10 +342,12 @@ Model ceiling at the fast corner
 
 The first run of the model bench with Newton at every code gave 6.61 % between the model's fc and the transistors' at the fast corner, all at code 31, where the transistors gave 7.391 MHz against the model's 7.880 MHz (signoff run on commit 7f2f5d0). VTUNE sat at 3.44 V on the 3.6 V supply, and the master's test voltage at 0.179 V against 0.2 V, so the tuning loop had run out of range. A 100 us power-up of that deck gave the same fc and VTUNE. The rppd in each degeneration unit, which fixed the distortion, takes part of the cell's resistance out of VTUNE's reach, so the highest codes at the fast corner ask for more Gm than the triode devices can give. The fast corner ships at code 5 and its trim never goes above code 16, so we kept the circuit and gave the model the ceiling. Its fc now bends over hard (with an exponent of 40) at fc_max, which the model bench fits from code 30 wherever that code falls short of the per-bit law, and code 31 stays a check. The model bench then gave 0.39, 0.32 and 0.20 % at tt, slow and fast, with fc_max at 6.68 MHz at tt, none at slow and 7.42 MHz at fast (commit 31d3f15).
 
-Q of biquad 2 at the cold fast crossing (open)
-----------------------------------------------
+Q of the biquads at the cold fast crossing (open)
+-------------------------------------------------
 
-The crossings run on commit 27926ac gave a Q of 1.2755 for biquad 2 in the filter at ff, -40 C and 3.6 V, 0.4 % under our own row's 1.2805 (1.3066 within 2 %), while the sign-off corners give 1.287 to 1.305 and the other crossings 1.2854 to 1.3118. The spread over all of them, 0.036, fits the row's width of 0.052, but it is centred 1 % low, because the capacitor ratio was set for the cell's Q loss at tt. The next step is to centre it. One more unit of node A's 36 would raise Q by about 1.4 % and lower biquad 2's f0 by as much, which takes slow_hot_low to about 1.330 against 1.3327 and moves the trim codes, so the array's unit size or node B's units must change with it. The drawn block's own row (1.241 to 1.372, locked) holds at every corner.
+The crossings run on commit 27926ac gave a Q of 1.2755 for biquad 2 in the filter at ff, -40 C and 3.6 V, 0.4 % under our own row's 1.2805 (1.3066 within 2 %), while the sign-off corners gave 1.287 to 1.305. The capacitor ratio had been set for the cell's Q loss at tt, and the Q loss is largest where the triode devices have the least overdrive (see the mode-ratio entry). The compact biquad 2 then took wiring off node A, and its Q at the fast corner fell to 1.2806. Node A now has 37 units a side instead of 36, the two extra ones in the top row of the array's dummy ring, and biquad 2's Q in the filter reads 1.309, 1.319 and 1.296 at tt, slow and fast (make check on commit 62842c0) and 1.283 to 1.327 over the crossings (commit e0dee09).
+
+The same crossings run gives biquad 1's Q as 0.5299 at ff, -40 C and 3.6 V, under our own row's 0.5304, for the same reason. It stays open here. Centring both biquads' Q, and with it the response shape, over every corner and crossing is the next step, with biquad 1 drawn.
 
 Q of biquad 2 in the compact layout
 -----------------------------------

@@ -24,50 +24,52 @@ Only gm1 of biquad 1 sees the input common mode, which moves its X and with it t
 
 ## Results
 
-Every figure in the first two tables comes from transistors: the xschem leaf cells with estimated wire loads and the hand-written SPICE above them, except biquad 2, which is simulated from its extracted layout in every row. The model's row compares the Verilog-A model, fitted at each corner, with those transistors. The figures come from `signoff run signoff/zarvel.toml -j 8` on commit 31d3f15, which ended SIGNOFF OPEN with fsel_ratio_mismatch as its only open row, and `signoff run signoff/zarvel_biquad.toml -j 8` ended SIGNOFF PASS on the same commit (zero DRC errors, LVS match, the Q row and the planted layout fault). Clean-clone runs of `.ci/run` (CI=true, an empty HOME and a copy of the shared folder beside the clone) gave exactly the same figures and verdicts, with 448 unit tests passed: on commit c88d5ca in 17.5 minutes on 8 cores (101 CPU minutes), and on commit 942b1d8 in 17.2 minutes (104 CPU minutes). Each bench starts Newton from the corner's operating point in `bench/nodeset.inc`, where every bench used to power the filter up from zero and CI took almost two hours. Every column runs at the shipped code of `bench/trim_codes.inc` (18, 27 and 5 at tt, slow and fast), which the trim rows show the production trim to find. The held fc lists the least and greatest of the four points at each corner.
+Every figure in the first two tables comes from transistors: the xschem leaf cells with estimated wire loads and the hand-written SPICE above them, except biquad 2, which is simulated from its extracted layout in every row. The model's row compares the Verilog-A model, fitted at each corner, with those transistors. The figures come from `make check` on commit 62842c0, where `signoff run signoff/zarvel_biquad.toml -j 8` ended SIGNOFF PASS (zero DRC errors, LVS match, the Q row and the planted layout fault) and `signoff run signoff/zarvel.toml -j 8` left fsel_ratio_mismatch as its only failing row. The row startup_fsel and the wrong-phase string fault aimed at it came one commit later, and their figures come from the clean-clone run named below. @CIRUN@ Each bench starts Newton from the corner's operating point in `bench/nodeset.inc`. Every column runs at the shipped code of `bench/trim_codes.inc` (17, 27 and 5 at tt, slow and fast), which the trim rows show the production trim to find. The held fc lists the least and greatest of the four points at each corner.
 
 5 MHz mode (FSEL = 0), the rows of the specification:
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| fc after trim, 27 C and 3.3 V | 4.85 to 5.15 MHz | 5.03 (code 18) | 4.99 (code 27) | 5.00 (code 5) | met |
-| fc with the code held, 3.0 to 3.6 V, -40 to 85 C | 4.60 to 5.40 MHz | 4.94 to 5.08 | 4.84 to 5.07 | 4.91 to 5.05 | met |
-| differential PSRR at 1 MHz, worst of 30 samples | at least 35 dB | 72.6 | | | met |
+| fc after trim, 27 C and 3.3 V | 4.85 to 5.15 MHz | 4.97 (code 17) | 5.02 (code 27) | 5.04 (code 5) | met |
+| fc with the code held, 3.0 to 3.6 V, -40 to 85 C | 4.60 to 5.40 MHz | 4.89 to 5.03 | 4.88 to 5.10 | 4.95 to 5.09 | met |
+| differential PSRR at 1 MHz, worst of 30 samples | at least 35 dB | 52.8 | | | met |
 | output common mode from VREF | at most 40 mV | 0.52 | 0.70 | 0.36 | met |
-| THD at 1 MHz, 0.6 Vppd | at most -42 dB | -50.0 | -49.7 | -50.0 | met |
-| output noise, 1 kHz to 10 MHz | at most 350 uVrms | 238 | 202 | 275 | met |
-| AVDD current | at most 2 mA at tt | 1.77 | | | met |
+| THD at 1 MHz, 0.6 Vppd | at most -42 dB | -49.7 | -49.7 | -49.2 | met |
+| output noise, 1 kHz to 10 MHz | at most 350 uVrms | 243 | 205 | 278 | met |
+| AVDD current | at most 2 mA at tt | 1.78 | | | met |
 | gain of a 1 MHz tone | -0.5 to 0.5 dB at tt | -0.18 | | | met |
-| 20 MHz tone below a 1 MHz tone | at least 35 dB | 47.8 | 47.9 | 48.0 | met |
-| phase margin, node CM loops, worst | at least 55 deg | 75.6 | 75.9 | 75.0 | met |
-| phase margin, replica loop | at least 55 deg | 71.6 | 71.7 | 71.4 | met |
-| phase margin, tuning loop | at least 55 deg | 90.1 | 90.5 | 90.2 | met |
-| start-up to settled, 1 us and 100 us ramps | at most 50 us | 5.9 | 13.6 | 9.6 | met |
-| Q of biquad 2, drawn and extracted alone | 1.241 to 1.372 | 1.298 | 1.305 | 1.287 | met |
-| model fc against transistors, worst of 10 codes | at most 2 % | 0.39 | 0.32 | 0.20 | met |
+| 20 MHz tone below a 1 MHz tone | at least 35 dB | 48.3 | 48.1 | 47.7 | met |
+| phase margin, node CM loops, worst | at least 55 deg | 74.7 | 75.0 | 74.0 | met |
+| phase margin, replica loop | at least 55 deg | 73.5 | 73.6 | 73.2 | met |
+| phase margin, tuning loop | at least 55 deg | 89.8 | 90.2 | 90.2 | met |
+| start-up to settled, 1 us and 100 us ramps | at most 50 us | 7.5 | 14.3 | 10.2 | met |
+| Q of biquad 2, drawn and extracted alone | 1.241 to 1.372 | 1.309 | 1.319 | 1.296 | met |
+| model fc against transistors, worst of 10 codes | at most 2 % | 0.28 | 0.20 | 0.42 | met |
 
 1.25 MHz mode (FSEL = 1), at the shipped code of the 5 MHz mode, rows of our own, from the same run:
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| fc after trim, 27 C and 3.3 V | 1.2125 to 1.2875 MHz | 1.251 | 1.238 | 1.250 | met |
-| fc with the code held | 1.15 to 1.35 MHz | 1.227 to 1.266 | 1.204 to 1.259 | 1.226 to 1.265 | met |
-| THD at 250 kHz, 0.6 Vppd | at most -42 dB | -50.9 | -51.4 | -50.1 | met |
-| output noise, 1 kHz to 10 MHz | at most 350 uVrms | 266 | 227 | 307 | met |
+| fc after trim, 27 C and 3.3 V | 1.2125 to 1.2875 MHz | 1.244 | 1.253 | 1.266 | met |
+| fc with the code held | 1.15 to 1.35 MHz | 1.220 to 1.260 | 1.218 to 1.272 | 1.242 to 1.281 | met |
+| THD at 250 kHz, 0.6 Vppd | at most -42 dB | -50.8 | -51.3 | -50.3 | met |
+| output noise, 1 kHz to 10 MHz | at most 350 uVrms | 272 | 229 | 310 | met |
 | output common mode from VREF | at most 40 mV | 0.16 | 0.33 | 0.05 | met |
-| AVDD current | at most 0.8 mA at tt | 0.55 | | | met |
-| differential PSRR at 250 kHz, worst of 30 samples | at least 35 dB | 63.8 | | | met |
-| phase margin, node CM loops, worst | at least 55 deg | 73.7 | 74.3 | 71.8 | met |
-| phase margin, replica loop | at least 55 deg | 72.3 | 72.9 | 71.1 | met |
-| phase margin, tuning loop | at least 55 deg | 83.6 | 84.1 | 82.8 | met |
-| settling after FSEL changes, the worse way | at most 50 us | 15.1 | 20.1 | 6.5 | met |
-| 4 fc(FSEL = 1)/fc(FSEL = 0) - 1, every one of 30 samples | -1.5 to 1.5 % | -2.22 to +0.95 | | | missed, pending |
-| gain of a 250 kHz tone | -0.5 to 0.5 dB at tt | -0.16 | | | met |
-| 5 MHz tone below a 250 kHz tone | at least 35 dB | 47.8 | 48.0 | 48.0 | met |
+| AVDD current | at most 0.8 mA at tt | 0.56 | | | met |
+| differential PSRR at 250 kHz, worst of 30 samples | at least 35 dB | 53.0 | | | met |
+| phase margin, node CM loops, worst | at least 55 deg | 73.8 | 74.4 | 72.0 | met |
+| phase margin, replica loop | at least 55 deg | 72.3 | 72.8 | 71.0 | met |
+| phase margin, tuning loop | at least 55 deg | 83.5 | 84.6 | 83.2 | met |
+| start-up to settled, 1 us and 100 us ramps | at most 50 us | 10.1 | 11.1 | 9.2 | met |
+| settling after FSEL changes, the worse way | at most 50 us | 13.6 | 10.8 | 9.0 | met |
+| 4 fc(FSEL = 1)/fc(FSEL = 0) - 1, no mismatch | -0.5 to 0.5 % | +0.03 | -0.11 | +0.29 | met |
+| 4 fc(FSEL = 1)/fc(FSEL = 0) - 1, every one of 30 samples | -1.5 to 1.5 % | -1.30 to +1.72 | | | missed, pending |
+| gain of a 250 kHz tone | -0.5 to 0.5 dB at tt | -0.17 | | | met |
+| 5 MHz tone below a 250 kHz tone | at least 35 dB | 48.2 | 47.9 | 47.7 | met |
 
-``signoff/pending`` holds one row, fsel_ratio_mismatch, whose best figure is above (two of the 30 samples outside, four recorded attempts in `doc/failures.rst`). The units left on at FSEL = 1 need more area in every cell.
+``signoff/pending`` holds one row, fsel_ratio_mismatch, whose best figure is above (two of the 30 samples outside, fifteen recorded attempts in `doc/failures.rst`). A per-block run over the 30 samples showed that the filter cells' own common-mode error, which changes with FSEL and moves the Gm of every cell that reads the node, carries most of what is left, with the master's loads and tails next. Without mismatch the ratio is centred within 0.3 % at the three corners by a 53 ohm rppd in series with R_T at FSEL = 0.
 
-The other rows of our own hold the trim code table to the trim (0 codes at every corner), the trim's differential nonlinearity from the model's fit of each bit within 1 LSB (-0.33, -0.20 and -0.16 LSB), the Q of biquad 1 (0.537, 0.537 and 0.535 at tt, slow and fast, within 2 % of 0.5412) and of biquad 2 in the filter (1.298, 1.305 and 1.287, within 2 % of 1.3066), the gain at an input common mode of VREF +- 8 mV (within 0.064 dB of the gain at VREF), and the output common mode over 30 mismatch samples at tt (17.2 mV at worst, against 40 mV). The stretch rows give -49.7 dB of THD against -50 dB (missed at slow) and 72.6 dB of PSRR against 45 dB (met). The crossings table (`doc/crossings.rst`, make crossings on commit 27926ac, both modes) keeps THD at -46.5 dB or better at every crossing at FSEL = 0 and -45.4 dB or better at FSEL = 1, and misses one row of our own: biquad 2's Q in the filter reads 1.2755 at ff, -40 C and 3.6 V, against 1.2805 (see `doc/failures.rst`). The model now holds the ceiling of fc where VTUNE meets the tuning amplifier's swing (7.42 MHz at the fast corner, fitted from code 30, see `doc/failures.rst`). The Verilog-A model and the datasheet still cover the 5 MHz mode alone, and take the second mode in the next step, so the model's row holds at FSEL = 0.
+The other rows of our own hold the trim code table to the trim (0 codes at every corner), the trim's differential nonlinearity from the model's fit of each bit within 1 LSB (-0.21, +0.14 and -0.20 LSB), the tuning range left at the slow corner held at 85 C and 3.0 V (the smaller of the steps to the next two codes, 1.64 % at FSEL = 0 and 1.70 % at FSEL = 1, against 1.2 %), the Q of biquad 1 (0.535, 0.537 and 0.534 at tt, slow and fast, within 2 % of 0.5412) and of biquad 2 in the filter (1.309, 1.319 and 1.296, within 2 % of 1.3066), the gain at an input common mode of VREF +- 50 mV (within 0.009 dB of the gain at VREF at FSEL = 0 and 0.011 dB at FSEL = 1, and within 0.026 dB at +-100 mV, printed), tune_shift's phase margin (87.0 to 87.8 degrees in both modes), and the output common mode over 30 mismatch samples at tt (17.2 mV at worst, against 40 mV). The stretch rows give -49.2 dB of THD against -50 dB (missed at every corner) and 52.8 dB of PSRR against 45 dB (met). The crossings table (`doc/crossings.rst`, make crossings on commit e0dee09, both modes) keeps THD at -44.6 dB or better at every crossing at FSEL = 0 and -46.6 dB or better at FSEL = 1, start-up within 35.6 us and FSEL settling within 31.9 us, and misses one row of our own: biquad 1's Q in the filter reads 0.5299 at ff, -40 C and 3.6 V, against 0.5304 (see `doc/failures.rst`). The Verilog-A model and the datasheet still cover the 5 MHz mode alone, so the model's row holds at FSEL = 0.
 
 The model gives the records that are too long for CI (`make model-records`, in `doc/model_records.rst`). They were run on commit ae07ae7 with the records code not yet committed, and the circuits are those of cb0f728, before the four-unit cell with its rppd degeneration. They were not rerun on this design, whose distortion at the same corners is 3 to 6 dB lower, so the largest outputs and ranges below are those of the earlier design. Each figure below comes from the model, over the transistors' integrated noise and power from the model bench.
 
@@ -81,7 +83,7 @@ The model gives the records that are too long for CI (`make model-records`, in `
 
 The dynamic range at 33 dB and the figure of merit follow "A Divide and Conquer Technique for Implementing Wide Dynamic Range Continuous-Time Filters" (section V and equation 1). The model is a little more linear than the transistors. A two-tone run on transistors at tt, with 0.3 Vppd a tone, gives 55.0 dB of signal to IM3 against the model's 57.5 dB, and the model's THD at 0.6 Vppd is 0.8 to 1.5 dB below the transistors' at the three corners, so these ranges lean optimistic by about 1 dB. Every amplitude above is larger than any at which the transistors were run.
 
-Some of the design's own margins are thinner than we aimed for, although every limit holds. The Q of biquad 2 in the filter sits about 1 % above its row's lower limit at FSEL = 1, and it reads 1.277 at ff, -40 C and 3.6 V, under the row's 1.2805 (crossings table). At ss, 85 C and 3.0 V the tuning loop needs VTUNE near 2.74 V of the tuning amplifier's 2.85 V or so, which is where the held fc is lowest. A tuning-loop start-up takes 6 to 14 us, against about 4 us before the rppd degeneration put several pF of triode gates on VTUNE. The crossings of the ranges, in both modes with THD, are in `doc/crossings.rst`, run on an intermediate commit of this design (the document says how it differs).
+Some of the design's own margins are thinner than we aimed for, although every limit holds. The wider triode units spent part of the cold end's THD margin: THD at ff, -40 C and 3.6 V is -44.6 dB at FSEL = 0 and -46.6 dB at FSEL = 1 (crossings table), against -46.5 and -45.4 dB before. A tuning-loop start-up at ss, 85 C and 3.0 V takes 35.6 us, set by VTUNE's last approach. The PSRR fell from 72.6 to 52.8 dB at the worst of 30 samples, which we have not yet traced; it is still 17.8 dB inside the limit. The Q of each biquad in the filter is lower at FSEL = 1 than at FSEL = 0 and at the cold fast crossing than at the sign-off corners, because each triode device's channel acts as a distributed RC line whose phase lead grows as its overdrive shrinks (see the mode-ratio entry of `doc/failures.rst`).
 
 ## Ports
 
@@ -99,7 +101,13 @@ Each output must see a constant 2 pF to AVSS, also while the ADC converts. That 
 
 ## Layout
 
-Biquad 2 is drawn in Magic by `layout/biquad2.tcl` from the kit's device generators: its four transconductors in a row with the two level shifters, and above them one array of unit cap_cmim for its four node capacitors. Each transconductor is six rows, each centred on the cell's axis (tails with the control devices, degeneration resistors, triode devices, the input pair, cascodes, loads). Every unit is a single-finger device or one rppd strip, and on each side the unit left on at FSEL = 1 sits among its three switched units so that they share a centroid, with a dummy at the centre and dummies at the ends. The P and N sides mirror each other about the axis. The input pairs are common-centroid with end dummies, and the capacitor array places the P and N units of each node about one centre, inside a ring of dummies. The signoff configuration `signoff/zarvel_biquad.toml` holds it to zero DRC errors in the kit's KLayout deck, an LVS match, and its Q row on the extracted netlist, and every row of `signoff/zarvel.toml` runs with that extracted netlist in the filter. The drawn block is 125,800 um2 with 3.1 pF of extracted wiring. Its extraction puts about 0.65 pF on each A2 node and 0.22 pF on each B2 node (the P-to-N coupling counted twice) and 35 fF on each cell's S nodes, somewhat more than the leaf schematics' estimates for biquad 1 and the loops, which came from an earlier extraction. Together the estimates give a Q 0.6 % lower and an f0 about 1 % higher than the extracted layout.
+Biquad 2 is drawn in Magic by `layout/biquad2.tcl` from the kit's device generators: its four transconductors and the two stacked level shifters in one row, in the order X1, X2, the shifters, X3, XQ, and above them one array of unit cap_cmim for its four node capacitors. Each transconductor is six rows, each centred on the cell's axis (triode devices, degeneration resistors, tails with the control devices, the input pair, cascodes, loads from the bottom), so each s node runs only from the resistors' upper ends through the tails to the input pair. Every unit is a single-finger device or one rppd strip, and on each side the unit left on at FSEL = 1 sits among its three switched units so that they share a centroid, with a dummy at the centre and dummies at the ends. The P and N sides mirror each other about the axis, and the input pairs are common-centroid with end dummies. The capacitor array is 4 by 22 units inside a ring of dummies: node A a checkerboard of its P and N units in the outer columns, node B four quadrants in the middle, so every node's units pair up through the array's centre, and the two units that take node A to 37 a side stand side by side in the top row of the ring. TopMetal2 straps run down the gaps between the columns, one net a gap, so no strap passes over a plate of another net.
+
+| Block | Box | Area | MIM plates | Active area | Extracted wiring |
+|---|---|---|---|---|---|
+| biquad 2 | 304.6 by 188.7 um (1.61 : 1) | 57,460 um2 | 16,240 um2 | 9,030 um2 | 2.86 pF |
+
+The signoff configuration `signoff/zarvel_biquad.toml` holds it to zero DRC errors in the kit's KLayout deck, an LVS match, and its Q row on the extracted netlist, and every row of `signoff/zarvel.toml` runs with that extracted netlist in the filter. Its extraction puts about 0.39 pF of wiring on each A2 node (0.49 pF with the P-to-N coupling counted twice), 0.11 to 0.12 pF on each B2 node and 31 to 33 fF on each cell's s nodes. The leaf schematics' estimates for biquad 1 and the loops came from the earlier, looser layout.
 
 ![biquad 2](doc/biquad2_layout.png)
 
