@@ -174,7 +174,7 @@ The tuning amplifier's tails now carry 10 uA each, and the VTUNE capacitor is 0.
 Mode ratio over mismatch
 ------------------------
 
-The row fsel_ratio_mismatch holds 4 fc(FSEL = 1)/fc(FSEL = 0) - 1 within 1.5 % in every one of 30 mismatch samples at tt (fsel_ratio bench, both modes in one run a sample, so each sample keeps its mismatch). It has missed in every attempt so far, and it stands in ``signoff/pending`` with its best figure. With the master of attempt 12 it read -1.54 to +1.28 %, with a sigma of 0.69 %, a mean of -0.50 % and one sample outside, and without mismatch -0.42 % at tt, -0.51 % at slow and -0.06 % at fast. The design now (attempt 15, below) reads -1.31 to +1.72 % with two samples outside, and +0.02, -0.13 and +0.29 % without mismatch, which the row fsel_ratio holds within +-0.5 % at tt, slow and fast. Every figure comes from the sign-off configuration, with biquad 2 extracted.
+The row fsel_ratio_mismatch holds 4 fc(FSEL = 1)/fc(FSEL = 0) - 1 within 1.5 % in every one of 30 mismatch samples at tt (fsel_ratio bench, both modes in one run a sample, so each sample keeps its mismatch). It has missed in every attempt so far, and it stands in ``signoff/pending`` with its best figure. With the master of attempt 12 it read -1.54 to +1.28 %, with a sigma of 0.69 %, a mean of -0.50 % and one sample outside, and without mismatch -0.42 % at tt, -0.51 % at slow and -0.06 % at fast. The design now (attempt 15, below) reads -1.30 to +1.72 % with two samples outside, and +0.02, -0.13 and +0.29 % without mismatch, which the row fsel_ratio holds within +-0.5 % at tt, slow and fast. Every figure comes from the sign-off configuration, with biquad 2 extracted.
 
 The master sets fc in both modes. Its input offset adds to the 0.2 V test voltage, and because the split tails and the loads carry their mismatch through the degeneration, that offset changes with FSEL, where one unit of four carries it. The trim takes out only the part that both modes share. The unit left on also differs from the mean of the four in the master and in every filter cell.
 
@@ -316,7 +316,7 @@ Later attempts, on the design with the wider triode units, the compact biquad 2 
 
 13. The tuning reference centred on the string's common-mode point, with the sensing cell built as gm_master (attempts 5 and 6 on the design of attempt 12): -1.81 to +0.62 %, three samples outside. Without mismatch the ratio read -0.78, -1.04 and +0.12 % at tt, slow and fast, a spread over the corners twice that of attempt 12, so it was not kept.
 14. Attempt 13 with the master's control devices at four times the filter cell's current (attempt 9) and 4.9 pF instead of 2 pF on each master output for its common-mode loop's margin: -1.76 to +1.73 %, sigma 0.94 %, and the master's loop kept only 54.6 degrees at fast. Not kept.
-15. Attempt 12 with a 53 ohm rppd in series with R_T at FSEL = 0 only (string_select), which centres the ratio without mismatch: +0.02, -0.13 and +0.29 % at tt, slow and fast (fast at its code 5), and over mismatch -1.31 to +1.72 %, sigma 0.80 %, mean -0.03 %, two samples outside. This is the design now and the best figure of this design. The resistor is about 0.42 % of R_T at the typical code, and its share grows as the code rises, which lifts the slow corner (code 27) more than the fast one (code 5), as the ratio without mismatch needs.
+15. Attempt 12 with a 53 ohm rppd in series with R_T at FSEL = 0 only (string_select), which centres the ratio without mismatch: +0.02, -0.13 and +0.29 % at tt, slow and fast (fast at its code 5), and over mismatch -1.30 to +1.72 %, sigma 0.80 %, mean -0.03 %, two samples outside. This is the design now and the best figure of this design. The resistor is about 0.42 % of R_T at the typical code, and its share grows as the code rises, which lifts the slow corner (code 27) more than the fast one (code 5), as the ratio without mismatch needs.
 
 The ratio without mismatch also drifts with the corner, by about 0.6 % from slow to fast, for two reasons that we found with scratch decks of the schematic (power-ups of 150 us, then AC sweeps). The switched units at FSEL = 1 are off, but each leaves its three rppd strips and its triode device's drain on the s nodes, about 30 fF a side, which lowers the FSEL = 1 fc by about 1.1 % at every corner. And each triode device's channel is a distributed RC line whose gate is held by VTUNE, with a time constant of L^2/(mu Vov). Its phase lead lowers the Q of both biquads at FSEL = 0, most where the overdrive is least (ff, cold), and four times less at FSEL = 1, where the signal is four times slower. The trim corrects only fc, at 27 C and 3.3 V, so the Q loss that changes with the corner shows up in the mode ratio. Shorter triode devices would cut that lead by the square of the length, but L 2u cost 3 dB of THD in earlier attempts (distortion at the crossings, attempt 3).
 

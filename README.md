@@ -24,7 +24,7 @@ Only gm1 of biquad 1 sees the input common mode, which moves its X and with it t
 
 ## Results
 
-Every figure in the first two tables comes from transistors: the xschem leaf cells with estimated wire loads and the hand-written SPICE above them, except biquad 2, which is simulated from its extracted layout in every row. The model's row compares the Verilog-A model, fitted at each corner, with those transistors. The figures come from `make check` on commit 62842c0, where `signoff run signoff/zarvel_biquad.toml -j 8` ended SIGNOFF PASS (zero DRC errors, LVS match, the Q row and the planted layout fault) and `signoff run signoff/zarvel.toml -j 8` left fsel_ratio_mismatch as its only failing row. The row startup_fsel and the wrong-phase string fault aimed at it came one commit later, and their figures come from the clean-clone run named below. @CIRUN@ Each bench starts Newton from the corner's operating point in `bench/nodeset.inc`. Every column runs at the shipped code of `bench/trim_codes.inc` (17, 27 and 5 at tt, slow and fast), which the trim rows show the production trim to find. The held fc lists the least and greatest of the four points at each corner.
+Every figure in the first two tables comes from transistors: the xschem leaf cells with estimated wire loads and the hand-written SPICE above them, except biquad 2, which is simulated from its extracted layout in every row. The model's row compares the Verilog-A model, fitted at each corner, with those transistors. The figures come from `make check` on commit 62842c0, where `signoff run signoff/zarvel_biquad.toml -j 8` ended SIGNOFF PASS (zero DRC errors, LVS match, the Q row and the planted layout fault) and `signoff run signoff/zarvel.toml -j 8` left fsel_ratio_mismatch as its only failing row. The row startup_fsel and the wrong-phase string fault aimed at it came one commit later, and their figures come from the clean-clone run named below. Each bench starts Newton from the corner's operating point in `bench/nodeset.inc`. Every column runs at the shipped code of `bench/trim_codes.inc` (17, 27 and 5 at tt, slow and fast), which the trim rows show the production trim to find. The held fc lists the least and greatest of the four points at each corner.
 
 5 MHz mode (FSEL = 0), the rows of the specification:
 
