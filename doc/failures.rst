@@ -405,3 +405,11 @@ Attempts, each trimmed at 27 C and 3.3 V on the schematic biquad 2 and powered u
      - -45.4 / -45.0 dB
 
 A shorter rppd costs far more THD for each volt of VTUNE than a wider triode device, because the triode device then carries more of the swing. The unit left on sets THD at FSEL = 1 and the switched units set VTUNE at FSEL = 0, so they were sized apart. The cell now has 10.2u/4u switched units and a 6.3u/4u unit left on, with the 9.1 kohm rppd kept. On the extracted biquad 2 (signoff sim on commit 03a5a95) the trim keeps codes 18, 27 and 5, the smaller step at the slow corner held at 85 C and 3.0 V is 1.68 % at FSEL = 0 and 1.75 % at FSEL = 1, and THD at ff, -40 C, 3.6 V is -45.1 dB at FSEL = 0 and -44.9 dB at FSEL = 1. Start-up at ss, 85 C, 3.0 V still takes 36 us, set by VTUNE's last approach (the common modes settle within 10 us), because the wider units add about a third to the triode gate capacitance on VTUNE.
+
+Planted string fault after the mode-ratio repair (open)
+-------------------------------------------------------
+
+The planted fault string_switch_wrong_phase puts S1's gate on FSELB, so every string switch is open at FSEL = 1 and the tuning loop loses R_T. On the mode-ratio branch, before tune_shift and the compact biquad 2 were merged, it moved the output common mode at FSEL = 1 by 172 mV at tt, and output_cm_fsel caught it. On this design the tuning loop pulls VTUNE down to about 0.7 V and the output common mode moves by only 32, 0.4 and 26 mV at tt, slow and fast (operating bench on the patched netlists), under the row's 40 mV. A start-up at FSEL = 1 (row startup_fsel, new) leaves every node 0.15 to 0.4 V under VREF at the end of its record, but the startup bench reports a record that never settles as a run without a value, which the fault check does not count as a failed row (clean-clone CI run on commit 0f70e87). The fault stays in, aimed at output_cm_fsel, and stands in ``signoff/pending`` as a missed fault.
+
+The centring resistor that came with the mode-ratio repair has its own planted fault, centring_resistor_in_wrong_leg, which draws it in S1's leg instead of S0's. The ratio without mismatch then reads -0.50, -0.72 and -0.14 % at tt, slow and fast, and the row fsel_ratio catches it at slow (signoff sim on the patched netlists).
+
