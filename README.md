@@ -24,7 +24,7 @@ Only gm1 of biquad 1 sees the input common mode, which moves its X and with it t
 
 ## Results
 
-Every figure in the first two tables comes from transistors: the xschem leaf cells with estimated wire loads and the hand-written SPICE above them, except biquad 2, which is simulated from its extracted layout in every row. The model's row compares the Verilog-A model, fitted at each corner, with those transistors. The figures come from `make check` on commit 62842c0, where `signoff run signoff/zarvel_biquad.toml -j 8` ended SIGNOFF PASS (zero DRC errors, LVS match, the Q row and the planted layout fault) and `signoff run signoff/zarvel.toml -j 8` left fsel_ratio_mismatch as its only failing row. The row startup_fsel and the wrong-phase string fault aimed at it came one commit later, and their figures come from the clean-clone run named below. Each bench starts Newton from the corner's operating point in `bench/nodeset.inc`. Every column runs at the shipped code of `bench/trim_codes.inc` (17, 27 and 5 at tt, slow and fast), which the trim rows show the production trim to find. The held fc lists the least and greatest of the four points at each corner.
+Every figure in the first two tables comes from transistors: the xschem leaf cells with estimated wire loads and the hand-written SPICE above them, except biquad 2, which is simulated from its extracted layout in every row. The model's row compares the Verilog-A model, fitted at each corner, with those transistors. The figures come from `make check` on commit 62842c0, where `signoff run signoff/zarvel_biquad.toml -j 8` ended SIGNOFF PASS (zero DRC errors, LVS match, the Q row and the planted layout fault) and `signoff run signoff/zarvel.toml -j 8` left fsel_ratio_mismatch as its only failing row. The row startup_fsel and the planted fault of the centring resistor came later, and their figures come from the clean-clone run named below. Each bench starts Newton from the corner's operating point in `bench/nodeset.inc`. Every column runs at the shipped code of `bench/trim_codes.inc` (17, 27 and 5 at tt, slow and fast), which the trim rows show the production trim to find. The held fc lists the least and greatest of the four points at each corner.
 
 5 MHz mode (FSEL = 0), the rows of the specification:
 
@@ -67,7 +67,7 @@ Every figure in the first two tables comes from transistors: the xschem leaf cel
 | gain of a 250 kHz tone | -0.5 to 0.5 dB at tt | -0.17 | | | met |
 | 5 MHz tone below a 250 kHz tone | at least 35 dB | 48.2 | 47.9 | 47.7 | met |
 
-``signoff/pending`` holds one row, fsel_ratio_mismatch, whose best figure is above (two of the 30 samples outside, fifteen recorded attempts in `doc/failures.rst`). A per-block run over the 30 samples showed that the filter cells' own common-mode error, which changes with FSEL and moves the Gm of every cell that reads the node, carries most of what is left, with the master's loads and tails next. Without mismatch the ratio is centred within 0.3 % at the three corners by a 53 ohm rppd in series with R_T at FSEL = 0.
+``signoff/pending`` holds one row, fsel_ratio_mismatch, whose best figure is above (two of the 30 samples outside, fifteen recorded attempts in `doc/failures.rst`), one planted fault that the design no longer shows in its row (string_switch_wrong_phase: with every string switch open at FSEL = 1 the output common mode moves by up to 32 mV, under output_cm_fsel's 40 mV, see `doc/failures.rst`), and the two parts not built yet, biquad 1's layout and power-down. A per-block run over the 30 samples showed that the filter cells' own common-mode error, which changes with FSEL and moves the Gm of every cell that reads the node, carries most of what is left, with the master's loads and tails next. Without mismatch the ratio is centred within 0.3 % at the three corners by a 53 ohm rppd in series with R_T at FSEL = 0.
 
 The other rows of our own hold the trim code table to the trim (0 codes at every corner), the trim's differential nonlinearity from the model's fit of each bit within 1 LSB (-0.21, +0.14 and -0.20 LSB), the tuning range left at the slow corner held at 85 C and 3.0 V (the smaller of the steps to the next two codes, 1.64 % at FSEL = 0 and 1.70 % at FSEL = 1, against 1.2 %), the Q of biquad 1 (0.535, 0.537 and 0.534 at tt, slow and fast, within 2 % of 0.5412) and of biquad 2 in the filter (1.309, 1.319 and 1.296, within 2 % of 1.3066), the gain at an input common mode of VREF +- 50 mV (within 0.009 dB of the gain at VREF at FSEL = 0 and 0.011 dB at FSEL = 1, and within 0.026 dB at +-100 mV, printed), tune_shift's phase margin (87.0 to 87.8 degrees in both modes), and the output common mode over 30 mismatch samples at tt (17.2 mV at worst, against 40 mV). The stretch rows give -49.2 dB of THD against -50 dB (missed at every corner) and 52.8 dB of PSRR against 45 dB (met). The crossings table (`doc/crossings.rst`, make crossings on commit e0dee09, both modes) keeps THD at -44.6 dB or better at every crossing at FSEL = 0 and -46.6 dB or better at FSEL = 1, start-up within 35.6 us and FSEL settling within 31.9 us, and misses one row of our own: biquad 1's Q in the filter reads 0.5299 at ff, -40 C and 3.6 V, against 0.5304 (see `doc/failures.rst`). The Verilog-A model and the datasheet still cover the 5 MHz mode alone, so the model's row holds at FSEL = 0.
 
