@@ -33,39 +33,14 @@ set num_threads=1
 optran 1 0 0 0 0 0
 save sp sn outp outn
 
-alter vcm dc = $&cm_mid
-tran $&tone_step $&tone_record 0 $&tone_step
-let vin = v(sp) - v(sn)
-let vout = v(outp) - v(outn)
-linearize vin vout
-wrdata input_cm_mid.txt vin vout
-
-alter vcm dc = $&cm_low
-tran $&tone_step $&tone_record 0 $&tone_step
-let vin = v(sp) - v(sn)
-let vout = v(outp) - v(outn)
-linearize vin vout
-wrdata input_cm_low.txt vin vout
-
-alter vcm dc = $&cm_high
-tran $&tone_step $&tone_record 0 $&tone_step
-let vin = v(sp) - v(sn)
-let vout = v(outp) - v(outn)
-linearize vin vout
-wrdata input_cm_high.txt vin vout
-
-alter vcm dc = $&cm_low_100
-tran $&tone_step $&tone_record 0 $&tone_step
-let vin = v(sp) - v(sn)
-let vout = v(outp) - v(outn)
-linearize vin vout
-wrdata input_cm_low_100.txt vin vout
-
-alter vcm dc = $&cm_high_100
-tran $&tone_step $&tone_record 0 $&tone_step
-let vin = v(sp) - v(sn)
-let vout = v(outp) - v(outn)
-linearize vin vout
-wrdata input_cm_high_100.txt vin vout
+foreach side mid low high low_100 high_100
+  let level = cm_{$side}
+  alter vcm dc = $&level
+  tran $&tone_step $&tone_record 0 $&tone_step
+  let vin = v(sp) - v(sn)
+  let vout = v(outp) - v(outn)
+  linearize vin vout
+  wrdata input_cm_{$side}.txt vin vout
+end
 .endc
 .end

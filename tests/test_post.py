@@ -184,16 +184,13 @@ def test_input_cm_deck_writes_each_side_at_its_common_mode():
         "cm_high_100": "vref_volts + input_cm_wide",
     }
 
-    # every record is written once, after the common mode of its own side is set
-    written = []
-    level = None
-    for line in deck.splitlines():
-        if match := re.match(r"alter vcm dc = \$&(cm_\w+)$", line):
-            level = match.group(1)
-        elif match := re.match(r"wrdata input_cm_(\w+)\.txt vin vout$", line):
-            assert level == f"cm_{match.group(1)}"
-            written.append(match.group(1))
-    assert written == list(post.INPUT_CM_SIDES)
+    # one loop over the sides in order, each record written after the common mode of its own side is set
+    loop = re.search(r"^foreach side (.+)\n((?:  .*\n)+)end$", deck, re.M)
+    assert loop and loop.group(1).split() == list(post.INPUT_CM_SIDES)
+    body = [line.strip() for line in loop.group(2).splitlines()]
+    assert body.index("let level = cm_{$side}") < body.index("alter vcm dc = $&level") \
+        < body.index("wrdata input_cm_{$side}.txt vin vout")
+    assert len(re.findall(r"^\s*(?:alter vcm|wrdata)", deck, re.M)) == 2
 
 
 def write_fsel_settle(folder, taus, vtune=(2.3, 2.5)):
