@@ -226,7 +226,7 @@ The cell changed twice for this step. Each device became four units for FSEL, an
 Review of the repairs, power-down and biquad 1
 ----------------------------------------------
 
-After the second corner landed, the next three steps (the circuit's repairs, power-down, and biquad 1 drawn with biquad 2 compacted) were reviewed against the landed netlists and an independent run's measurements. The reviewer read the netlists and made four short runs, and showed the four faults below. The last column gives the runs of this step: ``make check`` on commit 62842c0 (schematic leaves, biquad 2 extracted) and the crossings run that ``doc/crossings.rst`` names. N4 belongs to the biquad 1 step and has no run yet.
+After the second corner landed, the next three steps (the circuit's repairs, power-down, and biquad 1 drawn with biquad 2 compacted) were reviewed against the landed netlists and an independent run's measurements. The reviewer read the netlists and made four short runs, and showed the faults N1 to N4 below. The last column gives the runs of this step: ``make check`` on commit 62842c0 (schematic leaves, biquad 2 extracted) and the crossings run that ``doc/crossings.rst`` names. N4 belongs to the biquad 1 step and has no run yet.
 
 .. list-table::
    :header-rows: 1
@@ -257,4 +257,8 @@ After the second corner landed, the next three steps (the circuit's repairs, pow
      - medium
      - Fit each trimmed response to Q1, Q2, the f0 ratio and the gain, and centre what dominates. Belongs to the biquad 1 step. In this step biquad 2's node A went from 36 to 37 units a side, which lifts its Q from 1.281 to 1.296 at fast, because the compact layout had taken wiring off node A.
      - Not run yet: the fit and the shape_error rows come with the biquad 1 step.
-
+   * - N5
+     - With no starting point, DC solutions can hold VT1 near AVSS, gm1 of biquad 1 off.
+     - low
+     - None; README and datasheet say to start from a power-up or the nodesets.
+     - make nodeset's power-ups (351e4e2): VT1 within 19 mV of VTUNE.

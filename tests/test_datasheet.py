@@ -71,6 +71,19 @@ def test_typical_single_samples_and_conditions():
 
 # judging rows
 
+def test_settling_rows_name_their_sources():
+    results = [datasheet.RowResult(spec=Spec(name=name, figure=figure, minimum=None, maximum=50.0, unit="us",
+                                             about="settles", stretch=False, own=False, corners=(), samples=0,
+                                             out_of_reach=()),
+                                   config="zarvel", source="transistors", values=(), status="met", pending=None)
+               for name, figure in (("startup", "startup.settle_us"), ("fsel_settle", "fsel_settle.settle_us"),
+                                    ("thd", "thd.thd_db"))]
+    startup, fsel, thd = (datasheet.definition(result, results) for result in results)
+    assert startup.startswith("settles; AVDD ramped from 0 V") and "5 Mohm from AVDD" in startup
+    assert fsel.startswith("settles; from the filter settled in the other mode") and "5 Mohm from AVDD" in fsel
+    assert thd == "settles"
+
+
 def test_row_met_and_missed():
     rows = (spec("thd", maximum=-42.0), spec("noise", maximum=350.0, unit="uVrms"))
     values = [value("thd", "tt", -46.7), value("thd", "slow", -44.4), value("thd", "fast", -48.5),

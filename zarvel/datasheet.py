@@ -35,6 +35,15 @@ MODEL_SOURCE = "model fitted to transistors, biquad 2 extracted"
 THD_AMPLITUDE_VPPD = 0.6
 TWO_TONE_VPPD = 0.3
 
+# The settling figures hold for the benches' sources alone (bench/source.inc), so the rows of these benches
+# name them.
+_SOURCES = "IBIAS from a 10 uA source with 5 Mohm from AVDD, VREF at 1.6 V through 10 kohm"
+BENCH_CONDITIONS = {
+    "startup": f"AVDD ramped from 0 V in 1 us and in 100 us, with {_SOURCES}, the inputs at VREF and the TRIM and "
+               "FSEL pins applied before the ramp starts",
+    "fsel_settle": f"from the filter settled in the other mode, FSEL through 1 kohm with a 10 ns edge, {_SOURCES}",
+}
+
 # model bench figures, besides the fc_codeN_mhz and model_fc_codeN_mhz pairs
 MODEL_FIGURES = ("fc_error_pct", "trim_dnl_lsb", "fc_mid_mhz", "step0_pct", "step1_pct", "step2_pct", "step3_pct",
                  "step4_pct", "gain_db", "c3_per_v2", "supply_gain_db", "noise_uvrms", "model_noise_uvrms",
@@ -887,6 +896,11 @@ Only gm1 of biquad 1 sees the input common mode, and its X follows it, which wou
 overdrive and with it the gain. A small amplifier, tune_shift, therefore drives gm1's triode gates at \
 VTUNE + 1.25 (V(X1) - V(XD)), where XD is X of the replica's driver cell, whose inputs sit at VREF, so the gain \
 holds within 0.1 dB over VREF +- 50 mV of input common mode.
+
+With no starting point, a DC solution of the macro can settle in a second state, in which tune_shift's output \
+sits near AVSS and gm1 of biquad 1 is off, so the pass band is lost. A power-up from zero does not reach it, but a \
+filter placed in it stays there, so a simulation of the macro must start from a power-up or from the nodesets of \
+the project's benches.
 """
 
 
@@ -921,12 +935,16 @@ def source_text(result):
 
 
 def definition(result, results):
+    text = result.spec.figure
     if result.spec.about:
-        return result.spec.about
-    for other in results:
-        if other.spec.figure == result.spec.figure and other.spec.about and other is not result:
-            return f"stretch bound on ``{other.spec.name}``: {other.spec.about}"
-    return result.spec.figure
+        text = result.spec.about
+    else:
+        for other in results:
+            if other.spec.figure == result.spec.figure and other.spec.about and other is not result:
+                text = f"stretch bound on ``{other.spec.name}``: {other.spec.about}"
+                break
+    conditions = BENCH_CONDITIONS.get(result.spec.figure.split(".")[0])
+    return f"{text}; {conditions}" if conditions else text
 
 
 def rows_table(results, everything, nominal):

@@ -42,7 +42,7 @@ Every figure in the first two tables comes from transistors: the xschem leaf cel
 | phase margin, node CM loops, worst | at least 55 deg | 74.7 | 75.0 | 74.0 | met |
 | phase margin, replica loop | at least 55 deg | 73.5 | 73.6 | 73.2 | met |
 | phase margin, tuning loop | at least 55 deg | 89.8 | 90.2 | 90.2 | met |
-| start-up to settled, 1 us and 100 us ramps | at most 50 us | 7.5 | 14.3 | 10.2 | met |
+| start-up to settled, AVDD ramped in 1 us and in 100 us after IBIAS and VREF | at most 50 us | 7.5 | 14.3 | 10.2 | met |
 | Q of biquad 2, drawn and extracted alone | 1.241 to 1.372 | 1.309 | 1.319 | 1.296 | met |
 | model fc against transistors, worst of 10 codes | at most 2 % | 0.28 | 0.20 | 0.42 | met |
 
@@ -60,16 +60,18 @@ Every figure in the first two tables comes from transistors: the xschem leaf cel
 | phase margin, node CM loops, worst | at least 55 deg | 73.8 | 74.4 | 72.0 | met |
 | phase margin, replica loop | at least 55 deg | 72.3 | 72.8 | 71.0 | met |
 | phase margin, tuning loop | at least 55 deg | 83.5 | 84.6 | 83.2 | met |
-| start-up to settled, 1 us and 100 us ramps | at most 50 us | 10.1 | 11.1 | 9.2 | met |
-| settling after FSEL changes, the worse way | at most 50 us | 13.6 | 10.8 | 9.0 | met |
+| start-up to settled, AVDD ramped in 1 us and in 100 us after IBIAS and VREF | at most 50 us | 10.1 | 11.1 | 9.2 | met |
+| settling after FSEL changes, the worse way, same sources | at most 50 us | 13.6 | 10.8 | 9.0 | met |
 | 4 fc(FSEL = 1)/fc(FSEL = 0) - 1, no mismatch | -0.5 to 0.5 % | +0.03 | -0.11 | +0.29 | met |
 | 4 fc(FSEL = 1)/fc(FSEL = 0) - 1, every one of 30 samples | -1.5 to 1.5 % | -1.30 to +1.72 | | | missed, pending |
 | gain of a 250 kHz tone | -0.5 to 0.5 dB at tt | -0.17 | | | met |
 | 5 MHz tone below a 250 kHz tone | at least 35 dB | 48.2 | 47.9 | 47.7 | met |
 
+The start-up rows ramp AVDD from 0 V, in 1 us and in 100 us, with IBIAS, VREF, the inputs and the TRIM and FSEL pins applied before the ramp starts: IBIAS from a 10 uA source with 5 Mohm from AVDD, VREF at 1.6 V through 10 kohm and each input at VREF through 500 ohm. Each figure is the time from the end of the ramp until every node's common mode is within 40 mV of VREF and VTUNE within 1 % of its final value. The FSEL settling row starts from the filter settled in the other mode, with the same sources, and drives FSEL through 1 kohm with a 10 ns edge. These figures hold for these sources only: with IBIAS and VREF ramped together with AVDD, or IBIAS from an ideal 10 uA source, the filter settles in a different time, at some corners a longer one.
+
 ``signoff/pending`` holds one row, fsel_ratio_mismatch, whose best figure is above (two of the 30 samples outside, fifteen recorded attempts in `doc/failures.rst`), one planted fault that the design no longer shows in its row (string_switch_wrong_phase: with every string switch open at FSEL = 1 the output common mode moves by up to 32 mV, under output_cm_fsel's 40 mV, see `doc/failures.rst`), and the two parts not built yet, biquad 1's layout and power-down. A per-block run over the 30 samples showed that the filter cells' own common-mode error, which changes with FSEL and moves the Gm of every cell that reads the node, carries most of what is left, with the master's loads and tails next. Without mismatch the ratio is centred within 0.3 % at the three corners by a 53 ohm rppd in series with R_T at FSEL = 0.
 
-The other rows of our own hold the trim code table to the trim (0 codes at every corner), the trim's differential nonlinearity from the model's fit of each bit within 1 LSB (-0.21, +0.14 and -0.20 LSB), the tuning range left at the slow corner held at 85 C and 3.0 V (the smaller of the steps to the next two codes, 1.64 % at FSEL = 0 and 1.70 % at FSEL = 1, against 1.2 %), the Q of biquad 1 (0.535, 0.537 and 0.534 at tt, slow and fast, within 2 % of 0.5412) and of biquad 2 in the filter (1.309, 1.319 and 1.296, within 2 % of 1.3066), the gain at an input common mode of VREF +- 50 mV (within 0.009 dB of the gain at VREF at FSEL = 0 and 0.011 dB at FSEL = 1, and within 0.026 dB at +-100 mV, printed), tune_shift's phase margin (87.0 to 87.8 degrees in both modes), and the output common mode over 30 mismatch samples at tt (17.2 mV at worst, against 40 mV). The stretch rows give -49.2 dB of THD against -50 dB (missed at every corner) and 52.8 dB of PSRR against 45 dB (met). The crossings table (`doc/crossings.rst`, make crossings on commit e0dee09, both modes) keeps THD at -44.6 dB or better at every crossing at FSEL = 0 and -46.6 dB or better at FSEL = 1, start-up within 35.6 us and FSEL settling within 31.9 us, and misses one row of our own: biquad 1's Q in the filter reads 0.5299 at ff, -40 C and 3.6 V, against 0.5304 (see `doc/failures.rst`). The Verilog-A model and the datasheet still cover the 5 MHz mode alone, so the model's row holds at FSEL = 0.
+The other rows of our own hold the trim code table to the trim (0 codes at every corner), the trim's differential nonlinearity from the model's fit of each bit within 1 LSB (-0.21, +0.14 and -0.20 LSB), the tuning range left at the slow corner held at 85 C and 3.0 V (the smaller of the steps to the next two codes, 1.64 % at FSEL = 0 and 1.70 % at FSEL = 1, against 1.2 %), the Q of biquad 1 (0.535, 0.537 and 0.534 at tt, slow and fast, within 2 % of 0.5412) and of biquad 2 in the filter (1.309, 1.319 and 1.296, within 2 % of 1.3066), the gain at an input common mode of VREF +- 50 mV (within 0.009 dB of the gain at VREF at FSEL = 0 and 0.011 dB at FSEL = 1, and within 0.026 dB at +-100 mV, printed), tune_shift's phase margin (87.0 to 87.8 degrees in both modes), and the output common mode over 30 mismatch samples at tt (17.2 mV at worst, against 40 mV). The stretch rows give -49.2 dB of THD against -50 dB (missed at every corner) and 52.8 dB of PSRR against 45 dB (met). The crossings table (`doc/crossings.rst`, make crossings on commit e0dee09, both modes) keeps THD at -44.6 dB or better at every crossing at FSEL = 0 and -46.6 dB or better at FSEL = 1, start-up within 35.6 us and FSEL settling within 31.9 us with the sources above, and misses one row of our own: biquad 1's Q in the filter reads 0.5299 at ff, -40 C and 3.6 V, against 0.5304 (see `doc/failures.rst`). The Verilog-A model and the datasheet still cover the 5 MHz mode alone, so the model's row holds at FSEL = 0.
 
 The model gives the records that are too long for CI (`make model-records`, in `doc/model_records.rst`). They were run on commit ae07ae7 with the records code not yet committed, and the circuits are those of cb0f728, before the four-unit cell with its rppd degeneration. They were not rerun on this design, whose distortion at the same corners is 3 to 6 dB lower, so the largest outputs and ranges below are those of the earlier design. Each figure below comes from the model, over the transistors' integrated noise and power from the model bench.
 
@@ -118,7 +120,7 @@ make sim        # every bench at the typical corner
 make check      # the unit tests, then signoff run on signoff/zarvel_biquad.toml and signoff/zarvel.toml
 ```
 
-`make corners` runs the benches at the slow and fast corners, `make mismatch` the PSRR, output common-mode and mode-ratio benches over 30 fixed-seed samples, and `make trim CORNER=ss` the production trim as a tester runs it (tt, ss or ff), which prints the code and fc in both modes. `make crossings` runs the shortest bench of each block and the distortion bench at the crossings of the ranges, in both modes, outside CI (results in `doc/crossings.rst`). `make model-check CORNER=slow` fits the Verilog-A model at one corner and compares its fc with the transistors' (see `doc/model.rst`), `make model-records` runs the records that are too long for CI on the model fitted at every corner, with one transistor two-tone run at tt (results in `doc/model_records.rst`), and `make datasheet` writes `doc/datasheet.rst` and its plots from the last `make check` and those records. `make netlist` writes the leaf netlists from the xschem schematics into `build/netlist/`. The benches start Newton from the operating points in `bench/nodeset.inc` (with the drawn biquad 2's inner nodes in `bench/nodeset_biquad2.inc`, for the benches that run its extracted netlist), which `make nodeset` writes from power-ups at every corner, crossing and trim point in both modes. It must be run again after a change to a circuit or to the layout, because a bench whose Newton fails stops with ngspice's error (the trim and model benches fall back to a power-up from zero, which takes about ten times longer). `make layout` draws biquad 2 into `build/layout/biquad2.gds` and its picture `doc/biquad2_layout.png`, and `make extract` extracts it.
+`make corners` runs the benches at the slow and fast corners, `make mismatch` the PSRR, output common-mode and mode-ratio benches over 30 fixed-seed samples, and `make trim CORNER=ss` the production trim as a tester runs it (tt, ss or ff), which prints the code and fc in both modes. `make crossings` runs the shortest bench of each block and the distortion bench at the crossings of the ranges, in both modes, outside CI (results in `doc/crossings.rst`). `make model-check CORNER=slow` fits the Verilog-A model at one corner and compares its fc with the transistors' (see `doc/model.rst`), `make model-records` runs the records that are too long for CI on the model fitted at every corner, with one transistor two-tone run at tt (results in `doc/model_records.rst`), and `make datasheet` writes `doc/datasheet.rst` and its plots from the last `make check` and those records. `make netlist` writes the leaf netlists from the xschem schematics into `build/netlist/`. The benches start Newton from the operating points in `bench/nodeset.inc` (with the drawn biquad 2's inner nodes in `bench/nodeset_biquad2.inc`, for the benches that run its extracted netlist), which `make nodeset` writes from power-ups at every corner, crossing and trim point in both modes. It must be run again after a change to a circuit or to the layout, because a bench whose Newton fails stops with ngspice's error (the trim and model benches fall back to a power-up from zero, which takes about ten times longer). The nodesets also keep Newton out of the macro's second DC state. With no starting point, a DC solution of the macro can settle in a state in which tune_shift's output VT1 sits near AVSS and gm1 of biquad 1 is off, so the pass band is lost. A power-up from zero does not reach it, but a filter placed in it stays there, so a simulation of the macro, alone or inside a larger design, must start from a power-up or from these nodesets. `make layout` draws biquad 2 into `build/layout/biquad2.gds` and its picture `doc/biquad2_layout.png`, and `make extract` extracts it.
 
 The project needs these tools, which come with the machine image: `signoff` (the sign-off command), ngspice 45 with the OSDI models of the kit, OpenVAF for the Verilog-A model, xschem, Magic, netgen and KLayout (with the klayout Python module in `$PYTHON_EXE` for the layout picture), and the IHP SG13G2 0.3.0 kit under `$PDK_ROOT`. Python 3 with numpy, pytest and matplotlib runs the measurement code, the datasheet and the tests. `signoff` prints its verdict on its last line, and only SIGNOFF PASS is signed off. Were rows to stand in `signoff/pending`, the verdict would be SIGNOFF OPEN.
 
