@@ -24,7 +24,7 @@ Only gm1 of biquad 1 sees the input common mode, which moves its X and with it t
 
 ## Results
 
-Every figure in the first two tables comes from transistors: the xschem leaf cells with estimated wire loads and the hand-written SPICE above them, except biquad 2, which is simulated from its extracted layout in every row. The model's row compares the Verilog-A model, fitted at each corner, with those transistors. The figures come from `make check` on commit 62842c0, where `signoff run signoff/zarvel_biquad.toml -j 8` ended SIGNOFF PASS (zero DRC errors, LVS match, the Q row and the planted layout fault) and `signoff run signoff/zarvel.toml -j 8` left fsel_ratio_mismatch as its only failing row. The row startup_fsel and the planted fault of the centring resistor came later. A clean-clone run of `.ci/run` on commit aa1ba5a (CI=true, an empty HOME and a copy of the shared folder beside the clone) gave exactly the same figures, with startup_fsel at 10.1, 11.1 and 9.2 us and the centring resistor's fault caught by fsel_ratio, 470 unit tests passed, zarvel_biquad SIGNOFF PASS and zarvel SIGNOFF OPEN with only the pending items below, in 12.2 minutes on 8 cores (68 CPU minutes). An earlier clean-clone run of the same circuits took 25.7 minutes on a busier machine, with every bench slower by about three times. Each bench starts Newton from the corner's operating point in `bench/nodeset.inc`. Every column runs at the shipped code of `bench/trim_codes.inc` (17, 27 and 5 at tt, slow and fast), which the trim rows show the production trim to find. The held fc lists the least and greatest of the four points at each corner.
+Every figure in the first two tables comes from transistors: the xschem leaf cells with estimated wire loads and the hand-written SPICE above them, except biquad 2, which is simulated from its extracted layout in every row. The model's row compares the Verilog-A model, fitted at each corner, with those transistors. The figures come from `make check` on commit 62842c0, where `signoff run signoff/zarvel_biquad.toml -j 8` ended SIGNOFF PASS (zero DRC errors, LVS match, the Q row and the planted layout fault) and `signoff run signoff/zarvel.toml -j 8` left fsel_ratio_mismatch as its only failing row. The row startup_fsel and the planted fault of the centring resistor came later. A clean-clone run of `.ci/run` on commit aa1ba5a (CI=true, an empty HOME and a copy of the shared folder beside the clone) gave exactly the same figures, with startup_fsel at 10.1, 11.1 and 9.2 us and the centring resistor's fault caught by fsel_ratio, 470 unit tests passed, zarvel_biquad SIGNOFF PASS and zarvel SIGNOFF OPEN with only the pending items below, in 12.2 minutes on 8 cores (68 CPU minutes). The same run on commit bceb4c9, which changed only documents, gave the same figures in every row of the datasheet, which it wrote, in 10.3 minutes (55 CPU minutes). An earlier clean-clone run of the same circuits took 25.7 minutes on a busier machine, with every bench slower by about three times. Each bench starts Newton from the corner's operating point in `bench/nodeset.inc`. Every column runs at the shipped code of `bench/trim_codes.inc` (17, 27 and 5 at tt, slow and fast), which the trim rows show the production trim to find. The held fc lists the least and greatest of the four points at each corner.
 
 5 MHz mode (FSEL = 0), the rows of the specification:
 
