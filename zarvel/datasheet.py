@@ -934,16 +934,18 @@ def source_text(result):
     return text
 
 
-def definition(result, results):
-    text = result.spec.figure
+def _about(result, results):
     if result.spec.about:
-        text = result.spec.about
-    else:
-        for other in results:
-            if other.spec.figure == result.spec.figure and other.spec.about and other is not result:
-                text = f"stretch bound on ``{other.spec.name}``: {other.spec.about}"
-                break
-    conditions = BENCH_CONDITIONS.get(result.spec.figure.split(".")[0])
+        return result.spec.about
+    for other in results:
+        if other.spec.figure == result.spec.figure and other.spec.about and other is not result:
+            return f"stretch bound on ``{other.spec.name}``: {other.spec.about}"
+    return result.spec.figure
+
+
+def definition(result, results):
+    text = _about(result, results)
+    conditions = BENCH_CONDITIONS.get(result.spec.bench)
     return f"{text}; {conditions}" if conditions else text
 
 
